@@ -1,0 +1,56 @@
+# ============================================================================
+# Makefile      Builds netlists and logic, runs the tests
+# ============================================================================
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES   := pair varactors band_bank tail bias lo_buffer \
+            div_input cml_div2 cml2cmos cmos_div2 peak_detector
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+
+.PHONY: all netlist schematics logic test signoff typical clean
+
+all: netlist logic
+
+# ----------------------------------------------------------------------------
+# Leaf schematics, written from their generators
+# ----------------------------------------------------------------------------
+schematics:
+	cd xschem/gen && python3 vdd_leaves.py && python3 divider_leaves.py && python3 peak_leaf.py
+
+# ----------------------------------------------------------------------------
+# Leaf netlists
+# ----------------------------------------------------------------------------
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(HOME)/.xschem build/netlist
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o build/netlist -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no subckt $* in $@"; rm -f $@; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Self-test logic
+# ----------------------------------------------------------------------------
+logic: build/selftest.vvp
+
+build/selftest.vvp: rtl/selftest.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $<
+
+build/selftest_tb.vvp: rtl/selftest.sv tests/selftest_tb.sv
+	@mkdir -p build
+	iverilog -g2012 -Wall -o $@ $^
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+test: all build/selftest_tb.vvp
+	vvp -n build/selftest_tb.vvp
+	tclsh tests/all.tcl
+
+signoff: all
+	signoff run signoff/drumlo.toml
+
+clean:
+	rm -rf build

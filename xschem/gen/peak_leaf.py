@@ -1,0 +1,82 @@
+#!/usr/bin/env python3
+# ============================================================================
+# peak_leaf.py      Writes the peak detector schematic
+# ============================================================================
+import os
+import sys
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from sch import Sch
+from divider_leaves import inverter
+
+OUT = sys.argv[1] if len(sys.argv) > 1 else os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+P = dict(CC="5u", RT_L="4.6u", HOLD="11.5u", RVB_L="11.3u")
+
+
+def unit_sink(s, name, drain, reason="", units=1):
+    s.add("nhv", name, dict(D=drain, G="VBP", S="VSS", B="VSS"), reason, w="%gu" % (2.5 * units), l="2u")
+
+
+def peak_detector():
+    s = Sch("peak_detector", "LO amplitude detector with replica and comparator")
+    s.port("LOP", "LON", "IBPD", "ENT", "AMP", "AMPREF", "AMPOK", "VDDT", "VDDD", "VSS")
+    s.note("The detector and its replica carry equal currents, so V(AMP) - V(AMPREF)\n"
+           "is the rectified LO level alone. RT shifts the detector down by the\n"
+           "AMPOK threshold (25 uA x 2.55 kohm, about 64 mV, 0.5 V p-p at LOP/LON).\n"
+           "The comparator reads the internal nodes, ahead of the slow 10 pF pins.")
+
+    # bias from the 50 uA sink
+    s.add("phv", "MB1", dict(S="VDDT", G="IBPD", D="IBPD", B="VDDT"), "input diode for the 50 uA sink", w="10u", l="1u", ng=2)
+    s.add("phv", "MB2", dict(S="VDDT", G="IBPD", D="VBP", B="VDDT"), "50 uA copy", w="10u", l="1u", ng=2)
+    s.add("nhv", "MB3", dict(D="VBP", G="VBP", S="VSS", B="VSS"), "sink reference, two units", w="5u", l="2u")
+    s.add("rppd", "RVB", dict(P="VDDT", M="VBIAS"), "6 kohm, VBIAS 150 mV below VDDT", w="0.5u", l=P["RVB_L"])
+    unit_sink(s, "MSVB", "VBIAS", "25 uA unit sinks")
+
+    # detector and replica
+    for side in ("P", "N"):
+        s.add("cmim", "CC" + side, dict(c0="LO" + side, c1="D" + side), "38 fF coupler, over 9x the base load", w=P["CC"], l=P["CC"])
+        s.add("cpar", "CWL" + side, dict(c0="LO" + side, c1="VSS"), C="1f")
+        s.add("rppd", "RD" + side, dict(P="VBIAS", M="D" + side), "5 kohm base bias", w="0.5u", l="9.5u")
+        s.add("npn", "QD" + side, dict(C="VDDT", B="D" + side, E="DET", S="VSS"), "rectifier")
+        s.add("rppd", "RR" + side, dict(P="VBIAS", M="R" + side), "replica base bias", w="0.5u", l="9.5u")
+        s.add("npn", "QR" + side, dict(C="VDDT", B="R" + side, E="REP", S="VSS"), "replica rectifier")
+    s.add("cmim", "CHD", dict(c0="DET", c1="VSS"), "200 fF hold, 1 mV droop per LO period", w=P["HOLD"], l=P["HOLD"])
+    s.add("cmim", "CHR", dict(c0="REP", c1="VSS"), w=P["HOLD"], l=P["HOLD"])
+    unit_sink(s, "MSD", "DET")
+    unit_sink(s, "MSR", "REP")
+    s.add("rppd", "RT", dict(P="DET", M="THR"), "2.55 kohm threshold shift", w="0.5u", l=P["RT_L"])
+    unit_sink(s, "MST", "THR")
+    unit_sink(s, "MSRT", "REP", "matches the RT current")
+
+    # pin followers
+    s.add("nhv", "MFA", dict(D="VDDT", G="DET", S="AMP", B="VSS"), "hv follower, an HBT here would see 2 V", w="4u", l="1u")
+    s.add("nhv", "MFR", dict(D="VDDT", G="REP", S="AMPREF", B="VSS"), w="4u", l="1u")
+    unit_sink(s, "MSA", "AMP", "50 uA pulls the 10 pF pin down", units=2)
+    unit_sink(s, "MSAR", "AMPREF", units=2)
+
+    # comparator
+    s.add("npn", "QCA", dict(C="CA", B="THR", E="CE", S="VSS"), "comparator pair")
+    s.add("npn", "QCB", dict(C="CB", B="REP", E="CE", S="VSS"))
+    unit_sink(s, "MSC", "CE", "hv tail, the emitters sit near 0.4 V")
+    for side, col, mir in (("A", "CA", "NA"), ("B", "CB", "NB")):
+        s.add("phv", "MD" + side, dict(S="VDDT", G=col, D=col, B="VDDT"), "hv diode load", w="10u", l="1u", ng=2)
+        s.add("phv", "MM" + side, dict(S="VDDT", G=col, D=mir, B="VDDT"), w="10u", l="1u", ng=2)
+    s.add("nlv", "MNA", dict(D="NA", G="NA", S="VSS", B="VSS"), "lv diodes clamp NA and NB", w="1u", l="0.5u")
+    s.add("nlv", "MNO", dict(D="OX", G="NA", S="VSS", B="VSS"), w="1u", l="0.5u")
+    s.add("nlv", "MNB", dict(D="NB", G="NB", S="VSS", B="VSS"), w="1u", l="0.5u")
+    s.add("nlv", "MNP", dict(D="PD", G="NB", S="VSS", B="VSS"), w="1u", l="0.5u")
+    s.add("plv", "MPD", dict(S="VDDD", G="PD", D="PD", B="VDDD"), w="2u", l="0.5u")
+    s.add("plv", "MPO", dict(S="VDDD", G="PD", D="OX", B="VDDD"), w="2u", l="0.5u")
+
+    # output gating, AMPOK = not OX and ENT
+    inverter(s, "EN", "ENT", "ENTB", reason="ENT low forces AMPOK low")
+    s.add("nlv", "MNNA", dict(D="AMPOK", G="OX", S="VSS", B="VSS"), "NOR output", w="0.5u")
+    s.add("nlv", "MNNB", dict(D="AMPOK", G="ENTB", S="VSS", B="VSS"), w="0.5u")
+    s.add("plv", "MPNA", dict(S="VDDD", G="ENTB", D="NN", B="VDDD"), w="2u")
+    s.add("plv", "MPNB", dict(S="NN", G="OX", D="AMPOK", B="VDDD"), w="2u")
+    for node, c in (("DET", "2f"), ("REP", "2f"), ("THR", "1f"), ("OX", "1f"), ("AMPOK", "1f")):
+        s.add("cpar", "CW" + node, dict(c0=node, c1="VSS"), C=c)
+    return s
+
+
+if __name__ == "__main__":
+    peak_detector().write(OUT)
