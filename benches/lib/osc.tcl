@@ -1,0 +1,118 @@
+# ==========================================================================
+#  osc.tcl
+#  Tank runs and trim search for the core benches
+# ==========================================================================
+
+package require Tcl 8.6
+source [file join [file dirname [info script]] spice.tcl]
+source [file join [file dirname [info script]] .. .. measure measure.tcl]
+
+namespace eval osc {
+    variable stop   2.0e-9
+    variable settle 1.0e-9
+}
+
+# ==========================================================================
+#  Decks
+# ==========================================================================
+
+# The oscillator as the LO port sees it: tank, core, bias and buffers with
+# the mixer's 25 fF on each side. A short current pulse into P starts it.
+# options: vdd (an expression), iref, extra (more deck lines), stop, step
+proc osc::body {code vtune {options {}}} {
+    variable stop
+    set vdd   {{vdd}}
+    set iref  50u
+    set extra ""
+    set tstop $stop
+    set step  0.25p
+    dict with options {}
+    if {[info exists stop_time]} { set tstop $stop_time }
+
+    set trim1 [expr {($code >> 1) & 1 ? "{vdd}" : "0"}]
+    set trim0 [expr {$code & 1 ? "{vdd}" : "0"}]
+    return "[spice::includes {bias lo_buffer} {inductor}]
+Vdd   vdd   0 $vdd
+Vtune vtune 0 $vtune
+Ven   en    0 {vdd}
+Vtest test  0 0
+Vtr1  trim1 0 $trim1
+Vtr0  trim0 0 $trim0
+Iref  vdd   iref $iref
+Xind  p n vdd inductor
+Xcore p n vtune vcma vcmb vfix vbank trim1 trim0 iref en nbias 0 core
+Xbias vdd nbias en test vcma vcmb vfix vbank vsnk ibdiv ibpd ent 0 bias
+Xbuf  p n lop lon vsnk vdd 0 lo_buffer
+Cmx1  lop 0 25f
+Cmx2  lon 0 25f
+Ikick 0 p PWL(0 0 1p 100u 10p 0)
+Bdiff d 0 V=v(p)-v(n)
+Blo   lo 0 V=v(lop)-v(lon)
+$extra
+.tran $step $tstop 0 $step
+.control
+run
+wrdata tank.txt v(d)
+wrdata lo.txt v(lo)
+.endc"
+}
+
+# ==========================================================================
+#  Frequency
+# ==========================================================================
+
+# Runs one tank and returns {frequency tank_pp lo_pp}, each measured after
+# the settle time from the written records.
+proc osc::run {name code vtune {options {}}} {
+    variable settle
+    spice::run $name [body $code $vtune $options] {}
+    set dir [spice::env SIGNOFF_DIR]
+    set tank [measure::read_record [file join $dir tank.txt]]
+    set lo   [measure::read_record [file join $dir lo.txt]]
+    set f    [measure::frequency $tank $settle]
+    return [list $f [measure::amplitude $tank $settle] [measure::amplitude $lo $settle]]
+}
+
+proc osc::frequency {name code vtune {options {}}} {
+    return [lindex [run $name $code $vtune $options] 0]
+}
+
+# ==========================================================================
+#  Trim search
+# ==========================================================================
+
+# The code whose 0.6 V frequency is nearest the target, then VTUNE by
+# bisection. Frequency falls as VTUNE rises. Returns {code vtune frequency}
+# or an error when no code reaches the target inside 0.1 to 1.1 V.
+proc osc::search {target {options {}} {steps 9}} {
+    set best ""
+    foreach code {0 1 2 3} {
+        set f [frequency search_c$code $code 0.6 $options]
+        set error [expr {abs($f - $target)}]
+        if {$best eq "" || $error < [lindex $best 1]} {
+            set best [list $code $error]
+        }
+    }
+    set code [lindex $best 0]
+
+    set low  0.1
+    set high 1.1
+    set f_low  [frequency search_low  $code $low  $options]
+    set f_high [frequency search_high $code $high $options]
+    if {$target > $f_low || $target < $f_high} {
+        error "osc::search: code $code spans [format %.3f [expr {$f_high/1e9}]]\
+            to [format %.3f [expr {$f_low/1e9}]] GHz and misses\
+            [format %.3f [expr {$target/1e9}]] GHz"
+    }
+    for {set i 0} {$i < $steps} {incr i} {
+        set mid [expr {0.5 * ($low + $high)}]
+        set f [frequency search_b$i $code [format %.5f $mid] $options]
+        if {$f > $target} {
+            set low $mid
+        } else {
+            set high $mid
+        }
+    }
+    set vtune [format %.5f [expr {0.5 * ($low + $high)}]]
+    return [list $code $vtune [frequency search_end $code $vtune $options]]
+}
