@@ -236,6 +236,17 @@ module selftest_tb;
                         count_low, count_high));
         check(pass_high == 0, "dead core win 3: pass low with ampok low");
 
+        // weak core, 0.25 V at 58 GHz: below the AMPOK threshold, with the
+        // divider free-running at a 61 GHz rate inside the limits
+        restart(2'd1, 74, 78, 1'b0, 1'b1);
+        div_half = 256.0 / 61.0 / 2.0;
+        observe(3 * 16 + 8);
+        observe(16);
+        check(valid_low == 0 && count_low >= 74 && count_high <= 78,
+              $sformatf("weak core win 1: count %0d to %0d in limits",
+                        count_low, count_high));
+        check(pass_high == 0, "weak core win 1: pass low with ampok low");
+
         // divided clock starting late, half way into a window
         restart(2'd0, 8, 11, 1'b1, 1'b0);
         @(posedge valid);

@@ -81,38 +81,41 @@ proc osc::frequency {name code vtune {options {}}} {
 #  Trim search
 # ==========================================================================
 
-# The code whose 0.6 V frequency is nearest the target, then VTUNE by
-# bisection. Frequency falls as VTUNE rises. Returns {code vtune frequency}
-# or an error when no code reaches the target inside 0.1 to 1.1 V.
-proc osc::search {target {options {}} {steps 9}} {
+# The code whose 0.6 V frequency is nearest the target, then VTUNE by the
+# secant method until the frequency is within the tolerance. Frequency
+# falls as VTUNE rises. Returns {code vtune frequency}, or an error when no
+# code reaches the target inside 0.1 to 1.1 V.
+proc osc::search {target {options {}} {steps 8} {tolerance 10e6}} {
     set best ""
     foreach code {0 1 2 3} {
         set f [frequency search_c$code $code 0.6 $options]
         set error [expr {abs($f - $target)}]
-        if {$best eq "" || $error < [lindex $best 1]} {
-            set best [list $code $error]
+        if {$best eq "" || $error < [lindex $best 2]} {
+            set best [list $code $f $error]
         }
     }
-    set code [lindex $best 0]
+    lassign $best code f_a
+    set v_a 0.6
+    set v_b [expr {$f_a > $target ? 0.7 : 0.5}]
+    set f_b [frequency search_s0 $code $v_b $options]
 
-    set low  0.1
-    set high 1.1
-    set f_low  [frequency search_low  $code $low  $options]
-    set f_high [frequency search_high $code $high $options]
-    if {$target > $f_low || $target < $f_high} {
-        error "osc::search: code $code spans [format %.3f [expr {$f_high/1e9}]]\
-            to [format %.3f [expr {$f_low/1e9}]] GHz and misses\
-            [format %.3f [expr {$target/1e9}]] GHz"
-    }
-    for {set i 0} {$i < $steps} {incr i} {
-        set mid [expr {0.5 * ($low + $high)}]
-        set f [frequency search_b$i $code [format %.5f $mid] $options]
-        if {$f > $target} {
-            set low $mid
-        } else {
-            set high $mid
+    for {set i 1} {$i <= $steps} {incr i} {
+        if {abs($f_b - $target) <= $tolerance} {
+            return [list $code $v_b $f_b]
         }
+        if {$f_b == $f_a} {
+            break
+        }
+        set v [expr {$v_b + ($target - $f_b) * ($v_b - $v_a) / ($f_b - $f_a)}]
+        set v [expr {min(1.1, max(0.1, $v))}]
+        if {($v == 0.1 || $v == 1.1) && $v == $v_b} {
+            break
+        }
+        set v_a $v_b
+        set f_a $f_b
+        set v_b [format %.5f $v]
+        set f_b [frequency search_s$i $code $v_b $options]
     }
-    set vtune [format %.5f [expr {0.5 * ($low + $high)}]]
-    return [list $code $vtune [frequency search_end $code $vtune $options]]
+    error "osc::search: code $code did not reach [format %.3f [expr {$target/1e9}]]\
+        GHz inside 0.1 to 1.1 V (last [format %.3f [expr {$f_b/1e9}]] GHz at $v_b V)"
 }
