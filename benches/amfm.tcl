@@ -1,0 +1,50 @@
+# ==========================================================================
+#  amfm.tcl
+#  Frequency against tank amplitude at mid-band
+# ==========================================================================
+
+package require Tcl 8.6
+source [file join [file dirname [info script]] lib osc.tcl]
+
+set target 61.0e9
+set iref   50e-6
+set spread 0.1
+
+# --------------------------------------------------------------------------
+#  Mid-band setting
+# --------------------------------------------------------------------------
+
+lassign [osc::search $target {} 6] code vtune f_mid
+puts [format "mid-band: code %d, VTUNE %.4f V, %.4f GHz" $code $vtune [expr {$f_mid / 1e9}]]
+
+# --------------------------------------------------------------------------
+#  Tail current steps
+# --------------------------------------------------------------------------
+# The bias block keeps its own 50 uA reference through a replica of the
+# tail, so VCMA, VCMB and VFIX hold still and only the tail current moves.
+
+set fixture "Iref2 vdd  iref2 [expr {$iref}]
+Xtail2 ereplica iref2 en nbias2 0 tail
+Vrep  ereplica 0 0.36"
+
+proc tank {name current} {
+    global code vtune fixture
+    set body [osc::body $code $vtune [list iref $current extra $fixture]]
+    if {![regsub {\nXbias vdd nbias } $body "\nXbias vdd nbias2 " body]} {
+        error "amfm: no bias instance to move onto the replica tail"
+    }
+    spice::run $name $body {}
+    set tank [measure::read_record [file join [spice::env SIGNOFF_DIR] tank.txt]]
+    return [list [measure::frequency $tank $osc::settle] \
+        [measure::amplitude $tank $osc::settle]]
+}
+
+lassign [tank amfm_low  [expr {$iref * (1 - $spread)}]] f_low a_low
+lassign [tank amfm_high [expr {$iref * (1 + $spread)}]] f_high a_high
+puts [format "IREF -10 %%: %.4f GHz, %.4f V p-p; IREF +10 %%: %.4f GHz, %.4f V p-p" \
+    [expr {$f_low / 1e9}] $a_low [expr {$f_high / 1e9}] $a_high]
+
+if {abs($a_high - $a_low) < 1e-3} {
+    error "amfm: the tank amplitude moved [expr {$a_high - $a_low}] V, too little to read a slope"
+}
+spice::figure kamp_mhz_per_v [expr {abs(($f_high - $f_low) / ($a_high - $a_low)) / 1e6}] %.1f
