@@ -83,7 +83,7 @@ WL = 'wire load estimate'
 s = S['pair']
 sh = Sheet('pair', ['P', 'N', 'E', 'VSS'], 'cross-coupled npn13G2 pair')
 sh.dev('npn13G2', 'Q1', {'C': 'P', 'B': 'N', 'E': 'E', 'S': 'VSS'}, {'Nx': s['nx']},
-       'Nx=%d keeps the fixed tank C low at %g mA tail' % (s['nx'], 2.5))
+       'Nx=%d keeps the fixed tank C low enough for the band set at %g mA tail' % (s['nx'], 2.5))
 sh.dev('npn13G2', 'Q2', {'C': 'N', 'B': 'P', 'E': 'E', 'S': 'VSS'}, {'Nx': s['nx']}, 'matched to Q1')
 sh.dev('cparasitic', 'CW1', ['P', 'VSS'], {'c': s['wire']}, WL + ', core routing on P')
 sh.dev('cparasitic', 'CW2', ['N', 'VSS'], {'c': s['wire']}, WL + ', core routing on N')
@@ -95,10 +95,10 @@ s = S['varactors']
 sh = Sheet('varactors', ['P', 'N', 'VTUNE', 'VCMA', 'VCMB', 'VFIX', 'VSS'], 'complementary varactor pairs A and B')
 for side, tank in (('1', 'P'), ('2', 'N')):
     a, b = 'A' + tank, 'B' + tank
-    sh.dev('cap_cmim', 'CA' + side, [tank, a], {'w': s['ca'], 'l': s['ca']}, 'coupler A, %.0f fF, about 5x varactor A Cmax' % (1.5 * s['ca'] ** 2))
+    sh.dev('cap_cmim', 'CA' + side, [tank, a], {'w': s['ca'], 'l': s['ca']}, 'coupler A, %.0f fF, about 6x varactor A Cmax' % (1.5 * s['ca'] ** 2))
     sh.dev('cparasitic', 'CPA' + side, [a, 'VSS'], {'c': bottom_plate(s['ca'], s['ca'])}, 'bottom plate of coupler A, ' + WL)
     sh.dev('sg13_lv_nmos', 'MA' + side, {'D': a, 'G': 'VTUNE', 'S': a, 'B': 'VSS'},
-           {'w': s['wa'], 'l': s['la'], 'ng': s['nga']}, 'varactor A, inversion mode, gate at VTUNE')
+           {'w': s['wa'], 'l': s['la'], 'ng': s['nga']}, 'varactor A, inversion mode, gate at VTUNE, L=%g for a wider C ratio' % s['la'])
     sh.dev('rppd', 'RA' + side, [a, 'VCMA'], {'w': 0.5, 'l': s['rl']}, 'bias feed, well above the coupler impedance at 61 GHz')
     sh.dev('cap_cmim', 'CB' + side, [tank, b], {'w': s['cb'], 'l': s['cb']}, 'coupler B, same ratio to its varactor as A')
     sh.dev('cparasitic', 'CPB' + side, [b, 'VSS'], {'c': bottom_plate(s['cb'], s['cb'])}, 'bottom plate of coupler B, ' + WL)
@@ -115,12 +115,12 @@ sh = Sheet('band_bank', ['P', 'N', 'TRIM1', 'TRIM0', 'VBANK', 'VSS'], 'binary sw
 for bit, weight in (('0', 1), ('1', 2)):
     cw = s['cu'] * (weight ** 0.5)
     xp, xn = 'X%sP' % bit, 'X%sN' % bit
-    sh.dev('cap_cmim', 'C%sP' % bit, ['P', xp], {'w': cw, 'l': cw}, 'bit %s unit, weight %d' % (bit, weight))
+    sh.dev('cap_cmim', 'C%sP' % bit, ['P', xp], {'w': cw, 'l': cw}, 'bit %s unit, weight %d, about 1.2 GHz per LSB at 61 GHz' % (bit, weight))
     sh.dev('cap_cmim', 'C%sN' % bit, ['N', xn], {'w': cw, 'l': cw}, 'bit %s unit, weight %d' % (bit, weight))
     sh.dev('sg13_lv_nmos', 'M%s' % bit, {'D': xp, 'G': 'TRIM' + bit, 'S': xn, 'B': 'VSS'},
-           {'w': s['wsw'] * weight, 'l': 0.13, 'ng': s['ngsw'] * weight}, 'differential switch, Ron small against the unit at 61 GHz')
-    sh.dev('rppd', 'R%sP' % bit, [xp, 'VBANK'], {'w': 0.5, 'l': s['rl']}, 'off-state bias from VBANK keeps the switch off at the trough')
-    sh.dev('rppd', 'R%sN' % bit, [xn, 'VBANK'], {'w': 0.5, 'l': s['rl']}, 'matched to R%sP' % bit)
+           {'w': s['wsw'] * weight, 'l': 0.13, 'ng': s['ngsw'] * weight}, 'differential switch, on-state Q about 7 at 61 GHz against its off capacitance')
+    sh.dev('rppd', 'R%sP' % bit, [xp, 'VSS'], {'w': 0.5, 'l': s['rl']}, 'switch nodes at VSS give the full VDD of gate drive, and the swing here stays below threshold')
+    sh.dev('rppd', 'R%sN' % bit, [xn, 'VSS'], {'w': 0.5, 'l': s['rl']}, 'matched to R%sP' % bit)
     sh.dev('cparasitic', 'CP%sP' % bit, [xp, 'VSS'], {'c': bottom_plate(cw, cw)}, 'bottom plate, ' + WL)
     sh.dev('cparasitic', 'CP%sN' % bit, [xn, 'VSS'], {'c': bottom_plate(cw, cw)}, 'bottom plate, ' + WL)
 sh.write()
