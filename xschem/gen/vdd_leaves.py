@@ -95,7 +95,7 @@ s = S['varactors']
 sh = Sheet('varactors', ['P', 'N', 'VTUNE', 'VCMA', 'VCMB', 'VFIX', 'VSS'], 'complementary varactor pairs A and B')
 for side, tank in (('1', 'P'), ('2', 'N')):
     a, b = 'A' + tank, 'B' + tank
-    sh.dev('cap_cmim', 'CA' + side, [tank, a], {'w': s['ca'], 'l': s['ca']}, 'coupler A, %.0f fF, about 6x varactor A Cmax' % (1.5 * s['ca'] ** 2))
+    sh.dev('cap_cmim', 'CA' + side, [tank, a], {'w': s['ca'], 'l': s['ca']}, 'coupler A, %.0f fF, about 5x varactor A Cmax' % (1.5 * s['ca'] ** 2))
     sh.dev('cparasitic', 'CPA' + side, [a, 'VSS'], {'c': bottom_plate(s['ca'], s['ca'])}, 'bottom plate of coupler A, ' + WL)
     sh.dev('sg13_lv_nmos', 'MA' + side, {'D': a, 'G': 'VTUNE', 'S': a, 'B': 'VSS'},
            {'w': s['wa'], 'l': s['la'], 'ng': s['nga']}, 'varactor A, inversion mode, gate at VTUNE, L=%g for a wider C ratio' % s['la'])
