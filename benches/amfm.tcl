@@ -14,7 +14,8 @@ set spread 0.1
 #  Mid-band setting
 # --------------------------------------------------------------------------
 
-lassign [osc::search $target {} 6] code vtune f_mid
+# shorter search runs, VTUNE within 16 mV (about 0.1 GHz)
+lassign [osc::search $target {stop_time 1.5e-9} 5] code vtune f_mid
 puts [format "mid-band: code %d, VTUNE %.4f V, %.4f GHz" $code $vtune [expr {$f_mid / 1e9}]]
 
 # --------------------------------------------------------------------------
