@@ -8,7 +8,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from sch import Sch
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
-P = dict(RL_L="0.7u", TAIL_NX=4, EF_NX=2, CC="3u")
+P = dict(RL_L="0.47u", TAIL_NX=6, EF_NX=2, CC="5u")
 
 
 def cml_div2():
@@ -20,14 +20,14 @@ def cml_div2():
     for latch, ck, ckb, data, out in (("M", "CKP", "CKN", ("SN", "SP"), ("MP", "MN")),
                                       ("S", "CKN", "CKP", ("MP", "MN"), ("SP", "SN"))):
         pos, neg = out
-        s.add("npn", "Q%sC1" % latch, dict(C="%sD" % latch, B=ck, E="%sT" % latch, S="VSS"), "clock pair, 1 mA near peak fT")
+        s.add("npn", "Q%sC1" % latch, dict(C="%sD" % latch, B=ck, E="%sT" % latch, S="VSS"), "clock pair, 1.5 mA near peak fT")
         s.add("npn", "Q%sC2" % latch, dict(C="%sL" % latch, B=ckb, E="%sT" % latch, S="VSS"))
-        s.add("npn", "Q%sT" % latch, dict(C="%sT" % latch, B="VBN", E="VSS", S="VSS"), "tail, 4x the 250 uA reference", Nx=P["TAIL_NX"])
+        s.add("npn", "Q%sT" % latch, dict(C="%sT" % latch, B="VBN", E="VSS", S="VSS"), "tail, 6x the 250 uA reference, so stage 1 locks at 63 GHz slow_hot", Nx=P["TAIL_NX"])
         s.add("npn", "Q%sD1" % latch, dict(C=neg, B=data[0], E="%sD" % latch, S="VSS"), "data pair")
         s.add("npn", "Q%sD2" % latch, dict(C=pos, B=data[1], E="%sD" % latch, S="VSS"))
         s.add("npn", "Q%sL1" % latch, dict(C=neg, B=pos, E="%sL" % latch, S="VSS"), "regenerative pair")
         s.add("npn", "Q%sL2" % latch, dict(C=pos, B=neg, E="%sL" % latch, S="VSS"))
-        s.add("rppd", "R%s1" % latch, dict(P="VDDT", M=pos), "250 ohm, 250 mV swing at 1 mA", w="1u", l=P["RL_L"])
+        s.add("rppd", "R%s1" % latch, dict(P="VDDT", M=pos), "190 ohm, 290 mV swing at 1.5 mA", w="1u", l=P["RL_L"])
         s.add("rppd", "R%s2" % latch, dict(P="VDDT", M=neg), w="1u", l=P["RL_L"])
         for node in (pos, neg):
             s.add("cpar", "CW%s" % node, dict(c0=node, c1="VSS"), C="2f")
@@ -42,19 +42,19 @@ def div_input():
     s = Sch("div_input", "Divider input coupling and bias")
     s.port("LOP", "LON", "IBDIV", "CKP", "CKN", "VBN", "VDDT", "VSS")
     s.note("IBDIV sinks 100 uA only in test mode, so every divider current stops with it.")
-    s.add("phv", "MI1", dict(S="VDDT", G="IBDIV", D="IBDIV", B="VDDT"), "input diode for the 100 uA sink", w="10u", l="1u", ng=2)
-    s.add("phv", "MI2", dict(S="VDDT", G="IBDIV", D="REFC", B="VDDT"), "2.5x copy, 250 uA reference", w="25u", l="1u", ng=5)
+    s.add("phv", "MI1", dict(S="VDDT", G="IBDIV", D="IBDIV", B="VDDT"), "input diode for the 100 uA sink, wide for a low VSG", w="40u", l="1u", ng=8)
+    s.add("phv", "MI2", dict(S="VDDT", G="IBDIV", D="REFC", B="VDDT"), "2.5x copy, 250 uA reference", w="100u", l="1u", ng=20)
     s.add("npn", "QREF", dict(C="REFC", B="VBN", E="VSS", S="VSS"), "reference, Nx 1 at 250 uA")
-    s.add("nhv", "MHELP", dict(D="VDDT", G="REFC", S="VBN", B="VSS"), "base-current helper, stands off VDDT", w="2u", l="0.5u")
+    s.add("nhv", "MHELP", dict(D="VDDT", G="REFC", S="VBN", B="VSS"), "base-current helper, stands off VDDT; wide, so REFC leaves MI2 0.6 V", w="10u", l="0.5u")
     s.add("rppd", "RHELP", dict(P="VBN", M="VSS"), "18 kohm, about 50 uA helper bias", w="0.5u", l="35u")
     s.add("rppd", "RREF", dict(P="VDDT", M="VREF"), "500 ohm, half the CML swing", w="1u", l="1.65u")
     s.add("npn", "QREFS", dict(C="VREF", B="VBN", E="VSS", S="VSS"), "250 uA through RREF")
     for side in ("P", "N"):
-        s.add("cmim", "CC" + side, dict(c0="LO" + side, c1="B" + side), "14 fF coupler, bottom plate on LO side", w=P["CC"], l=P["CC"])
+        s.add("cmim", "CC" + side, dict(c0="LO" + side, c1="B" + side), "38 fF coupler, bottom plate on LO side", w=P["CC"], l=P["CC"])
         s.add("cpar", "CWL" + side, dict(c0="LO" + side, c1="VSS"), C="1f")
         s.add("rppd", "RB" + side, dict(P="VREF", M="B" + side), "5 kohm base bias", w="0.5u", l="9.5u")
-        s.add("npn", "QF" + side, dict(C="VDDT", B="B" + side, E="CK" + side, S="VSS"), "input follower, bootstraps Cbe")
-        s.add("npn", "QF%sS" % side, dict(C="CK" + side, B="VBN", E="VSS", S="VSS"), "follower sink 0.5 mA", Nx=2)
+        s.add("npn", "QF" + side, dict(C="VDDT", B="B" + side, E="CK" + side, S="VSS"), "input follower, bootstraps Cbe", Nx=2)
+        s.add("npn", "QF%sS" % side, dict(C="CK" + side, B="VBN", E="VSS", S="VSS"), "follower sink 1 mA, gain 0.58 at 63 GHz slow_hot", Nx=4)
         s.add("cpar", "CWB" + side, dict(c0="B" + side, c1="VSS"), C="0.5f")
         s.add("cpar", "CWC" + side, dict(c0="CK" + side, c1="VSS"), C="3f")
     return s
