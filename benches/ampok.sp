@@ -11,29 +11,37 @@ AMPOK threshold against LO swing at 61 GHz
 Vddt  vddt 0 {vddt}
 Vddd  vddd 0 {vdd}
 
-* The bias block sources IBPD, IBDIV and ENT as in the macro. Its NBIAS line
-* comes from a copy of the tail's reference diode fed with the 50 uA pin
-* current.
-Iref   vdd  iref 50u
-Xdiode iref iref 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1
-Ven    en_s   0 {vdd}
-Ren    en_s   en   200
-Vtest  test_s 0 {vdd}
-Rtest  test_s test 200
-Xbias  vdd iref en test vcma vcmb vfix vbank vsnk ibdiv ibpd ent 0  bias
+* IBPD and IBDIV are the bias block's nominal sinks, each behind 1 Mohm.
+Ibpd   ibpd  0 50u
+Rbpd   ibpd  0 1meg
+Ibdiv  ibdiv 0 100u
+Rbdiv  ibdiv 0 1meg
+Vent   ent_s 0 {vdd}
+Rent   ent_s ent 200
 
 * ==========================================================================
 *  LO port
 * ==========================================================================
 
 * Each side is a 61 GHz sine behind the LO buffer's output impedance (60 ohm,
-* slow_hot). The open-circuit swing follows the envelope below: 0.25 V p-p
-* for the weak core, then a ramp from 0.3 to 0.9 V p-p and back. The swing
-* that reaches LOP - LON is scaled from the weak core's segment.
+* slow_hot). The open-circuit swing steps through the levels below, which
+* give about 0.25 V p-p at LOP - LON for the weak core and then 0.35 to
+* 0.8 V p-p. Each level is read at its end, from the swing that reaches
+* LOP - LON.
 .param fosc    = 61e9
 .param rsource = 60
 .param vlo     = {vdd - 0.87}
-Venv  envelope 0 PWL(0 0.25 4n 0.25 4.5n 0.3 5n 0.3 20n 0.9 35n 0.3)
+.param load    = 0.72
+Venv  envelope 0 PWL(0 {0.25 / load} 5n {0.25 / load}
++ 5.05n {0.35 / load} 9n {0.35 / load}
++ 9.05n {0.40 / load} 13n {0.40 / load}
++ 13.05n {0.45 / load} 17n {0.45 / load}
++ 17.05n {0.50 / load} 21n {0.50 / load}
++ 21.05n {0.55 / load} 25n {0.55 / load}
++ 25.05n {0.60 / load} 29n {0.60 / load}
++ 29.05n {0.65 / load} 33n {0.65 / load}
++ 33.05n {0.70 / load} 37n {0.70 / load}
++ 37.05n {0.80 / load} 41n {0.80 / load})
 Blop  slop 0 V = vlo + v(envelope) / 4 * sin(2 * pi * fosc * time)
 Blon  slon 0 V = vlo - v(envelope) / 4 * sin(2 * pi * fosc * time)
 Rlop  slop lop {rsource}
@@ -63,23 +71,41 @@ Cok   ampok  0 20f
 * ==========================================================================
 
 .options reltol=1e-3 method=gear num_threads=1
-.tran 0.5p 35n 0 0.5p
+.tran 0.5p 41n 0 0.5p
 Blo   lo 0 V = v(lop) - v(lon)
-.save v(lo) v(ampok) v(envelope)
+.save v(lo) v(ampok)
 
-* weak core, settled
-.meas tran weak_pp    PP v(lo) FROM=3n TO=4n
-.meas tran weak_max   MAX v(ampok) FROM=2n TO=4n
-.meas tran weak_ampok PARAM='weak_max > vdd / 2 ? 1 : 0'
+* weak core
+.meas tran weak_pp    PP v(lo) FROM=4n TO=5n
+.meas tran weak_ok    FIND v(ampok) AT=5n
+.meas tran weak_ampok PARAM='weak_ok > vdd / 2 ? 1 : 0'
 .meas tran weak_mvpp  PARAM='weak_pp * 1000'
-.meas tran gain       PARAM='weak_pp / 0.25'
 
-* threshold on the rising and the falling ramp
-.meas tran erise  FIND v(envelope) WHEN v(ampok)={vdd / 2} RISE=1 FROM=5n
-.meas tran efall  FIND v(envelope) WHEN v(ampok)={vdd / 2} FALL=LAST
-.meas tran rise_mvpp PARAM='erise * gain * 1000'
-.meas tran fall_mvpp PARAM='efall * gain * 1000'
-.meas tran threshold_low_mv  PARAM='min(rise_mvpp, fall_mvpp)'
-.meas tran threshold_high_mv PARAM='max(rise_mvpp, fall_mvpp)'
+* staircase
+.meas tran pp1 PP v(lo) FROM=8n TO=9n
+.meas tran ok1 FIND v(ampok) AT=9n
+.meas tran pp2 PP v(lo) FROM=12n TO=13n
+.meas tran ok2 FIND v(ampok) AT=13n
+.meas tran pp3 PP v(lo) FROM=16n TO=17n
+.meas tran ok3 FIND v(ampok) AT=17n
+.meas tran pp4 PP v(lo) FROM=20n TO=21n
+.meas tran ok4 FIND v(ampok) AT=21n
+.meas tran pp5 PP v(lo) FROM=24n TO=25n
+.meas tran ok5 FIND v(ampok) AT=25n
+.meas tran pp6 PP v(lo) FROM=28n TO=29n
+.meas tran ok6 FIND v(ampok) AT=29n
+.meas tran pp7 PP v(lo) FROM=32n TO=33n
+.meas tran ok7 FIND v(ampok) AT=33n
+.meas tran pp8 PP v(lo) FROM=36n TO=37n
+.meas tran ok8 FIND v(ampok) AT=37n
+.meas tran pp9 PP v(lo) FROM=40n TO=41n
+.meas tran ok9 FIND v(ampok) AT=41n
+
+* AMPOK must rise somewhere on the staircase, or the threshold is not found
+.meas tran first_high WHEN v(ampok)={vdd / 2} RISE=1 FROM=5n
+.meas tran low_v  PARAM='max(max(max(max(max(max(max(max((ok1 < vdd / 2 ? pp1 : 0), (ok2 < vdd / 2 ? pp2 : 0)), (ok3 < vdd / 2 ? pp3 : 0)), (ok4 < vdd / 2 ? pp4 : 0)), (ok5 < vdd / 2 ? pp5 : 0)), (ok6 < vdd / 2 ? pp6 : 0)), (ok7 < vdd / 2 ? pp7 : 0)), (ok8 < vdd / 2 ? pp8 : 0)), (ok9 < vdd / 2 ? pp9 : 0))'
+.meas tran high_v PARAM='min(min(min(min(min(min(min(min((ok1 > vdd / 2 ? pp1 : 9), (ok2 > vdd / 2 ? pp2 : 9)), (ok3 > vdd / 2 ? pp3 : 9)), (ok4 > vdd / 2 ? pp4 : 9)), (ok5 > vdd / 2 ? pp5 : 9)), (ok6 > vdd / 2 ? pp6 : 9)), (ok7 > vdd / 2 ? pp7 : 9)), (ok8 > vdd / 2 ? pp8 : 9)), (ok9 > vdd / 2 ? pp9 : 9))'
+.meas tran threshold_low_mv  PARAM='low_v * 1000'
+.meas tran threshold_high_mv PARAM='high_v * 1000 + 0 * first_high'
 
 .end

@@ -9,7 +9,7 @@ from sch import Sch
 from divider_leaves import inverter
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
-P = dict(CC="5u", RT_L="4.6u", HOLD="11.5u", RVB_L="11.3u")
+P = dict(CC="5u", RT_L="4.6u", HOLD="11.5u", RVB_L="11.3u", RX_L="29.8u", RXC_L="19.2u")
 
 
 def unit_sink(s, name, drain, reason="", units=1):
@@ -21,8 +21,10 @@ def peak_detector():
     s.port("LOP", "LON", "IBPD", "ENT", "AMP", "AMPREF", "AMPOK", "VDDT", "VDDD", "VSS")
     s.note("The detector and its replica carry equal currents, so V(AMP) - V(AMPREF)\n"
            "is the rectified LO level alone. RT shifts the detector down by the\n"
-           "AMPOK threshold (25 uA x 2.55 kohm, about 64 mV, 0.5 V p-p at LOP/LON).\n"
-           "The comparator reads the internal nodes, ahead of the slow 10 pF pins.")
+           "AMPOK threshold, Vbe x RT / 2 RX (about 62 mV, 0.5 V p-p at LOP/LON at tt).\n"
+           "The shift tracks the detector, as rppd cancels in the ratio and Vbe falls\n"
+           "with temperature.\n"
+           "The comparator reads the internal nodes, ahead of the 10 pF pins.")
 
     # bias from the 50 uA sink
     s.add("phv", "MB1", dict(S="VDDT", G="IBPD", D="IBPD", B="VDDT"), "input diode for the 50 uA sink", w="10u", l="1u", ng=2)
@@ -43,15 +45,24 @@ def peak_detector():
     s.add("cmim", "CHR", dict(c0="REP", c1="VSS"), w=P["HOLD"], l=P["HOLD"])
     unit_sink(s, "MSD", "DET")
     unit_sink(s, "MSR", "REP")
-    s.add("rppd", "RT", dict(P="DET", M="THR"), "2.55 kohm threshold shift", w="0.5u", l=P["RT_L"])
-    unit_sink(s, "MST", "THR")
-    unit_sink(s, "MSRT", "REP", "matches the RT current")
+    s.add("rppd", "RT", dict(P="DET", M="THR"), "2.48 kohm threshold shift", w="0.5u", l=P["RT_L"])
+
+    # threshold current, Vbe over an rppd
+    s.add("phv", "MBX", dict(S="VDDT", G="IBPD", D="XC", B="VDDT"), "50 uA into the Vbe reference", w="10u", l="1u", ng=2)
+    s.add("rppd", "RXC", dict(P="XC", M="XQ"), "10 kohm, keeps QX under 1.1 V Vce", w="0.5u", l=P["RXC_L"])
+    s.add("npn", "QX", dict(C="XQ", B="XB", E="VSS", S="VSS"), "Vbe at 50 uA")
+    s.add("rppd", "RX", dict(P="XB", M="VSS"), "15.4 kohm, Vbe/RX split over QY1 and QY2", w="0.5u", l=P["RX_L"])
+    s.add("npn", "QY1", dict(C="THR", B="XC", E="XB", S="VSS"), "25 uA through RT at tt")
+    s.add("npn", "QY2", dict(C="REP", B="XC", E="XB", S="VSS"), "matches the RT current on REP")
+    s.add("cmim", "CXC", dict(c0="XC", c1="VSS"), "100 fF, dominant pole of the Vbe loop", w="8u", l="8u")
 
     # pin followers
-    s.add("nhv", "MFA", dict(D="VDDT", G="DET", S="AMP", B="VSS"), "hv follower, an HBT here would see 2 V", w="4u", l="1u")
-    s.add("nhv", "MFR", dict(D="VDDT", G="REP", S="AMPREF", B="VSS"), w="4u", l="1u")
-    unit_sink(s, "MSA", "AMP", "50 uA pulls the 10 pF pin down", units=2)
-    unit_sink(s, "MSAR", "AMPREF", units=2)
+    s.add("nhv", "MCA", dict(D="VDDT", G="VDDT", S="KA", B="VSS"), "hv cascode, keeps the follower's Vce near 0.6 V", w="60u", l="0.45u", ng=6)
+    s.add("npn", "QFA", dict(C="KA", B="DET", E="AMP", S="VSS"), "HBT follower, gain near 1 without body effect")
+    s.add("nhv", "MCR", dict(D="VDDT", G="VDDT", S="KR", B="VSS"), w="60u", l="0.45u", ng=6)
+    s.add("npn", "QFR", dict(C="KR", B="REP", E="AMPREF", S="VSS"))
+    unit_sink(s, "MSA", "AMP", "0.5 mA, the 10 pF pin settles with 1.2 ns", units=20)
+    unit_sink(s, "MSAR", "AMPREF", units=20)
 
     # comparator
     s.add("npn", "QCA", dict(C="CA", B="THR", E="CE", S="VSS"), "comparator pair")
