@@ -5,9 +5,11 @@
 
 source [file join [file dirname [info script]] lib spice.tcl]
 
-# The level is averaged over two windows at the end of each run, and both
-# must agree within this many millivolts to count as settled.
-set settle_mv 1.0
+# The level is averaged over two 3 ns windows at the end of each run, and
+# both must agree within this many millivolts to count as settled. The core
+# itself still drifts by about 0.3 mV/ns at 24 ns (fast_cold), which sets
+# the limit.
+set settle_mv 1.5
 
 # ==========================================================================
 #  Deck
@@ -15,7 +17,7 @@ set settle_mv 1.0
 
 proc deck {iref} {
     set includes [spice::includes \
-        {bias lo_buffer peak_detector div_input cml_div2} {inductor}]
+        {bias lo_buffer peak_detector div_input} {inductor}]
     return [string map [list @INCLUDES@ $includes @IREF@ $iref] {
 @INCLUDES@
 
@@ -44,11 +46,11 @@ Xbuf   p n lop lon vsnk vdd 0                                lo_buffer
 * operating point is balanced.
 Ikick  p n PWL(0 0 10p 200u 20p 0)
 
-* loads on the LO port: mixer, divider input with its first stage
+* Loads on the LO port are the mixer and the divider input. The first CML
+* stage behind the divider input is left out, which saves 16 % of the run.
 Cmixp  lop 0 25f
 Cmixn  lon 0 25f
 Xin    lop lon ibdiv ck0p ck0n vbn vddt 0                    div_input
-Xcml1  ck0p ck0n ck1p ck1n vbn vddt 0                        cml_div2
 
 * peak detector and its pins
 Xpd    lop lon ibpd ent amp ampref ampok vddt vddd 0         peak_detector
@@ -60,13 +62,13 @@ Cok    ampok  0 20f
 
 * run
 .options reltol=1e-3 method=gear
-.tran 0.5p 20n 0 0.5p
+.tran 0.5p 24n 0 0.5p
 Blevel level 0 V = v(amp) - v(ampref)
 Blo    lo    0 V = v(lop) - v(lon)
 .save v(level) v(lo)
-.meas tran level_early AVG v(level) FROM=14n TO=17n
-.meas tran level_late  AVG v(level) FROM=17n TO=20n
-.meas tran swing       PP  v(lo)    FROM=19n TO=20n
+.meas tran level_early AVG v(level) FROM=18n TO=21n
+.meas tran level_late  AVG v(level) FROM=21n TO=24n
+.meas tran swing       PP  v(lo)    FROM=23n TO=24n
 }]
 }
 
@@ -85,6 +87,7 @@ foreach {label iref} {full 50u half 25u} {
         exit 1
     }
     dict set figures $label $late
+    dict set figures settle_$label [expr {abs($late - $early)}]
     dict set figures swing_$label [expr {1000.0 * [dict get $found swing]}]
 }
 
@@ -96,4 +99,6 @@ spice::figure level_full_mv  [dict get $figures full]
 spice::figure level_half_mv  [dict get $figures half]
 spice::figure swing_full_mvpp [dict get $figures swing_full]
 spice::figure swing_half_mvpp [dict get $figures swing_half]
+spice::figure settle_full_mv  [dict get $figures settle_full]
+spice::figure settle_half_mv  [dict get $figures settle_half]
 spice::figure drop_mv [expr {[dict get $figures full] - [dict get $figures half]}]

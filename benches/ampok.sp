@@ -31,7 +31,7 @@ Rent   ent_s ent 200
 .param fosc    = 61e9
 .param rsource = 60
 .param vlo     = {vdd - 0.87}
-.param load    = 0.72
+.param load    = 0.70
 Venv  envelope 0 PWL(0 {0.25 / load} 5n {0.25 / load}
 + 5.05n {0.35 / load} 9n {0.35 / load}
 + 9.05n {0.40 / load} 13n {0.40 / load}

@@ -61,8 +61,8 @@ Cok   ampok  0 20f
 * ==========================================================================
 
 * Four periods are timed from the second DIVOUT crossing, which comes at
-* most one period after the chain starts.
-.param tstop = {0.8n + 5.1 * 256 / fosc}
+* most one period after the CML chain starts (about 1.5 ns).
+.param tstop = {1.8n + 5 * 256 / fosc}
 .options reltol=1e-3 method=gear num_threads=1
 .tran 0.5p {tstop} 0 0.5p
 Blo   lo 0 V = v(lop) - v(lon)

@@ -9,7 +9,7 @@ from sch import Sch
 from divider_leaves import inverter
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
-P = dict(CC="5u", RT_L="4.6u", HOLD="11.5u", RVB_L="11.3u", RX_L="29.8u", RXC_L="19.2u")
+P = dict(CC="10u", RT_L="4.6u", HOLD="11.5u", RVB_L="11.3u", RX_L="27u", RXC_L="19.2u")
 
 
 def unit_sink(s, name, drain, reason="", units=1):
@@ -21,7 +21,7 @@ def peak_detector():
     s.port("LOP", "LON", "IBPD", "ENT", "AMP", "AMPREF", "AMPOK", "VDDT", "VDDD", "VSS")
     s.note("The detector and its replica carry equal currents, so V(AMP) - V(AMPREF)\n"
            "is the rectified LO level alone. RT shifts the detector down by the\n"
-           "AMPOK threshold, Vbe x RT / 2 RX (about 62 mV, 0.5 V p-p at LOP/LON at tt).\n"
+           "AMPOK threshold, Vbe x RT / 2 RX (about 68 mV, 0.5 V p-p at LOP/LON at tt).\n"
            "The shift tracks the detector, as rppd cancels in the ratio and Vbe falls\n"
            "with temperature.\n"
            "The comparator reads the internal nodes, ahead of the 10 pF pins.")
@@ -35,8 +35,8 @@ def peak_detector():
 
     # detector and replica
     for side in ("P", "N"):
-        s.add("cmim", "CC" + side, dict(c0="LO" + side, c1="D" + side), "38 fF coupler, over 9x the base load", w=P["CC"], l=P["CC"])
-        s.add("cpar", "CWL" + side, dict(c0="LO" + side, c1="VSS"), C="1f")
+        s.add("cmim", "CC" + side, dict(c0="LO" + side, c1="D" + side), "150 fF coupler, lifts the slow_hot drop from 46 to 52 mV", w=P["CC"], l=P["CC"])
+        s.add("cpar", "CWL" + side, dict(c0="LO" + side, c1="VSS"), "coupler bottom plate and wire, estimate", C="3f")
         s.add("rppd", "RD" + side, dict(P="VBIAS", M="D" + side), "5 kohm base bias", w="0.5u", l="9.5u")
         s.add("npn", "QD" + side, dict(C="VDDT", B="D" + side, E="DET", S="VSS"), "rectifier")
         s.add("rppd", "RR" + side, dict(P="VBIAS", M="R" + side), "replica base bias", w="0.5u", l="9.5u")
@@ -51,8 +51,8 @@ def peak_detector():
     s.add("phv", "MBX", dict(S="VDDT", G="IBPD", D="XC", B="VDDT"), "50 uA into the Vbe reference", w="10u", l="1u", ng=2)
     s.add("rppd", "RXC", dict(P="XC", M="XQ"), "10 kohm, keeps QX under 1.1 V Vce", w="0.5u", l=P["RXC_L"])
     s.add("npn", "QX", dict(C="XQ", B="XB", E="VSS", S="VSS"), "Vbe at 50 uA")
-    s.add("rppd", "RX", dict(P="XB", M="VSS"), "15.4 kohm, Vbe/RX split over QY1 and QY2", w="0.5u", l=P["RX_L"])
-    s.add("npn", "QY1", dict(C="THR", B="XC", E="XB", S="VSS"), "25 uA through RT at tt")
+    s.add("rppd", "RX", dict(P="XB", M="VSS"), "14 kohm, Vbe/RX split over QY1 and QY2", w="0.5u", l=P["RX_L"])
+    s.add("npn", "QY1", dict(C="THR", B="XC", E="XB", S="VSS"), "27.5 uA through RT at tt")
     s.add("npn", "QY2", dict(C="REP", B="XC", E="XB", S="VSS"), "matches the RT current on REP")
     s.add("cmim", "CXC", dict(c0="XC", c1="VSS"), "100 fF, dominant pole of the Vbe loop", w="8u", l="8u")
 
