@@ -9,7 +9,7 @@ source [file join [file dirname [info script]] lib osc.tcl]
 set step    0.5p
 set edge    0.5e-9
 set rise    50e-12
-set stops   {24e-9 64e-9}
+set stops   {12e-9 48e-9}
 set settled {2.0e-9 4.0e-9}
 set sample  1e-12
 

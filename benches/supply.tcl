@@ -12,7 +12,8 @@ set window {1.5e-9 3e-9}
 #  Deck
 # --------------------------------------------------------------------------
 # Every block is transistors. Pins are driven through resistors, the outputs
-# carry their datasheet loads, and VDDT sits at the corner's test rail.
+# carry their datasheet loads, and VDDT sits at the corner's test rail. IREF
+# comes from the tester, not from VDD, so it is not counted in the VDD current.
 
 proc macro {enable test} {
     set leaves {bias lo_buffer div_input cml_div2 cml2cmos cmos_div2 peak_detector}
@@ -20,7 +21,7 @@ proc macro {enable test} {
 Vdd    vdd    0 {vdd}
 Vddt   vddt   0 {vddt}
 Vddd   vddd   0 {vdd}
-Iref   vdd    iref 50u
+Iref   0      iref 50u
 Vtn    tdrive 0 0.6
 Rtn    tdrive vtune 1k
 Ven    edrive 0 $enable

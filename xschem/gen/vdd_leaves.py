@@ -135,7 +135,10 @@ sh.dev('cap_cmim', 'CF', ['NBIAS', 'VSS'], {'w': s['cf'], 'l': s['cf']}, 'gate f
 sh.dev('sg13_lv_nmos', 'MT', {'D': 'E', 'G': 'NBIAS', 'S': 'TS', 'B': 'VSS'},
        {'w': s['wu'], 'l': s['lu'], 'ng': 1, 'm': s['mt']}, 'tail, %d units, a few above 50 to make up the switch drop' % s['mt'])
 sh.dev('sg13_lv_nmos', 'MS', {'D': 'TS', 'G': 'EN', 'S': 'VSS', 'B': 'VSS'},
-       {'w': s['ws'], 'l': 0.13, 'ng': s['ngs']}, 'enable switch in the source, about 10 mV drop')
+       {'w': s['ws'], 'l': 0.13, 'ng': s['ngs']}, 'enable switch in the source, about 30 mV drop')
+sh.dev('sg13_lv_nmos', 'MC', {'D': 'EN', 'G': 'NBIAS', 'S': 'EN', 'B': 'VSS'},
+       {'w': s['wu'], 'l': s['lu'], 'ng': 1, 'm': s['mc']},
+       'charge dummy, %d tail units: its channel empties as EN rises and gives back the charge that MT draws from CF' % s['mc'])
 sh.dev('cparasitic', 'CW1', ['NBIAS', 'VSS'], {'c': 5}, WL)
 sh.write()
 
@@ -177,11 +180,16 @@ for out in ('VCMA', 'VCMB', 'VFIX', 'VBANK'):
     sh.dev('sg13_lv_pmos', 'MPC' + out, pw('K' + out, 'PCAS', out), {'w': 4, 'l': 0.3, 'ng': 1, 'm': o['m']}, 'cascode, holds the copy against VDD')
     sh.dev('rppd', 'R' + out, [out, 'VSS'], {'w': 0.5, 'l': o['rl']}, 'sets %s' % out)
     sh.dev('cap_cmim', 'CD' + out, [out, 'VSS'], {'w': 20, 'l': 20}, 'decoupling, keeps ripple off the bias line')
-# follower sink gate
+# follower sink gate, off with EN low
 sh.dev('sg13_lv_pmos', 'MPSNK', pw('VDD', 'PG', 'KSNK'), {'w': s['wp'], 'l': s['lp'], 'ng': 1, 'm': s['msnk']}, 'p units for the sink diode')
-sh.dev('sg13_lv_pmos', 'MPCSNK', pw('KSNK', 'PCAS', 'VSNK'), {'w': 4, 'l': 0.3, 'ng': 1, 'm': s['msnk']}, 'cascode')
+sh.dev('sg13_lv_pmos', 'MPSSNK', pw('KSNK', 'ENB', 'KSNKS'), {'w': 2, 'l': 0.13, 'ng': 1}, 'cuts the sink diode current with EN low')
+sh.dev('sg13_lv_pmos', 'MPCSNK', pw('KSNKS', 'PCAS', 'VSNK'), {'w': 4, 'l': 0.3, 'ng': 1, 'm': s['msnk']}, 'cascode')
 sh.dev('sg13_lv_nmos', 'MNSNK', nw('VSNK', 'VSNK', 'VSS'), {'w': s['wsnkd'], 'l': 0.13, 'ng': 1}, 'sink diode, same L as the follower sinks')
-sh.dev('cap_cmim', 'CDSNK', ['VSNK', 'VSS'], {'w': 20, 'l': 20}, 'decoupling')
+sh.dev('sg13_lv_nmos', 'MNSOFF', nw('VSNK', 'ENB', 'VSS'), {'w': 1, 'l': 0.13, 'ng': 1}, 'holds the follower sinks off with EN low')
+sh.dev('cap_cmim', 'CDSNK', ['VSNK', 'VSS'], {'w': s['cdsnk'], 'l': s['cdsnk']}, 'decoupling, small so that VSNK rises soon after EN')
+# enable inverter
+sh.dev('sg13_lv_pmos', 'MPE', pw('VDD', 'EN', 'ENB'), {'w': 1, 'l': 0.13, 'ng': 1}, 'inverter')
+sh.dev('sg13_lv_nmos', 'MNE', nw('ENB', 'EN', 'VSS'), {'w': 0.5, 'l': 0.13, 'ng': 1}, 'inverter')
 # enable logic
 sh.dev('sg13_lv_pmos', 'MPA', pw('VDD', 'EN', 'ENTB'), {'w': 1, 'l': 0.13, 'ng': 1}, 'NAND')
 sh.dev('sg13_lv_pmos', 'MPB', pw('VDD', 'TEST', 'ENTB'), {'w': 1, 'l': 0.13, 'ng': 1}, 'NAND')
