@@ -182,10 +182,10 @@ for out in ('VCMA', 'VCMB', 'VFIX', 'VBANK'):
     sh.dev('cap_cmim', 'CD' + out, [out, 'VSS'], {'w': 20, 'l': 20}, 'decoupling, keeps ripple off the bias line')
 # follower sink gate, off with EN low
 sh.dev('sg13_lv_pmos', 'MPSNK', pw('VDD', 'PG', 'KSNK'), {'w': s['wp'], 'l': s['lp'], 'ng': 1, 'm': s['msnk']}, 'p units for the sink diode')
-sh.dev('sg13_lv_pmos', 'MPSSNK', pw('KSNK', 'ENB', 'KSNKS'), {'w': 2, 'l': 0.13, 'ng': 1}, 'cuts the sink diode current with EN low')
-sh.dev('sg13_lv_pmos', 'MPCSNK', pw('KSNKS', 'PCAS', 'VSNK'), {'w': 4, 'l': 0.3, 'ng': 1, 'm': s['msnk']}, 'cascode')
+sh.dev('sg13_lv_pmos', 'MPCSNK', pw('KSNK', 'PCAS', 'VSNK'), {'w': 4, 'l': 0.3, 'ng': 1, 'm': s['msnk']}, 'cascode')
 sh.dev('sg13_lv_nmos', 'MNSNK', nw('VSNK', 'VSNK', 'VSS'), {'w': s['wsnkd'], 'l': 0.13, 'ng': 1}, 'sink diode, same L as the follower sinks')
-sh.dev('sg13_lv_nmos', 'MNSOFF', nw('VSNK', 'ENB', 'VSS'), {'w': 1, 'l': 0.13, 'ng': 1}, 'holds the follower sinks off with EN low')
+sh.dev('sg13_lv_nmos', 'MNSOFF', nw('VSNK', 'ENB', 'VSS'), {'w': 2, 'l': 0.13, 'ng': 1},
+       'holds the follower sinks off with EN low; the p units keep running so that VSNK is back within 2 ns')
 sh.dev('cap_cmim', 'CDSNK', ['VSNK', 'VSS'], {'w': s['cdsnk'], 'l': s['cdsnk']}, 'decoupling, small so that VSNK rises soon after EN')
 # enable inverter
 sh.dev('sg13_lv_pmos', 'MPE', pw('VDD', 'EN', 'ENB'), {'w': 1, 'l': 0.13, 'ng': 1}, 'inverter')
