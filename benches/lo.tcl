@@ -42,10 +42,27 @@ proc osc::body {code vtune {options {}}} {
 #  Search and swing
 # --------------------------------------------------------------------------
 
+# A target outside every band has no swing to judge, so the bench fails, and
+# prints the swing at the nearest band end first for the record.
+proc nearest {message options} {
+    global target
+    if {![regexp {code (\d) spans ([0-9.]+) to ([0-9.]+) GHz} $message -> code low high]} {
+        return
+    }
+    set vtune [expr {$target > $high * 1e9 ? 0.1 : 1.1}]
+    lassign [osc::run lo_nearest $code $vtune $options] frequency tank swing
+    puts [format "nearest band end: code %d, VTUNE %.1f V, %.3f GHz, swing %.1f mV p-p" \
+        $code $vtune [expr {$frequency / 1e9}] [expr {$swing * 1e3}]]
+}
+
 # The search ends with a run at the VTUNE it returns, and that run's records
 # are read back here; their frequency is checked against the search.
-set options [dict create extra $taps stop_time 1.6e-9]
-lassign [osc::search $target $options 7] code vtune found
+set options [dict create extra $taps stop_time 1.3e-9]
+if {[catch {osc::search $target $options 6} result]} {
+    nearest $result $options
+    error "lo: $result"
+}
+lassign $result code vtune found
 
 set directory [spice::env SIGNOFF_DIR]
 set tank [measure::read_record [file join $directory tank.txt]]
