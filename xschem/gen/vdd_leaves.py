@@ -162,27 +162,41 @@ sh = Sheet('bias', ['VDD', 'NBIAS', 'EN', 'TEST', 'VCMA', 'VCMB', 'VFIX', 'VBANK
 wu, lu = S['tail']['wu'], S['tail']['lu']
 nw = lambda d, g, sr: {'D': d, 'G': g, 'S': sr, 'B': 'VSS'}
 pw = lambda sr, g, d, b='VDD': {'S': sr, 'G': g, 'D': d, 'B': b}
-# cascode gate for the n copies
-sh.dev('rppd', 'RNC', ['VDD', 'NCAS'], {'w': 0.5, 'l': s['rncl']}, 'feeds the n cascode diode, VDD term reaches outputs only through ro')
-sh.dev('sg13_lv_nmos', 'MNC', nw('NCAS', 'NCAS', 'VSS'), {'w': 0.5, 'l': 2, 'ng': 1}, 'n cascode gate diode, weak W/L sets headroom')
-# p mirror gate
-sh.dev('sg13_lv_nmos', 'MN0', nw('N0', 'NBIAS', 'VSS'), {'w': wu, 'l': lu, 'ng': 1, 'm': s['m0']}, 'tail unit copy, sets the p mirror current')
-sh.dev('sg13_lv_nmos', 'MN0C', nw('PG', 'NCAS', 'N0'), {'w': 4, 'l': 0.3, 'ng': 1}, 'cascode')
-sh.dev('sg13_lv_pmos', 'MP0', pw('VDD', 'PG', 'PG'), {'w': s['wp'], 'l': s['lp'], 'ng': 1, 'm': s['m0']}, 'p mirror diode')
+punit = {'w': s['wp'], 'l': s['lp'], 'ng': s['ngp']}
+pcas = {'w': s['wpc'], 'l': s['lpc'], 'ng': s['ngpc']}
+# reference branch, IREF copy into the p mirror
+sh.dev('sg13_lv_nmos', 'MN0', nw('N0', 'NBIAS', 'VSS'), {'w': wu, 'l': lu, 'ng': 1}, 'tail unit copy, sets the p mirror current')
+sh.dev('sg13_lv_nmos', 'MN0C', nw('PG', 'NCAS', 'N0'), {'w': s['wnc'], 'l': s['lnc'], 'ng': 1},
+       'regulated cascode, wide for a low drop above N0')
+sh.dev('sg13_lv_pmos', 'MP0C', pw('K0', 'PCAS', 'PG'), pcas, 'cascode, same as the output cascodes so that K0 tracks every K')
+sh.dev('sg13_lv_pmos', 'MP0', pw('VDD', 'PG', 'K0'), punit,
+       'p unit, L=%g for low gds, wide to keep PG above the n stack at 1.14 V' % s['lp'])
+# cascode regulation
+sh.dev('sg13_lv_nmos', 'MNR', nw('NCAS', 'N0', 'VSS'), {'w': s['wnr'], 'l': lu, 'ng': 1},
+       'holds N0 at its own VGS, wide to keep N0 low; its gain holds MN0 against VDD')
+sh.dev('sg13_lv_pmos', 'MPR', pw('VDD', 'PG', 'NCAS'), {'w': s['wpr'], 'l': s['lpr'], 'ng': s['ngr']},
+       'load of MNR, long L so that VDD barely moves its current')
+# start-up
+sh.dev('sg13_lv_pmos', 'MPS', pw('VDD', 'PG', 'SU'), {'w': s['wp'] / 4, 'l': s['lp'], 'ng': s['ngp'] // 4},
+       'start-up sense, a quarter p unit, pulls SU high once the mirror runs')
+sh.dev('sg13_lv_nmos', 'MNS', nw('SU', 'NBIAS', 'VSS'), {'w': s['wst'], 'l': s['lst'], 'ng': 1},
+       'start-up pull-down, weak and long, well below the sense current at every corner')
+sh.dev('sg13_lv_pmos', 'MST', pw('VDD', 'SU', 'NCAS'), {'w': s['wst'], 'l': lu, 'ng': 1},
+       'start-up kick into NCAS, off while the mirror runs')
 # p cascode gate
-sh.dev('sg13_lv_nmos', 'MN1', nw('N1', 'NBIAS', 'VSS'), {'w': wu, 'l': lu, 'ng': 1}, 'tail unit copy')
-sh.dev('sg13_lv_nmos', 'MN1C', nw('PCAS', 'NCAS', 'N1'), {'w': 4, 'l': 0.3, 'ng': 1}, 'cascode')
-sh.dev('sg13_lv_pmos', 'MPC', pw('VDD', 'PCAS', 'PCAS'), {'w': 0.5, 'l': 2, 'ng': 1}, 'p cascode gate diode, weak W/L tracks VDD')
+sh.dev('sg13_lv_nmos', 'MN1', nw('PCAS', 'NBIAS', 'VSS'), {'w': wu, 'l': lu, 'ng': 1}, 'tail unit copy')
+sh.dev('sg13_lv_pmos', 'MPD', pw('VDD', 'PCAS', 'PCAS'), {'w': s['wpd'], 'l': s['lpc'], 'ng': 1},
+       'p cascode gate diode, W/%g of the cascode for the drop across each p unit' % (s['wpc'] / s['wpd']))
 # outputs into rppd
 for out in ('VCMA', 'VCMB', 'VFIX', 'VBANK'):
     o = s['out'][out]
-    sh.dev('sg13_lv_pmos', 'MP' + out, pw('VDD', 'PG', 'K' + out), {'w': s['wp'], 'l': s['lp'], 'ng': 1, 'm': o['m']}, '%d p units' % o['m'])
-    sh.dev('sg13_lv_pmos', 'MPC' + out, pw('K' + out, 'PCAS', out), {'w': 4, 'l': 0.3, 'ng': 1, 'm': o['m']}, 'cascode, holds the copy against VDD')
+    sh.dev('sg13_lv_pmos', 'MP' + out, pw('VDD', 'PG', 'K' + out), dict(punit, m=o['m']), '%d p units' % o['m'])
+    sh.dev('sg13_lv_pmos', 'MPC' + out, pw('K' + out, 'PCAS', out), dict(pcas, m=o['m']), 'cascode, holds the copy against VDD')
     sh.dev('rppd', 'R' + out, [out, 'VSS'], {'w': 0.5, 'l': o['rl']}, 'sets %s' % out)
     sh.dev('cap_cmim', 'CD' + out, [out, 'VSS'], {'w': 20, 'l': 20}, 'decoupling, keeps ripple off the bias line')
 # follower sink gate, off with EN low
-sh.dev('sg13_lv_pmos', 'MPSNK', pw('VDD', 'PG', 'KSNK'), {'w': s['wp'], 'l': s['lp'], 'ng': 1, 'm': s['msnk']}, 'p units for the sink diode')
-sh.dev('sg13_lv_pmos', 'MPCSNK', pw('KSNK', 'PCAS', 'VSNK'), {'w': 4, 'l': 0.3, 'ng': 1, 'm': s['msnk']}, 'cascode')
+sh.dev('sg13_lv_pmos', 'MPSNK', pw('VDD', 'PG', 'KSNK'), dict(punit, m=s['msnk']), 'p units for the sink diode')
+sh.dev('sg13_lv_pmos', 'MPCSNK', pw('KSNK', 'PCAS', 'VSNK'), dict(pcas, m=s['msnk']), 'cascode')
 sh.dev('sg13_lv_nmos', 'MNSNK', nw('VSNK', 'VSNK', 'VSS'), {'w': s['wsnkd'], 'l': 0.13, 'ng': 1}, 'sink diode, same L as the follower sinks')
 sh.dev('sg13_lv_nmos', 'MNSOFF', nw('VSNK', 'ENB', 'VSS'), {'w': 2, 'l': 0.13, 'ng': 1},
        'holds the follower sinks off with EN low; the p units keep running so that VSNK is back within 2 ns')
@@ -198,7 +212,7 @@ sh.dev('sg13_lv_nmos', 'MNB', nw('NX', 'TEST', 'VSS'), {'w': 1, 'l': 0.13, 'ng':
 sh.dev('sg13_lv_pmos', 'MPI', pw('VDD', 'ENTB', 'ENT'), {'w': 2, 'l': 0.13, 'ng': 1}, 'inverter, drives about 10 fF')
 sh.dev('sg13_lv_nmos', 'MNI', nw('ENT', 'ENTB', 'VSS'), {'w': 1, 'l': 0.13, 'ng': 1}, 'inverter')
 # test-path sinks
-sh.dev('sg13_lv_pmos', 'MPT', pw('VDD', 'PG', 'KT'), {'w': s['wp'], 'l': s['lp'], 'ng': 1, 'm': 1}, 'one p unit, 50 uA for the hv diode')
+sh.dev('sg13_lv_pmos', 'MPT', pw('VDD', 'PG', 'KT'), punit, 'one p unit, 50 uA for the hv diode')
 sh.dev('sg13_lv_pmos', 'MPTS', pw('KT', 'ENTB', 'HG'), {'w': 2, 'l': 0.13, 'ng': 1}, 'gates the diode current with ENT')
 sh.dev('sg13_hv_nmos', 'MHD', nw('HG', 'HG', 'VSS'), {'w': s['whv'], 'l': 0.45, 'ng': 1}, 'hv diode, matched to the sinks')
 sh.dev('sg13_lv_nmos', 'MHOFF', nw('HG', 'ENTB', 'VSS'), {'w': 1, 'l': 0.13, 'ng': 1}, 'holds the sinks off when ENT is low')
