@@ -184,9 +184,9 @@ sh.dev('sg13_lv_nmos', 'MNS', nw('SU', 'NBIAS', 'VSS'), {'w': s['wst'], 'l': s['
 sh.dev('sg13_lv_pmos', 'MST', pw('VDD', 'SU', 'NCAS'), {'w': s['wst'], 'l': lu, 'ng': 1},
        'start-up kick into NCAS, off while the mirror runs')
 # p cascode gate
-sh.dev('sg13_lv_nmos', 'MN1', nw('PCAS', 'NBIAS', 'VSS'), {'w': wu, 'l': lu, 'ng': 1}, 'tail unit copy')
+sh.dev('sg13_lv_nmos', 'MN1', nw('PCAS', 'NBIAS', 'VSS'), {'w': wu / 4, 'l': lu, 'ng': 1}, 'quarter tail unit copy, PCAS drives gates only')
 sh.dev('sg13_lv_pmos', 'MPD', pw('VDD', 'PCAS', 'PCAS'), {'w': s['wpd'], 'l': s['lpc'], 'ng': 1},
-       'p cascode gate diode, W/%g of the cascode for the drop across each p unit' % (s['wpc'] / s['wpd']))
+       'p cascode gate diode at a quarter current, leaves about 0.3 V across each p unit')
 # outputs into rppd
 for out in ('VCMA', 'VCMB', 'VFIX', 'VBANK'):
     o = s['out'][out]
