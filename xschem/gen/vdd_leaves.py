@@ -212,7 +212,9 @@ sh.dev('sg13_lv_nmos', 'MNB', nw('NX', 'TEST', 'VSS'), {'w': 1, 'l': 0.13, 'ng':
 sh.dev('sg13_lv_pmos', 'MPI', pw('VDD', 'ENTB', 'ENT'), {'w': 2, 'l': 0.13, 'ng': 1}, 'inverter, drives about 10 fF')
 sh.dev('sg13_lv_nmos', 'MNI', nw('ENT', 'ENTB', 'VSS'), {'w': 1, 'l': 0.13, 'ng': 1}, 'inverter')
 # test-path sinks
-sh.dev('sg13_lv_pmos', 'MPT', pw('VDD', 'PG', 'KT'), punit, 'one p unit, 50 uA for the hv diode')
+sh.dev('sg13_lv_pmos', 'MPT', pw('VDD', 'PG', 'KT0'), {'w': s['wpt'], 'l': s['lp'], 'ng': s['ngpt']},
+       '%d of %d unit fingers at %g um, about 40 uA, so that the hv sinks give 91 and 46 uA at tt' % (s['ngpt'], s['ngp'], s['wpt'] / s['ngpt']))
+sh.dev('sg13_lv_pmos', 'MPCT', pw('KT0', 'PCAS', 'KT'), pcas, 'cascode, keeps the unit at the reference drop')
 sh.dev('sg13_lv_pmos', 'MPTS', pw('KT', 'ENTB', 'HG'), {'w': 2, 'l': 0.13, 'ng': 1}, 'gates the diode current with ENT')
 sh.dev('sg13_hv_nmos', 'MHD', nw('HG', 'HG', 'VSS'), {'w': s['whv'], 'l': 0.45, 'ng': 1}, 'hv diode, matched to the sinks')
 sh.dev('sg13_lv_nmos', 'MHOFF', nw('HG', 'ENTB', 'VSS'), {'w': 1, 'l': 0.13, 'ng': 1}, 'holds the sinks off when ENT is low')
