@@ -162,6 +162,8 @@ sh = Sheet('bias', ['VDD', 'NBIAS', 'EN', 'TEST', 'VCMA', 'VCMB', 'VFIX', 'VBANK
 wu, lu = S['tail']['wu'], S['tail']['lu']
 nw = lambda d, g, sr: {'D': d, 'G': g, 'S': sr, 'B': 'VSS'}
 pw = lambda sr, g, d, b='VDD': {'S': sr, 'G': g, 'D': d, 'B': b}
+# Wide p devices are split into fingers of 8 um or less, because the kit's
+# model gives a single finger of 32 um or more a VSG over 0.1 V higher.
 punit = {'w': s['wp'], 'l': s['lp'], 'ng': s['ngp']}
 pcas = {'w': s['wpc'], 'l': s['lpc'], 'ng': s['ngpc']}
 # reference branch, IREF copy into the p mirror
@@ -173,9 +175,9 @@ sh.dev('sg13_lv_pmos', 'MP0', pw('VDD', 'PG', 'K0'), punit,
        'p unit, L=%g for low gds, wide to keep PG above the n stack at 1.14 V' % s['lp'])
 # cascode regulation
 sh.dev('sg13_lv_nmos', 'MNR', nw('NCAS', 'N0', 'VSS'), {'w': s['wnr'], 'l': lu, 'ng': 1},
-       'holds N0 at its own VGS, wide to keep N0 low; its gain holds MN0 against VDD')
+       'holds N0 at its own VGS near 3 uA, low enough for the stack at 1.14 V, and its gain holds MN0 against VDD')
 sh.dev('sg13_lv_pmos', 'MPR', pw('VDD', 'PG', 'NCAS'), {'w': s['wpr'], 'l': s['lpr'], 'ng': s['ngr']},
-       'load of MNR, long L so that VDD barely moves its current')
+       'load of MNR, about 3 uA, long L so that VDD barely moves its current')
 # start-up
 sh.dev('sg13_lv_pmos', 'MPS', pw('VDD', 'PG', 'SU'), {'w': s['wp'] / 4, 'l': s['lp'], 'ng': s['ngp'] // 4},
        'start-up sense, a quarter p unit, pulls SU high once the mirror runs')
@@ -186,7 +188,7 @@ sh.dev('sg13_lv_pmos', 'MST', pw('VDD', 'SU', 'NCAS'), {'w': s['wst'], 'l': lu, 
 # p cascode gate
 sh.dev('sg13_lv_nmos', 'MN1', nw('PCAS', 'NBIAS', 'VSS'), {'w': wu / 4, 'l': lu, 'ng': 1}, 'quarter tail unit copy, PCAS drives gates only')
 sh.dev('sg13_lv_pmos', 'MPD', pw('VDD', 'PCAS', 'PCAS'), {'w': s['wpd'], 'l': s['lpc'], 'ng': 1},
-       'p cascode gate diode at a quarter current, leaves about 0.3 V across each p unit')
+       'p cascode gate diode at a quarter current, leaves 0.2 V or more across each p unit')
 # outputs into rppd
 for out in ('VCMA', 'VCMB', 'VFIX', 'VBANK'):
     o = s['out'][out]
@@ -197,7 +199,8 @@ for out in ('VCMA', 'VCMB', 'VFIX', 'VBANK'):
 # follower sink gate, off with EN low
 sh.dev('sg13_lv_pmos', 'MPSNK', pw('VDD', 'PG', 'KSNK'), dict(punit, m=s['msnk']), 'p units for the sink diode')
 sh.dev('sg13_lv_pmos', 'MPCSNK', pw('KSNK', 'PCAS', 'VSNK'), dict(pcas, m=s['msnk']), 'cascode')
-sh.dev('sg13_lv_nmos', 'MNSNK', nw('VSNK', 'VSNK', 'VSS'), {'w': s['wsnkd'], 'l': 0.13, 'ng': 1}, 'sink diode, same L as the follower sinks')
+sh.dev('sg13_lv_nmos', 'MNSNK', nw('VSNK', 'VSNK', 'VSS'), {'w': s['wsnkd'], 'l': 0.13, 'ng': 1},
+       'sink diode, same L as the follower sinks, W sets VSNK to 0.85 V at tt')
 sh.dev('sg13_lv_nmos', 'MNSOFF', nw('VSNK', 'ENB', 'VSS'), {'w': 2, 'l': 0.13, 'ng': 1},
        'holds the follower sinks off with EN low; the p units keep running so that VSNK is back within 2 ns')
 sh.dev('cap_cmim', 'CDSNK', ['VSNK', 'VSS'], {'w': s['cdsnk'], 'l': s['cdsnk']}, 'decoupling, small so that VSNK rises soon after EN')
@@ -213,7 +216,7 @@ sh.dev('sg13_lv_pmos', 'MPI', pw('VDD', 'ENTB', 'ENT'), {'w': 2, 'l': 0.13, 'ng'
 sh.dev('sg13_lv_nmos', 'MNI', nw('ENT', 'ENTB', 'VSS'), {'w': 1, 'l': 0.13, 'ng': 1}, 'inverter')
 # test-path sinks
 sh.dev('sg13_lv_pmos', 'MPT', pw('VDD', 'PG', 'KT0'), {'w': s['wpt'], 'l': s['lp'], 'ng': s['ngpt']},
-       '%d of %d unit fingers at %g um, about 40 uA, so that the hv sinks give 91 and 46 uA at tt' % (s['ngpt'], s['ngp'], s['wpt'] / s['ngpt']))
+       '%d fingers against the unit\'s %d, about 40 uA, so that the hv sinks give 91 and 46 uA at tt' % (s['ngpt'], s['ngp']))
 sh.dev('sg13_lv_pmos', 'MPCT', pw('KT0', 'PCAS', 'KT'), pcas, 'cascode, keeps the unit at the reference drop')
 sh.dev('sg13_lv_pmos', 'MPTS', pw('KT', 'ENTB', 'HG'), {'w': 2, 'l': 0.13, 'ng': 1}, 'gates the diode current with ENT')
 sh.dev('sg13_hv_nmos', 'MHD', nw('HG', 'HG', 'VSS'), {'w': s['whv'], 'l': 0.45, 'ng': 1}, 'hv diode, matched to the sinks')
