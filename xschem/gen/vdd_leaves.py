@@ -162,7 +162,7 @@ sh = Sheet('bias', ['VDD', 'NBIAS', 'EN', 'TEST', 'VCMA', 'VCMB', 'VFIX', 'VBANK
 wu, lu = S['tail']['wu'], S['tail']['lu']
 nw = lambda d, g, sr: {'D': d, 'G': g, 'S': sr, 'B': 'VSS'}
 pw = lambda sr, g, d, b='VDD': {'S': sr, 'G': g, 'D': d, 'B': b}
-# Wide p devices are split into fingers of 8 um or less, because the kit's
+# Wide p devices are split into fingers of about 8 um, because the kit's
 # model gives a single finger of 32 um or more a VSG over 0.1 V higher.
 punit = {'w': s['wp'], 'l': s['lp'], 'ng': s['ngp']}
 pcas = {'w': s['wpc'], 'l': s['lpc'], 'ng': s['ngpc']}
@@ -179,8 +179,8 @@ sh.dev('sg13_lv_nmos', 'MNR', nw('NCAS', 'N0', 'VSS'), {'w': s['wnr'], 'l': lu, 
 sh.dev('sg13_lv_pmos', 'MPR', pw('VDD', 'PG', 'NCAS'), {'w': s['wpr'], 'l': s['lpr'], 'ng': s['ngr']},
        'load of MNR, about 3 uA, long L so that VDD barely moves its current')
 # start-up
-sh.dev('sg13_lv_pmos', 'MPS', pw('VDD', 'PG', 'SU'), {'w': s['wp'] / 4, 'l': s['lp'], 'ng': s['ngp'] // 4},
-       'start-up sense, a quarter p unit, pulls SU high once the mirror runs')
+sh.dev('sg13_lv_pmos', 'MPS', pw('VDD', 'PG', 'SU'), {'w': 2 * s['wp'] / s['ngp'], 'l': s['lp'], 'ng': 2},
+       'start-up sense, two unit fingers, pulls SU high once the mirror runs')
 sh.dev('sg13_lv_nmos', 'MNS', nw('SU', 'NBIAS', 'VSS'), {'w': s['wst'], 'l': s['lst'], 'ng': 1},
        'start-up pull-down, weak and long, well below the sense current at every corner')
 sh.dev('sg13_lv_pmos', 'MST', pw('VDD', 'SU', 'NCAS'), {'w': s['wst'], 'l': lu, 'ng': 1},
@@ -216,7 +216,7 @@ sh.dev('sg13_lv_pmos', 'MPI', pw('VDD', 'ENTB', 'ENT'), {'w': 2, 'l': 0.13, 'ng'
 sh.dev('sg13_lv_nmos', 'MNI', nw('ENT', 'ENTB', 'VSS'), {'w': 1, 'l': 0.13, 'ng': 1}, 'inverter')
 # test-path sinks
 sh.dev('sg13_lv_pmos', 'MPT', pw('VDD', 'PG', 'KT0'), {'w': s['wpt'], 'l': s['lp'], 'ng': s['ngpt']},
-       '%d fingers against the unit\'s %d, about 40 uA, so that the hv sinks give 91 and 46 uA at tt' % (s['ngpt'], s['ngp']))
+       'unit L, W trimmed so that the hv sinks give 91 and 46 uA at tt')
 sh.dev('sg13_lv_pmos', 'MPCT', pw('KT0', 'PCAS', 'KT'), pcas, 'cascode, keeps the unit at the reference drop')
 sh.dev('sg13_lv_pmos', 'MPTS', pw('KT', 'ENTB', 'HG'), {'w': 2, 'l': 0.13, 'ng': 1}, 'gates the diode current with ENT')
 sh.dev('sg13_hv_nmos', 'MHD', nw('HG', 'HG', 'VSS'), {'w': s['whv'], 'l': 0.45, 'ng': 1}, 'hv diode, matched to the sinks')
