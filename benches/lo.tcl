@@ -57,8 +57,8 @@ proc nearest {message options} {
 
 # The search ends with a run at the VTUNE it returns, and that run's records
 # are read back here; their frequency is checked against the search.
-set options [dict create extra $taps stop_time 1.3e-9]
-if {[catch {osc::search $target $options 6} result]} {
+set options [dict create extra $taps stop_time 1.25e-9]
+if {[catch {osc::search $target $options 5} result]} {
     nearest $result $options
     error "lo: $result"
 }

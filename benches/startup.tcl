@@ -75,6 +75,8 @@ puts [format "noise current %.3g A/rtHz at 61 GHz, sigma %.3g uA" $density [expr
 # --------------------------------------------------------------------------
 #  Settled amplitude
 # --------------------------------------------------------------------------
+# This run starts from the enabled operating point, so the tail and bias are
+# already at their final levels and only the tank has to grow.
 
 set record [transient startup_settled {{vdd}} $sigma [lindex $settled 1]]
 set final [measure::amplitude $record {*}$settled]
@@ -90,12 +92,16 @@ set t0 [expr {$edge + 0.5 * $rise}]
 # A slow start gets one longer run, so that its figure is still printed.
 foreach stop $stops {
     set record [transient startup_step $drive $sigma $stop]
-    if {![catch {measure::t90 $record $t0 $final} t90]} {
+    set status [catch {measure::t90 $record $t0 $final} t90]
+    if {!$status} {
         break
+    }
+    if {![string match "*envelope ends below*" $t90]} {
+        error "startup: $t90"
     }
     puts "no 90 % crossing within [expr {$stop * 1e9}] ns"
 }
-if {![string is double -strict $t90]} {
+if {$status} {
     error "startup: $t90"
 }
 spice::figure t90_ns [expr {$t90 * 1e9}] %.3f

@@ -133,7 +133,7 @@ sh.dev('sg13_lv_nmos', 'MD', {'D': 'IREF', 'G': 'IREF', 'S': 'VSS', 'B': 'VSS'},
 sh.dev('rppd', 'RF', ['IREF', 'NBIAS'], {'w': 0.5, 'l': s['rfl']}, 'gate filter R')
 sh.dev('cap_cmim', 'CF', ['NBIAS', 'VSS'], {'w': s['cf'], 'l': s['cf']}, 'gate filter C, large against the tail channel charge')
 sh.dev('sg13_lv_nmos', 'MT', {'D': 'E', 'G': 'NBIAS', 'S': 'TS', 'B': 'VSS'},
-       {'w': s['wu'], 'l': s['lu'], 'ng': 1, 'm': s['mt']}, 'tail, %d units, a few above 50 to make up the switch drop' % s['mt'])
+       {'w': s['wu'], 'l': s['lu'], 'ng': 1, 'm': s['mt']}, 'tail, %d units, about 1.9 mA at tt after the switch drop' % s['mt'])
 sh.dev('sg13_lv_nmos', 'MS', {'D': 'TS', 'G': 'EN', 'S': 'VSS', 'B': 'VSS'},
        {'w': s['ws'], 'l': 0.13, 'ng': s['ngs']}, 'enable switch in the source, about 30 mV drop')
 sh.dev('sg13_lv_nmos', 'MC', {'D': 'EN', 'G': 'NBIAS', 'S': 'EN', 'B': 'VSS'},
