@@ -27,10 +27,11 @@ Rent   ent_s ent 200
 
 * Each side is a sine behind the LO buffer's output impedance (60 ohm at
 * 61 GHz, slow_hot, from an AC run of the follower on the tank's loss
-* resistance). The EMF is raised over the loaded divider by the load's
-* RC so that LOP - LON swings 0.4 V p-p.
+* resistance). The EMF is raised by the RC of the source and the loaded port
+* (cload, an estimate), so that LOP - LON swings at least 0.4 V p-p, which
+* input_mvpp reports.
 .param rsource = 60
-.param cload   = 42f
+.param cload   = 46f
 .param vlo     = {vdd - 0.87}
 .param wrc     = {6.2832 * fosc * rsource * cload}
 .param emf     = {0.1 * sqrt(1 + wrc * wrc)}
