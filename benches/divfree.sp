@@ -26,8 +26,8 @@ Rent   ent_s ent 200
 * ==========================================================================
 
 * Both sides sit at the follower's DC level behind its output impedance. A
-* 40 mV differential step at the start, through the couplers, sets the
-* balanced latches off their symmetric operating point.
+* 40 mV differential step at the start, through the couplers, disturbs the
+* first stage, which otherwise starts on its balanced operating point.
 .param rsource = 60
 .param vlo     = {vdd - 0.87}
 Vlop  slop 0 PWL(0 {vlo + 0.02} 10p {vlo})
