@@ -5,34 +5,74 @@
 Design failures
 ===============
 
-Each failure met during design is listed with its cause and its fix.
+1 Core and tank
+---------------
 
-1. Follower sinks in triode
-   VSNK sat too high, so the LO buffer sinks ran in triode and the follower current fell at the trough. The sinks were widened and their gate line taken from a diode.
+Each failure met in the VDD domain is listed with its cause and fix.
 
-2. Frequency low after the sink change
-   The wider sinks added drain capacitance to the LO port and pulled the tt frequency at code 0 and VTUNE 0.6 V down to 58.3 GHz. The sinks were set to 16 um, the pair wire load estimate cut to 4 fF and varactor A cut to 14 um, which put it back at 61.1 GHz.
+1. Follower sinks in triode.
+   VSNK sat too high for the sinks' size, so the LO buffer sinks ran in triode and the follower current fell at the trough. The sinks were widened and their gate line taken from a diode.
 
-3. Short tuning at the slow corners
-   The band bank step came out at about 0.44 GHz per code, far below the 2 GHz the band set needs, so slow_cold and slow_hot have no covering code. The bank is still open (signoff/pending).
+2. Frequency low after the sink change.
+   The wider sinks added drain capacitance at the LO port and pulled the tt frequency at code 0 and 0.6 V down to 58.3 GHz. The sinks were set to 16 um, the pair's wire load estimate cut to 4 fF and varactor A cut to 14 um.
 
-4. Pair B too small to cancel
-   Varactor pair B ended smaller than its slope ratio needs, so the A/B cancellation of tank-side common mode is incomplete. Still open (signoff/pending).
+3. No covering code at the slow corners.
+   The bank stepped only 0.15 to 0.5 GHz a code and every band was about 4.6 GHz wide, so no code covered 59 to 63 GHz at slow_cold or slow_hot. The bank's switch nodes sat at VBANK, which left the switches resistive (on-state Q about 2), the pair was Nx 2, and varactor A had a ratio of 1.8. The switch nodes now go to VSS through rppd, the switches are wider, the pair is Nx 1, and varactor A has L = 0.25 um. The bands are about 6 GHz wide with about 1 GHz steps, and every corner keeps at least 0.5 GHz at each end (tuning bench).
 
-5. First divider stage unlocked at slow_hot
-   At 63 GHz and slow_hot, only 0.12 to 0.18 V reached the first clock pair. A 5 um coupler and an Nx 4 follower raise the input gain from 0.36 to 0.52. Not yet confirmed in a transient (signoff/pending).
+4. Tail current sag at enable.
+   With the switch in the tail's source the filter stays charged, but as EN rises the tail units draw their channel and depletion charge from the filter capacitor. NBIAS fell 57 mV, the tail started 27 % low and t90 was 30.6 ns at tt. A charge dummy of 25 tail units, gate on NBIAS and source-drain on EN, returns that charge as EN rises, and t90 is 0.5 to 2.4 ns at every corner (startup bench).
 
-6. AMP pins slow to settle
-   The hv followers that drive AMP and AMPREF ran at 50 uA into their 10 pF loads, which took far longer than the ampdet run. Still open (signoff/pending).
+5. Followers on in off mode.
+   VSNK was not gated, so the LO followers drew 3.8 mA with EN low. An EN inverter and a clamp on VSNK turn them off, and the off current is 0.30 to 0.35 mA. A series switch in the sink diode branch was tried first and dropped the mission current by 0.36 mA, so it was removed.
 
-7. AMPOK threshold high at slow_hot
-   The AMPOK threshold is near 0.5 V p-p at tt but at or above 0.6 V at slow_hot. Still open (signoff/pending).
+6. Slow VSNK after enable.
+   A 20 um decoupling capacitor on VSNK took about 4 ns to charge, and the unbiased followers loaded the tank meanwhile. The capacitor is now 3 um.
 
-8. Self-test first window
-   The first count after ENABLE held start-up and could be short. The first window is now discarded and VALID rises only after a clean window.
+7. Bias voltages move with VDD.
+   VCMA and VFIX moved about 72 mV/V and VCMB about 220 mV/V at tt, against 4.6 mV/V. The p cascode gate line collapsed to about 0.02 V because its diode could not carry its current, and the n cascode gate was fed from VDD through a resistor. BIAS_FIX
 
-9. Unknown count in d_cosim
-   The CLKDIV-domain reset was released by ENABLE directly, which left the Gray counter unknown in Icarus. The reset is now released from the CLKREF domain.
+8. No cancellation of supply ripple and amplitude.
+   The complementary varactors do not cancel at any corner. Cancelling pair A's slope at mid-band needs pair B 1.5 to 2.5 times larger, and the tank has no capacitance left for it, mainly because the LO buffer loads each side with about 27 fF small-signal against 12 fF in the budget. VCMB - VFIX is a fixed IR drop that does not track threshold, so B sits on its flat part at slow_cold. Doubling B cut the net slope from -64 to -10 fF/V but left the ripple figure at 2.8 GHz/V and moved every band down 2.5 GHz, so it was not kept. The tail's current-dependent pair capacitance gives 2.8 to 7.7 GHz/V of amplitude-to-FM. Open (signoff/pending).
 
-10. d_cosim arguments
-   sim_args must name the compiled .vvp file with its extension, and ngspice lowercases the path it is given, so benches pass the build folder through $ROOT.
+2 Test path
+-----------
+
+Each failure met in the VDDT domain is listed with its cause and fix.
+
+1. Divider reference starved.
+   The reference node sat at 2.0 V, which left the hv pMOS copy in triode, so the CML tails ran at 0.68 mA at tt and 0.44 mA at slow_hot. At slow_hot every stage sat on its balanced point and a disturbance decayed within 0.5 ns. The reference mirror was widened 4 times and its helper 5 times.
+
+2. First stage unlocked at 63 GHz and slow_hot.
+   With full reference current stage 1 still toggled at 21.4 GHz, pulled towards its own free-running rate. A 5 um coupler with an Nx 2 follower raised the clock swing to 0.23 V but did not lock it, and lighter loads locked stage 1 but starved stage 2. A tail of Nx 6 at 1.5 mA with 190 ohm loads divides at every stage (divider bench).
+
+3. HBT self-heating stall.
+   Any .ic on a latch node made the operating point fail with a NaN in the temperature limiting function and then 'timestep too small'. The benches set no .ic, start from the operating point with every HBT biased, and start the free-running case with a small differential step through the couplers.
+
+4. AMP and AMPREF slow to settle.
+   The 50 uA nMOS followers into 10 pF had a time constant of about 55 ns. An hv nMOS follower at 0.5 mA lost 21 % of the level to body effect, and an npn follower with a 10 um hv cascode saturated at slow_hot. An npn follower with a 60 um hv cascode settles within 8 ns with a gain of 0.99.
+
+5. AMPOK threshold off at slow_hot.
+   With a constant current through an rppd the threshold reached 553 to 603 mV at slow_hot, because the resistor spreads over corners and the detector's output falls with temperature. The threshold current is now Vbe over an rppd, which cancels the resistor spread, and every corner lies between 451 and 536 mV (ampok bench).
+
+6. Amplitude drop short at slow_hot.
+   The drop was 45.9 mV at slow_hot. A larger detector coupler (150 fF) raised it to 50.8 mV. A larger detector current did not help.
+
+7. Reference HBT over 1.5 V.
+   QREF saw 1.77 to 1.99 V collector to emitter. A 3 kohm rppd in its collector brings it to 0.99 to 1.13 V.
+
+3 Logic and benches
+-------------------
+
+Each failure met in the self-test logic and the benches is listed with its cause and fix.
+
+1. Self-test first window.
+   The first count after ENABLE held start-up and could be short. The first window is discarded, and VALID rises only after a clean window.
+
+2. Unknown count in d_cosim.
+   The CLKDIV-domain reset was released by ENABLE directly, which left the Gray counter unknown in Icarus. The reset is released from the CLKREF domain.
+
+3. Logic unknown when EN rises before the first reference edge.
+   A Verilog flop with an asynchronous clear acts only on an edge, so a run that starts with ENABLE low and raises it before any CLKREF edge never clears the logic, and every output stayed unknown. The top bench runs the reference before EN rises, as a tester does.
+
+4. d_cosim arguments.
+   sim_args must name the compiled .vvp file with its extension, and ngspice lowercases a path written in the deck, so the benches name it through $ROOT.

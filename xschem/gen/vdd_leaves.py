@@ -216,10 +216,10 @@ sh.dev('sg13_lv_pmos', 'MPI', pw('VDD', 'ENTB', 'ENT'), {'w': 2, 'l': 0.13, 'ng'
 sh.dev('sg13_lv_nmos', 'MNI', nw('ENT', 'ENTB', 'VSS'), {'w': 1, 'l': 0.13, 'ng': 1}, 'inverter')
 # test-path sinks
 sh.dev('sg13_lv_pmos', 'MPT', pw('VDD', 'PG', 'KT0'), {'w': s['wpt'], 'l': s['lp'], 'ng': s['ngpt']},
-       'unit L, W trimmed so that the hv sinks give 91 and 46 uA at tt')
+       'unit L, W set for 100 and 50 uA from the hv sinks at slow_hot (112 and 56 uA at tt)')
 sh.dev('sg13_lv_pmos', 'MPCT', pw('KT0', 'PCAS', 'KT'), pcas, 'cascode, keeps the unit at the reference drop')
 sh.dev('sg13_lv_pmos', 'MPTS', pw('KT', 'ENTB', 'HG'), {'w': 2, 'l': 0.13, 'ng': 1}, 'gates the diode current with ENT')
-sh.dev('sg13_hv_nmos', 'MHD', nw('HG', 'HG', 'VSS'), {'w': s['whv'], 'l': 0.45, 'ng': 1}, 'hv diode, matched to the sinks')
+sh.dev('sg13_hv_nmos', 'MHD', nw('HG', 'HG', 'VSS'), {'w': s['whv'], 'l': 0.45, 'ng': 1}, 'hv diode, matched to the sinks, wide so that its low VGS leaves the p unit and its switch saturated at 1.14 V')
 sh.dev('sg13_lv_nmos', 'MHOFF', nw('HG', 'ENTB', 'VSS'), {'w': 1, 'l': 0.13, 'ng': 1}, 'holds the sinks off when ENT is low')
 sh.dev('sg13_hv_nmos', 'MHDIV', nw('IBDIV', 'HG', 'VSS'), {'w': s['whv'], 'l': 0.45, 'ng': 1, 'm': 2}, 'hv, drain on the VDDT blocks, 100 uA')
 sh.dev('sg13_hv_nmos', 'MHPD', nw('IBPD', 'HG', 'VSS'), {'w': s['whv'], 'l': 0.45, 'ng': 1, 'm': 1}, 'hv, drain on the VDDT blocks, 50 uA')
