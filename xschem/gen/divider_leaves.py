@@ -44,6 +44,7 @@ def div_input():
     s.note("IBDIV sinks 100 uA only in test mode, so every divider current stops with it.")
     s.add("phv", "MI1", dict(S="VDDT", G="IBDIV", D="IBDIV", B="VDDT"), "input diode for the 100 uA sink, wide for a low VSG", w="40u", l="1u", ng=8)
     s.add("phv", "MI2", dict(S="VDDT", G="IBDIV", D="REFC", B="VDDT"), "2.5x copy, 250 uA reference", w="100u", l="1u", ng=20)
+    s.add("rppd", "RPU", dict(P="VDDT", M="IBDIV"), "about 400 kohm, turns MI2 fully off while the sink is off (2 uA taken from 100)", w="0.5u", l="780u")
     s.add("rppd", "RREFC", dict(P="REFC", M="REFQ"), "3 kohm, holds QREF under 1.5 V Vce", w="1u", l="11.4u")
     s.add("npn", "QREF", dict(C="REFQ", B="VBN", E="VSS", S="VSS"), "reference, Nx 1 at 250 uA")
     s.add("nhv", "MHELP", dict(D="VDDT", G="REFC", S="VBN", B="VSS"), "base-current helper, stands off VDDT; wide, so REFC leaves MI2 0.6 V", w="10u", l="0.5u")
