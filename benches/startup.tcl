@@ -29,12 +29,7 @@ Vtr0  trim0 0 0
 Iref  vdd   iref 50u
 Vdrv  drive 0 $enable
 Rdrv  drive en 1k
-Xind  p n vdd inductor
-Xcore p n vtune vcma vcmb vfix vbank trim1 trim0 iref en nbias 0 core
-Xbias vdd nbias en test vcma vcmb vfix vbank vsnk ibdiv ibpd ent 0 bias
-Xbuf  p n lop lon vsnk vdd 0 lo_buffer
-Cmx1  lop 0 25f
-Cmx2  lon 0 25f
+[osc::tank]
 $noise"
 }
 

@@ -37,12 +37,7 @@ Vtest test  0 0
 Vtr1  trim1 0 [expr {$code & 2 ? "{vdd}" : "0"}]
 Vtr0  trim0 0 [expr {$code & 1 ? "{vdd}" : "0"}]
 Iref  vdd   iref 50u
-Xind  p n vdd inductor
-Xcore p n vtune vcma vcmb vfix vbank trim1 trim0 iref en nbias 0 core
-Xbias vdd nbias en test vcma vcmb vfix vbank vsnk ibdiv ibpd ent 0 bias
-Xbuf  p n lop lon vsnk vdd 0 lo_buffer
-Cmx1  lop 0 25f
-Cmx2  lon 0 25f
+[osc::tank]
 Vmp   mp    0 DC {vdd} AC 0.5
 Vmn   mn    0 DC {vdd} AC 0.5 180
 Vsa   ma    vcma 0

@@ -16,6 +16,17 @@ namespace eval osc {
 #  Decks
 # ==========================================================================
 
+# Tank, core, bias and buffers with the mixer's 25 fF on each side. The
+# caller supplies vdd, vtune, en, test, trim1, trim0 and iref.
+proc osc::tank {} {
+    return "Xind  p n vdd inductor
+Xcore p n vtune vcma vcmb vfix vbank trim1 trim0 iref en nbias 0 core
+Xbias vdd nbias en test vcma vcmb vfix vbank vsnk ibdiv ibpd ent 0 bias
+Xbuf  p n lop lon vsnk vdd 0 lo_buffer
+Cmx1  lop 0 25f
+Cmx2  lon 0 25f"
+}
+
 # The oscillator as the LO port sees it: tank, core, bias and buffers with
 # the mixer's 25 fF on each side. A short current pulse into P starts it.
 # options: vdd (an expression), iref, extra (more deck lines), stop, step
@@ -39,12 +50,7 @@ Vtest test  0 0
 Vtr1  trim1 0 $trim1
 Vtr0  trim0 0 $trim0
 Iref  vdd   iref $iref
-Xind  p n vdd inductor
-Xcore p n vtune vcma vcmb vfix vbank trim1 trim0 iref en nbias 0 core
-Xbias vdd nbias en test vcma vcmb vfix vbank vsnk ibdiv ibpd ent 0 bias
-Xbuf  p n lop lon vsnk vdd 0 lo_buffer
-Cmx1  lop 0 25f
-Cmx2  lon 0 25f
+[tank]
 Ikick 0 p PWL(0 0 1p 100u 10p 0)
 Bdiff d 0 V=v(p)-v(n)
 Blo   lo 0 V=v(lop)-v(lon)
