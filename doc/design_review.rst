@@ -25,43 +25,43 @@ The plan was reviewed before design work began, by reviewers who had only the sp
      - blocks startup
      - Enable switch in the tail's source, so the filtered gate never discharges. Final amplitude from a separate settled run.
      - startup bench at four corners; planted fault fault_enable_in_gate_line
-     - STATE_R1
+     - startup met at every corner (0.50 to 3.28 ns); planted fault not built yet
    * - R2
      - Mid-band, VDD plus and minus 20 mV. Inversion-mode varactors on one shared tank-side bias cannot have opposite slopes inside the rails, so pair B cancels nothing.
      - blocks pushing
      - Each pair has its own cap_cmim couplers and rppd bias. Pair A has source-drain on the coupler side and gate at VTUNE, pair B has its gate on the coupler side and source-drain at VFIX.
      - pushing rows; varactors bench; planted fault fault_vfix_from_vdd
-     - STATE_R2
+     - arrangement built; pushing open (signoff/pending); planted fault not built yet
    * - R3
      - Pushing budget at tt. Each varactor bias path reaches frequency at the full Kvco of about 6.5 GHz/V, and the pair's Ccs is larger than first assumed, so the sum nears 380 MHz/V before corners.
      - risks pushing
      - VCMA, VCMB and VFIX each move less than 4.6 mV per volt of VDD (cascoded IREF copies through rppd). Budget re-derived to 250 MHz/V at tt.
      - varactors bench, row varactor_bias_slope; pushing rows
-     - STATE_R3
+     - bias slopes met (at most 2.92 mV/V); pushing open
    * - R4
      - lo_swing at 63 GHz. A plain follower with a 2.5 mA sink falls no faster than I/C into about 65 fF and gives at most 0.39 V p-p.
      - blocks lo_swing
      - Push-pull followers, each sink driven from the opposite phase through cap_cmim, 3.5 mA a side, sink drain counted in the load.
      - lo bench at 59, 61 and 63 GHz, four corners
-     - STATE_R4
+     - lo_swing met at every point (at least 574 mV)
    * - R5
      - Test mode with a dead core. A static CML first stage free-runs near 60 GHz with no input, so the count falls inside the limits and PASS is high.
      - blocks the screen
      - The peak detector gives AMPOK, and PASS requires VALID, AMPOK and a count within the limits.
      - selftest testbench dead-core case; divider free-running figure; planted fault fault_pass_without_ampok
-     - STATE_R5
+     - AMPOK gates PASS; testbench cases pass; free-running rate 61.0 GHz at tt, recorded; planted fault not built yet
    * - R6
      - Divider at 63 GHz and 0.4 V input, ss with worst-case HBT at 85 C. Transit time is 26 % slower there than at tt, and the planned corners did not bound HBT speed.
      - risks divider, lo_swing, tuning
      - Corners tt, slow_cold, slow_hot and fast_cold; fast and hot at low supply runs once outside CI.
      - every bench at four corners; crossing runs
-     - STATE_R6
+     - every bench at four corners; crossings not run yet (signoff/pending)
    * - R7
      - Tuning at tt and the band edges. Each side sees 4 Cbc, so the pair was undercounted by 16 fF, the band shrank to 5.7 GHz and the step exceeded the band less 4 GHz.
      - risks tuning
      - Budget re-derived with large-signal pair capacitance. Band at least 6 GHz, step at most the band less 4 GHz, couplers 4 to 8 times the varactor.
      - tuning bench at four corners; varactors C-V table
-     - STATE_R7
+     - tuning met at every corner with at least 0.28 GHz at each end; C-V table printed
    * - R8
      - Model at mid-band. The pair's capacitance is about 52 fF small-signal and 31 fF switching, so a model fed small-signal values is 9 % off.
      - risks model_agreement
@@ -73,13 +73,13 @@ The plan was reviewed before design work began, by reviewers who had only the sp
      - risks macro_corners
      - The logic discards the first window after ENABLE, and the top run lasts until PASS is registered.
      - top bench; selftest testbench
-     - STATE_R9
+     - top run to 142 ns, VALID and PASS at tt
    * - R10
      - amplitude_drop hot. With a coupling of 0.8 the detector's drop at 85 C is 47 to 51 mV.
      - risks amplitude_drop
      - Detector coupler at least 9 times its input capacitance, drop budgeted at 65 mV at 85 C.
      - ampdet bench at slow_hot
-     - STATE_R10
+     - startup met at every corner (0.50 to 3.28 ns); planted fault not built yet0
    * - R11
      - TEST low with VDDT at 2.6 V, or VDDT first. CML emitter nodes float to 1.7 to 2.1 V, over the lv limits, and no bench runs that mode.
      - minor
@@ -91,7 +91,7 @@ The plan was reviewed before design work began, by reviewers who had only the sp
      - risks the CI aim
      - Per-bench CPU budgets, the top run's step set by what it measures.
      - CPU times in the README
-     - STATE_R12
+     - startup met at every corner (0.50 to 3.28 ns); planted fault not built yet2
 
 2 Second review
 ---------------
@@ -113,16 +113,16 @@ A second reading of the plan found three more cases. They are listed in the foll
      - blocks pushing beside logic
      - Own row at every corner and in the mismatch run: 20 mV at 1 GHz on VDD, peak deviation at most 400 MHz/V.
      - ripple bench, rows supply_ripple and supply_ripple_mismatch
-     - STATE_S1
+     - row built and open (signoff/pending), 2.8 to 5.1 GHz/V
    * - S2
      - Swapping a varactor's terminals reverses its slope term but not its even amplitude term C''A²/8. If both pairs sit at points of equal curvature their amplitude terms add, so amplitude-to-FM is not cancelled.
      - risks pushing
      - Pair B biased where its curvature is opposite to pair A's, size ratio for equal slopes. Own row that changes the tail current alone and reads frequency against amplitude at mid-band.
      - amfm bench, row amplitude_to_fm
-     - STATE_S2
+     - row built and open (signoff/pending), 3.0 to 7.6 GHz/V
    * - S3
      - A weak core gives 0.25 V p-p at 58 GHz. With a 0.2 V AMPOK threshold AMPOK is high, the divider may free-run at a rate inside the count limits, and PASS rests on a false count.
      - blocks the screen
      - AMPOK threshold between 0.4 V (the divider's minimum input) and 0.6 V (the minimum design swing) at every corner, and a weak-core case.
      - ampok bench, rows ampok_threshold_low, ampok_threshold_high and weak_core; selftest testbench weak-core case
-     - STATE_S3
+     - fixed: threshold 451 to 535 mV at every corner, weak-core AMPOK low, testbench weak-core case passes

@@ -29,7 +29,7 @@ Each failure met in the VDD domain is listed with its cause and fix.
    A 20 um decoupling capacitor on VSNK took about 4 ns to charge, and the unbiased followers loaded the tank meanwhile. The capacitor is now 3 um.
 
 7. Bias voltages move with VDD.
-   VCMA and VFIX moved about 72 mV/V and VCMB about 220 mV/V at tt, against 4.6 mV/V. The p cascode gate line collapsed to about 0.02 V because its diode could not carry its current, and the n cascode gate was fed from VDD through a resistor. BIAS_FIX
+   VCMA and VFIX moved about 72 mV/V and VCMB about 220 mV/V at tt, against 4.6 mV/V. The p cascode gate line collapsed to about 0.02 V because its diode could not carry its current, and the n cascode gate was fed from VDD through a resistor. The bias now has a cascoded p reference whose cascode matches the outputs, a p cascode gate from a quarter-current diode, and an n copy held by a regulated cascode with a start-up circuit. The worst slope is 2.9 mV/V (varactors bench). Single-finger p devices of 32 um and more showed a VSG 0.1 to 0.2 V higher in the kit's model and left the n stack in triode at slow_cold, so wide devices are split into fingers of about 8 um.
 
 8. No cancellation of supply ripple and amplitude.
    The complementary varactors do not cancel at any corner. Cancelling pair A's slope at mid-band needs pair B 1.5 to 2.5 times larger, and the tank has no capacitance left for it, mainly because the LO buffer loads each side with about 27 fF small-signal against 12 fF in the budget. VCMB - VFIX is a fixed IR drop that does not track threshold, so B sits on its flat part at slow_cold. Doubling B cut the net slope from -64 to -10 fF/V but left the ripple figure at 2.8 GHz/V and moved every band down 2.5 GHz, so it was not kept. The tail's current-dependent pair capacitance gives 2.8 to 7.7 GHz/V of amplitude-to-FM. Open (signoff/pending).
@@ -57,7 +57,10 @@ Each failure met in the VDDT domain is listed with its cause and fix.
 6. Amplitude drop short at slow_hot.
    The drop was 45.9 mV at slow_hot. A larger detector coupler (150 fF) raised it to 50.8 mV. A larger detector current did not help.
 
-7. Reference HBT over 1.5 V.
+7. Divider starved in the whole macro at slow_hot.
+   The divider bench fed IBDIV from a bench source, but in the top run the bias block's hv sink gave only 55 uA at slow_hot against 100 uA, because the narrow hv diode held its gate near 0.95 V and left the p unit above it in triode. COUNT read 0 at slow_hot. The hv diode and sinks are 6 times wider and the p unit is full size, which gives 100 uA at slow_hot and 112 uA at tt, and the count is right at slow_hot (top bench).
+
+8. Reference HBT over 1.5 V.
    QREF saw 1.77 to 1.99 V collector to emitter. A 3 kohm rppd in its collector brings it to 0.99 to 1.13 V.
 
 3 Logic and benches
@@ -74,5 +77,8 @@ Each failure met in the self-test logic and the benches is listed with its cause
 3. Logic unknown when EN rises before the first reference edge.
    A Verilog flop with an asynchronous clear acts only on an edge, so a run that starts with ENABLE low and raises it before any CLKREF edge never clears the logic, and every output stayed unknown. The top bench runs the reference before EN rises, as a tester does.
 
-4. d_cosim arguments.
+4. Trim search stopped just short.
+   The secant search checked its tolerance only before each step, so a last step that landed within it was still reported as a miss (lo bench at slow_hot, 63 GHz). The search checks once more after its last step.
+
+5. d_cosim arguments.
    sim_args must name the compiled .vvp file with its extension, and ngspice lowercases a path written in the deck, so the benches name it through $ROOT.

@@ -122,6 +122,9 @@ proc osc::search {target {options {}} {steps 8} {tolerance 10e6}} {
         set v_b [format %.5f $v]
         set f_b [frequency search_s$i $code $v_b $options]
     }
+    if {abs($f_b - $target) <= $tolerance} {
+        return [list $code $v_b $f_b]
+    }
     error "osc::search: code $code did not reach [format %.3f [expr {$target/1e9}]]\
         GHz inside 0.1 to 1.1 V (last [format %.3f [expr {$f_b/1e9}]] GHz at $v_b V)"
 }

@@ -74,7 +74,33 @@ The pins of the analog macro and of the self-test logic are listed in the follow
 
 ## 3 Results
 
-RESULTS_TABLE
+The figures below come from one `signoff run signoff/drumlo.toml` of this release on the schematic (transistor) netlists, at the four corners of the specification (tt; slow_cold, ss at 1.14 V and -20 C; slow_hot, ss at 1.14 V and 85 C; fast_cold, ff at 1.26 V and -20 C). Every figure is from the schematic, since no block is drawn yet. The range gives the worst and best corner, and a row marked open is listed in signoff/pending.
+
+| Row                    | Limit            | Worst             | Best              | State |
+|------------------------|------------------|-------------------|-------------------|-------|
+| tuning_low             | at most 59 GHz   | 58.47 GHz (tt)    | 57.76 GHz         | met |
+| tuning_high            | at least 63 GHz  | 63.28 GHz (slow_hot) | 64.20 GHz      | met |
+| pushing                | 400 MHz/V        | 1038 MHz/V (slow_hot) | 785 MHz/V     | open |
+| pushing_mismatch       | 400 MHz/V        | 923 MHz/V (tt, 8 samples) | 794 MHz/V | open |
+| startup                | 20 ns            | 3.28 ns (slow_hot) | 0.50 ns          | met |
+| lo_swing               | at least 400 mV  | 574 mV (slow_cold, 59 GHz) | 908 mV  | met |
+| divider                | 255.9 to 256.1   | 255.99            | 255.99            | met |
+| amplitude_drop         | at least 50 mV   | 62.4 mV (slow_hot) | 90.0 mV          | met |
+| supply_current (tt)    | 16 mA            | 6.23 mA           |                   | met |
+| macro_typical (tt)     | 59 to 63 GHz     | 61.46 GHz         |                   | met |
+| macro_corners          | count error 1    | 0.397 (tt)        | 0.314 (slow_cold) | MACRO_STATE |
+| varactor_bias_slope    | 4.6 mV/V         | 2.92 mV/V (slow_hot) | 0.99 mV/V      | met |
+| supply_ripple          | 400 MHz/V        | 5053 MHz/V (slow_cold) | 2812 MHz/V   | open |
+| supply_ripple_mismatch | 400 MHz/V        | 3655 MHz/V (tt, 8 samples) | 3282 MHz/V | open |
+| amplitude_to_fm        | 62 MHz/V         | 7574 MHz/V (fast_cold) | 2967 MHz/V   | open |
+| off_current            | 0.5 mA           | 0.344 mA          | 0.337 mA          | met |
+| test_rail_mission      | 10 uA            | 155.9 uA (tt)     | 80.9 uA           | open |
+| test_rail_off          | 10 uA            | 31.3 uA (fast_cold) | 2.7 uA          | open |
+| ampok_threshold_low    | at least 400 mV  | 451 mV (slow_hot) | 482 mV            | met |
+| ampok_threshold_high   | at most 600 mV   | 535 mV (fast_cold) | 501 mV           | met |
+| weak_core_ampok        | AMPOK low        | 0                 | 0                 | met |
+
+The rows from varactor_bias_slope down are the project's own. They hold each varactor bias's supply slope, the deviation under 20 mV of 1 GHz ripple on VDD, the frequency change with amplitude when the tail current alone moves, the mode currents of the plan and the AMPOK threshold. The model, the logic bench and flow, phase noise, the core's layout and the planted faults are not built yet. The divider's free-running rate is printed as a stretch row (61.0 GHz at tt in the test path bench runs), so the dead-core screen rests on AMPOK.
 
 ## 4 Use
 
@@ -89,7 +115,28 @@ make test
 
 ## 5 Verification
 
-VERIFICATION
+Every bench is a plain ngspice deck or a Tcl command bench (benches/), run by signoff at every corner. The command benches share benches/lib/spice.tcl, which writes each deck with the corner's models and the netlist that signoff supplies, and benches/lib/osc.tcl, which holds the oscillator deck and the trim search for a target frequency. Frequency, amplitude, start-up time and pushing are measured from zero crossings by measure/measure.tcl, whose tests (tests/measure.test) run on synthetic records written into tests/cases/. The self-test logic has its own Icarus testbench (tests/selftest_tb.sv), with dead-core, weak-core, late-clock and runt cases.
+
+The benches and their run times are listed in the following table. Times are the wall seconds of each run folder in the sign-off run named in section 3, with eight single-thread runs side by side on eight cores, summed over the runs of one corner.
+
+| Bench     | Runs per corner                              | tt     | slow_cold | slow_hot | fast_cold |
+|-----------|----------------------------------------------|--------|-----------|----------|-----------|
+| top       | one, 142 ns, with the logic by d_cosim       | 1221 s | 1381 s    | 1009 s   | TOP_FAST |
+| tuning    | 4 codes at both ends of VTUNE                | 80 s   | 83 s      | 73 s     | 93 s      |
+| pushing   | trim search, VDD plus and minus 20 mV        | 66 s   | 76 s      | 67 s     | 76 s      |
+| pushing   | 8 mismatch samples at tt                     | 477 s  |           |          |           |
+| ripple    | trim search, 20 mV at 1 GHz on VDD           | 75 s   | 90 s      | 75 s     | 89 s      |
+| ripple    | 8 mismatch samples at tt                     | 588 s  |           |          |           |
+| amfm      | tail current alone moved                     | 57 s   | 64 s      | 57 s     | 62 s      |
+| varactors | bias slopes, C-V table                       | 43 s   | 53 s      | 45 s     | 51 s      |
+| startup   | settled run and EN step                      | 74 s   | 80 s      | 71 s     | 82 s      |
+| lo        | trim search at 59, 61 and 63 GHz             | 200 s  | 249 s     | 265 s    | 263 s     |
+| divider   | 59, 61 and 63 GHz                            | 559 s  | 585 s     | 560 s    | 612 s     |
+| ampdet    | IREF 50 and 25 uA                            | 197 s  | 224 s     | 172 s    | 234 s     |
+| ampok     | swing steps and weak core                    | 81 s   | 96 s      | 83 s     | 90 s      |
+| supply    | mission and off                              | 35 s   | 38 s      | 34 s     | 45 s      |
+
+CI_TIME
 
 ## 6 Tools
 
