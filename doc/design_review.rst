@@ -49,7 +49,7 @@ The plan was reviewed before design work began, by reviewers who had only the sp
      - blocks the screen
      - The peak detector gives AMPOK, and PASS requires VALID, AMPOK and a count within the limits.
      - selftest testbench dead-core case; divider free-running figure; planted fault fault_pass_without_ampok
-     - AMPOK gates PASS; testbench cases pass; free-running rate 61.0 GHz at tt, recorded; planted fault not built yet
+     - AMPOK gates PASS; testbench cases pass; free-running rate 60.8 GHz at tt, recorded as a stretch row; planted fault not built yet
    * - R6
      - Divider at 63 GHz and 0.4 V input, ss with worst-case HBT at 85 C. Transit time is 26 % slower there than at tt, and the planned corners did not bound HBT speed.
      - risks divider, lo_swing, tuning
@@ -73,7 +73,7 @@ The plan was reviewed before design work began, by reviewers who had only the sp
      - risks macro_corners
      - The logic discards the first window after ENABLE, and the top run lasts until PASS is registered.
      - top bench; selftest testbench
-     - top run to 142 ns, VALID and PASS at tt
+     - top run to 142 ns, VALID and PASS high at every corner
    * - R10
      - amplitude_drop hot. With a coupling of 0.8 the detector's drop at 85 C is 47 to 51 mV.
      - risks amplitude_drop
