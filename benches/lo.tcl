@@ -12,7 +12,8 @@ set target [spice::env SIGNOFF_FOSC]
 #  Test taps
 # --------------------------------------------------------------------------
 # The divider input with its first CML stage and the peak detector hang on
-# LOP/LON, biased from the bias block's IBDIV and IBPD.
+# LOP/LON, biased from the bias block's IBDIV and IBPD. TEST is high, so
+# ENT and the tap bias currents are live.
 
 set taps "[spice::includes {div_input cml_div2 peak_detector} {}]
 Vddt  vddt  0 {vddt}
@@ -26,18 +27,6 @@ Cref  ampref 0 10p
 Rref  ampref 0 1meg
 Cok   ampok  0 20f"
 
-# osc::body holds TEST low, so its deck is rewritten with TEST high to make
-# ENT and the tap bias currents live.
-rename osc::body osc::mission_body
-proc osc::body {code vtune {options {}}} {
-    set deck [osc::mission_body $code $vtune $options]
-    set count [regsub -line {^Vtest\s+test\s+0\s+0$} $deck {Vtest test  0 {vdd}} deck]
-    if {$count != 1} {
-        error "lo: no TEST source to raise in the oscillator deck"
-    }
-    return $deck
-}
-
 # --------------------------------------------------------------------------
 #  Search and swing
 # --------------------------------------------------------------------------
@@ -46,10 +35,10 @@ proc osc::body {code vtune {options {}}} {
 # prints the swing at the nearest band end first for the record.
 proc nearest {message options} {
     global target
-    if {![regexp {code (\d) spans ([0-9.]+) to ([0-9.]+) GHz} $message -> code low high]} {
+    if {![regexp {code (\d) did not reach .* \(last ([0-9.]+) GHz} $message -> code last]} {
         return
     }
-    set vtune [expr {$target > $high * 1e9 ? 0.1 : 1.1}]
+    set vtune [expr {$target > $last * 1e9 ? 0.1 : 1.1}]
     lassign [osc::run lo_nearest $code $vtune $options] frequency tank swing
     puts [format "nearest band end: code %d, VTUNE %.1f V, %.3f GHz, swing %.1f mV p-p" \
         $code $vtune [expr {$frequency / 1e9}] [expr {$swing * 1e3}]]
@@ -57,7 +46,7 @@ proc nearest {message options} {
 
 # The search ends with a run at the VTUNE it returns, and that run's records
 # are read back here; their frequency is checked against the search.
-set options [dict create extra $taps stop_time 1.25e-9]
+set options [dict create extra $taps test {{vdd}} stop_time 1.25e-9]
 if {[catch {osc::search $target $options 5} result]} {
     nearest $result $options
     error "lo: $result"

@@ -29,11 +29,13 @@ Cmx2  lon 0 25f"
 
 # The oscillator as the LO port sees it: tank, core, bias and buffers with
 # the mixer's 25 fF on each side. A short current pulse into P starts it.
-# options: vdd (an expression), iref, extra (more deck lines), stop, step
+# options: vdd (an expression), iref, test (TEST level), extra (more deck
+# lines), stop_time, step
 proc osc::body {code vtune {options {}}} {
     variable stop
     set vdd   {{vdd}}
     set iref  50u
+    set test  0
     set extra ""
     set tstop $stop
     set step  0.25p
@@ -46,7 +48,7 @@ proc osc::body {code vtune {options {}}} {
 Vdd   vdd   0 $vdd
 Vtune vtune 0 $vtune
 Ven   en    0 {vdd}
-Vtest test  0 0
+Vtest test  0 $test
 Vtr1  trim1 0 $trim1
 Vtr0  trim0 0 $trim0
 Iref  vdd   iref $iref
