@@ -79,7 +79,7 @@ The plan was reviewed before design work began, by reviewers who had only the sp
      - risks amplitude_drop
      - Detector coupler at least 9 times its input capacitance, drop budgeted at 65 mV at 85 C.
      - ampdet bench at slow_hot
-     - startup met at every corner (0.50 to 3.28 ns); planted fault not built yet0
+     - amplitude_drop met at every corner, 62.4 mV at slow_hot
    * - R11
      - TEST low with VDDT at 2.6 V, or VDDT first. CML emitter nodes float to 1.7 to 2.1 V, over the lv limits, and no bench runs that mode.
      - minor
@@ -91,7 +91,7 @@ The plan was reviewed before design work began, by reviewers who had only the sp
      - risks the CI aim
      - Per-bench CPU budgets, the top run's step set by what it measures.
      - CPU times in the README
-     - startup met at every corner (0.50 to 3.28 ns); planted fault not built yet2
+     - the top runs start first, and the clean-clone CI run took 22 min 57 s on eight cores (177 CPU minutes)
 
 2 Second review
 ---------------

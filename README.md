@@ -87,6 +87,8 @@ The figures below come from the `signoff run signoff/drumlo.toml` that .ci/run m
 | divider                | 255.9 to 256.1   | 255.99            | 255.99            | met |
 | amplitude_drop         | at least 50 mV   | 62.4 mV (slow_hot) | 90.0 mV          | met |
 | supply_current (tt)    | 16 mA            | 6.23 mA           |                   | met |
+| loop_stability         | at least 45 deg  |                   |                   | not built |
+| bias_powerup           | 2 %              |                   |                   | not built |
 | macro_typical (tt)     | 59 to 63 GHz     | 61.25 GHz         |                   | met |
 | macro_corners          | count error 1    | 0.748 (fast_cold) | 0.335 (slow_hot)  | met |
 | varactor_bias_slope    | 4.6 mV/V         | 2.92 mV/V (slow_hot) | 0.99 mV/V      | met |
@@ -100,7 +102,7 @@ The figures below come from the `signoff run signoff/drumlo.toml` that .ci/run m
 | ampok_threshold_high   | at most 600 mV   | 535 mV (fast_cold) | 501 mV           | met |
 | weak_core_ampok        | AMPOK low        | 0                 | 0                 | met |
 
-The rows from varactor_bias_slope down are the project's own. They hold each varactor bias's supply slope, the deviation under 20 mV of 1 GHz ripple on VDD, the frequency change with amplitude when the tail current alone moves, the mode currents of the plan and the AMPOK threshold. The model, the logic bench and flow, phase noise, the core's layout and the planted faults are not built yet. The divider's free-running rate is printed as a stretch row (60.8 GHz at tt, 48.4 to 76.9 GHz over the corners), so the dead-core screen rests on AMPOK.
+The rows from varactor_bias_slope down are the project's own. They hold each varactor bias's supply slope, the deviation under 20 mV of 1 GHz ripple on VDD, the frequency change with amplitude when the tail current alone moves, the mode currents of the plan and the AMPOK threshold. The model, the logic bench and flow, the loop-stability and bias power-up benches, phase noise, the core's layout and the planted faults are not built yet. The divider's free-running rate is printed as a stretch row (60.8 GHz at tt, 48.4 to 76.9 GHz over the corners), so the dead-core screen rests on AMPOK.
 
 ## 4 Use
 
@@ -121,23 +123,23 @@ The benches and their run times are listed in the following table. Times are the
 
 | Bench     | Runs per corner                              | tt     | slow_cold | slow_hot | fast_cold |
 |-----------|----------------------------------------------|--------|-----------|----------|-----------|
-| top       | one, 142 ns, with the logic by d_cosim       | 822 s  | 1056 s    | 766 s    | 1305 s    |
-| tuning    | 4 codes at both ends of VTUNE                | 67 s   | 69 s      | 68 s     | 82 s      |
-| pushing   | trim search, VDD plus and minus 20 mV        | 57 s   | 75 s      | 63 s     | 66 s      |
-| pushing   | 8 mismatch samples at tt                     | 447 s  |           |          |           |
-| ripple    | trim search, 20 mV at 1 GHz on VDD           | 75 s   | 86 s      | 74 s     | 103 s     |
-| ripple    | 8 mismatch samples at tt                     | 659 s  |           |          |           |
-| amfm      | tail current alone moved                     | 55 s   | 65 s      | 56 s     | 60 s      |
-| varactors | bias slopes, C-V table                       | 39 s   | 55 s      | 45 s     | 49 s      |
-| startup   | settled run and EN step                      | 84 s   | 84 s      | 71 s     | 85 s      |
-| lo        | trim search at 59, 61 and 63 GHz             | 207 s  | 260 s     | 265 s    | 258 s     |
-| divider   | 59, 61 and 63 GHz                            | 484 s  | 543 s     | 546 s    | 626 s     |
-| divfree   | no input                                     | 13 s   | 13 s      | 12 s     | 14 s      |
-| ampdet    | IREF 50 and 25 uA                            | 196 s  | 222 s     | 166 s    | 237 s     |
-| ampok     | swing steps and weak core                    | 71 s   | 81 s      | 71 s     | 82 s      |
-| supply    | mission and off                              | 36 s   | 38 s      | 29 s     | 39 s      |
+| top       | one, 142 ns, with the logic by d_cosim       | 809 s  | 1077 s    | 744 s    | 1322 s    |
+| tuning    | 4 codes at both ends of VTUNE                | 81 s   | 90 s      | 73 s     | 88 s      |
+| pushing   | trim search, VDD plus and minus 20 mV        | 52 s   | 61 s      | 51 s     | 56 s      |
+| pushing   | 8 mismatch samples at tt                     | 416 s  |           |          |           |
+| ripple    | trim search, 20 mV at 1 GHz on VDD           | 66 s   | 79 s      | 70 s     | 79 s      |
+| ripple    | 8 mismatch samples at tt                     | 560 s  |           |          |           |
+| amfm      | tail current alone moved                     | 60 s   | 59 s      | 60 s     | 61 s      |
+| varactors | bias slopes, C-V table                       | 34 s   | 43 s      | 38 s     | 43 s      |
+| startup   | settled run and EN step                      | 63 s   | 68 s      | 59 s     | 73 s      |
+| lo        | trim search at 59, 61 and 63 GHz             | 173 s  | 216 s     | 235 s    | 226 s     |
+| divider   | 59, 61 and 63 GHz                            | 486 s  | 486 s     | 494 s    | 572 s     |
+| divfree   | no input                                     | 15 s   | 13 s      | 11 s     | 14 s      |
+| ampdet    | IREF 50 and 25 uA                            | 186 s  | 208 s     | 162 s    | 214 s     |
+| ampok     | swing steps and weak core                    | 69 s   | 88 s      | 75 s     | 87 s      |
+| supply    | mission and off                              | 35 s   | 40 s      | 32 s     | 45 s      |
 
-The whole of .ci/run took 32 minutes 52 seconds of wall time on eight cores and 185 CPU minutes, against an aim of 30 minutes. Sign-off starts the runs in the order of the specification's rows, so the top runs start about 11 minutes in, and the one at fast_cold (22 minutes) sets the end.
+The whole of .ci/run took 22 minutes 57 seconds of wall time on eight cores and 177 CPU minutes, within the aim of 30 minutes. Sign-off starts the runs in the order of the specification's rows, which list the whole macro first, so the four top runs start within the first minute. The top run at fast_cold (22 minutes) sets the end, and the other benches finish on the remaining seven cores before it.
 
 ## 6 Tools
 
