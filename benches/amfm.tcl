@@ -9,6 +9,8 @@ source [file join [file dirname [info script]] lib osc.tcl]
 set target 61.0e9
 set iref   50e-6
 set spread 0.1
+set stop   20e-9
+set window 3e-9
 
 # --------------------------------------------------------------------------
 #  Mid-band setting
@@ -23,21 +25,26 @@ puts [format "mid-band: code %d, VTUNE %.4f V, %.4f GHz" $code $vtune [expr {$f_
 # --------------------------------------------------------------------------
 # The bias block keeps its own 50 uA reference through a replica of the
 # tail, so VCMA, VCMB and VFIX hold still and only the tail current moves.
+# Each run settles for 17 ns before it is read, because the varactor
+# couplers and bias lines take several nanoseconds to follow the tank's
+# drop in DC level at start-up.
 
 set fixture "Iref2 vdd  iref2 [expr {$iref}]
-Xtail2 ereplica iref2 en nbias2 0 tail
-Vrep  ereplica 0 0.36"
+Xtail2 ctreplica iref2 en nbias2 vdd 0 tail
+Vrep  ctreplica 0 0.75"
 
 proc tank {name current} {
     global code vtune fixture
-    set body [osc::body $code $vtune [list iref $current extra $fixture]]
+    global stop window
+    set body [osc::body $code $vtune [list iref $current extra $fixture stop_time $stop]]
     if {![regsub {\nXbias vdd nbias } $body "\nXbias vdd nbias2 " body]} {
         error "amfm: no bias instance to move onto the replica tail"
     }
     spice::run $name $body {}
     set tank [measure::read_record [file join [spice::env SIGNOFF_DIR] tank.txt]]
-    return [list [measure::frequency $tank $osc::settle] \
-        [measure::amplitude $tank $osc::settle]]
+    set from [expr {$stop - $window}]
+    return [list [measure::frequency $tank $from $stop] \
+        [measure::amplitude $tank $from $stop]]
 }
 
 lassign [tank amfm_low  [expr {$iref * (1 - $spread)}]] f_low a_low

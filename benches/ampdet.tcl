@@ -37,8 +37,8 @@ Vtrim1 trim1 0 0
 Vtrim0 trim0 0 0
 
 * oscillator and LO buffers
-Xind   p n vdd                                               inductor
-Xcore  p n vtune vcma vcmb vfix vbank trim1 trim0 iref en nbias 0  core
+Xind   p n ct                                                inductor
+Xcore  p n ct vtune vcma vcmb vfix trim1 trim0 iref en nbias vdd 0  core
 Xbias  vdd nbias en test vcma vcmb vfix vbank vsnk ibdiv ibpd ent 0  bias
 Xbuf   p n lop lon vsnk vdd 0                                lo_buffer
 

@@ -6,8 +6,8 @@
 +              LOP LON DIVOUT AMP AMPREF AMPOK
 
 * tank and core
-Xind   P N VDD                                          inductor
-Xcore  P N VTUNE VCMA VCMB VFIX VBANK TRIM1 TRIM0 IREF EN NBIAS VSS  core
+Xind   P N CT                                           inductor
+Xcore  P N CT VTUNE VCMA VCMB VFIX TRIM1 TRIM0 IREF EN NBIAS VDD VSS  core
 
 * bias and LO buffers
 Xbias  VDD NBIAS EN TEST VCMA VCMB VFIX VBANK VSNK IBDIV IBPD ENT VSS  bias

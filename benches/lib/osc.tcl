@@ -19,8 +19,9 @@ namespace eval osc {
 # Tank, core, bias and buffers with the mixer's 25 fF on each side. The
 # caller supplies vdd, vtune, en, test, trim1, trim0 and iref.
 proc osc::tank {} {
-    return "Xind  p n vdd inductor
-Xcore p n vtune vcma vcmb vfix vbank trim1 trim0 iref en nbias 0 core
+    return "Xind  p n ctl inductor
+Vtail ct ctl 0
+Xcore p n ct vtune vcma vcmb vfix trim1 trim0 iref en nbias vdd 0 core
 Xbias vdd nbias en test vcma vcmb vfix vbank vsnk ibdiv ibpd ent 0 bias
 Xbuf  p n lop lon vsnk vdd 0 lo_buffer
 Cmx1  lop 0 25f
@@ -30,27 +31,33 @@ Cmx2  lon 0 25f"
 # The oscillator as the LO port sees it: tank, core, bias and buffers with
 # the mixer's 25 fF on each side. A short current pulse into P starts it.
 # options: vdd (an expression), iref, test (TEST level), extra (more deck
-# lines), stop_time, step
+# lines), control (more lines after the run), stop_time, step, and follow,
+# which drives EN and the trim lines from the VDD node itself, as logic on
+# the same rail would
 proc osc::body {code vtune {options {}}} {
     variable stop
-    set vdd   {{vdd}}
-    set iref  50u
-    set test  0
-    set extra ""
-    set tstop $stop
-    set step  0.25p
+    set vdd     {{vdd}}
+    set iref    50u
+    set test    0
+    set extra   ""
+    set control ""
+    set follow  0
+    set tstop   $stop
+    set step    0.25p
     dict with options {}
     if {[info exists stop_time]} { set tstop $stop_time }
 
-    set trim1 [expr {($code >> 1) & 1 ? "{vdd}" : "0"}]
-    set trim0 [expr {$code & 1 ? "{vdd}" : "0"}]
+    set high [expr {$follow ? "vdd 0" : "0 {vdd}"}]
+    set low  "0 0"
+    set trim1 [expr {($code >> 1) & 1 ? $high : $low}]
+    set trim0 [expr {$code & 1 ? $high : $low}]
     return "[spice::includes {bias lo_buffer} {inductor}]
 Vdd   vdd   0 $vdd
 Vtune vtune 0 $vtune
-Ven   en    0 {vdd}
+Ven   en    $high
 Vtest test  0 $test
-Vtr1  trim1 0 $trim1
-Vtr0  trim0 0 $trim0
+Vtr1  trim1 $trim1
+Vtr0  trim0 $trim0
 Iref  vdd   iref $iref
 [tank]
 Ikick 0 p PWL(0 0 1p 100u 10p 0)
@@ -62,6 +69,7 @@ $extra
 run
 wrdata tank.txt v(d)
 wrdata lo.txt v(lo)
+$control
 .endc"
 }
 
