@@ -7,7 +7,9 @@ LEAVES   := pair varactors band_bank tail bias lo_buffer \
             div_input cml_div2 cml2cmos cmos_div2 peak_detector
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist schematics logic test signoff typical clean
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: all netlist schematics logic layout test signoff typical clean
 
 all: netlist logic
 
@@ -28,6 +30,17 @@ build/netlist/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subckt $* in $@"; rm -f $@; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Drawn core
+# ----------------------------------------------------------------------------
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl layout/pcells.py
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Self-test logic

@@ -1,0 +1,1043 @@
+# ============================================================================
+# core.tcl      Magic drawing of the oscillator core
+# ============================================================================
+# Run from the project root: magic -dnull -noconsole -rcfile RC layout/core.tcl
+
+# ----------------------------------------------------------------------------
+# Sizes (um)
+# ----------------------------------------------------------------------------
+# Widths are totals, as in the schematic. Every capacitor is square.
+
+set pair_cells      4       ;# npn13G2 Nx=1 kit cells per side
+set cc_side         7.0
+set rb_length       8.0
+
+set va_w            12.0
+set va_l            0.25
+set va_fingers      5
+set vb_w            8.0
+set vb_l            0.25
+set vb_fingers      4
+set ca_side         12.5
+set cb_side         9.0
+set rv_length       40.0
+set cdt_side        20.0
+set cdf_side        20.0
+
+set c0_side         2.4
+set c1_side         3.4
+set m0_w            8.0
+set m0_l            0.13
+set m0_fingers      4
+set m1_w            16.0
+set m1_l            0.13
+set m1_fingers      8
+set rbank_length    40.0
+
+set rd_length       3.0
+set md_w            4.0
+set md_l            0.5
+set rf_length       10.0
+set cf_side         40.0
+set rc_length       10.0
+set ccomp_side      10.0
+set mn_w            4.0
+set mn_l            0.5
+set mnc_w           16.0
+set mnc_l           1.0
+set mc_w            40.0
+set mc_l            1.0
+set mc_fingers      20
+set mg_w            2.0
+set mg_l            1.0
+set mng_w           0.25
+set mng_l           1.0
+set rct_length      4.0
+set cct_side        8.0
+set mr_w            16.0
+set mr_l            1.0
+set mt_w            16.0        ;# one unit of MT
+set mt_l            1.0
+set msr_w           8.0
+set msr_l           0.13
+set rft_length      10.0
+set cft_side        30.0
+set mt_units        34
+set ms_w            272.0
+set ms_l            0.13
+set ms_fingers      34
+set mip_w           8.0
+set mip_l           0.13
+set mip_fingers     2
+set min_w           4.0
+set min_l           0.13
+
+set res_w           0.5
+
+# ----------------------------------------------------------------------------
+# Drawing helpers
+# ----------------------------------------------------------------------------
+
+proc grid {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [grid [expr {min($x0, $x1)}]] [grid [expr {min($y0, $y1)}]] \
+               [grid [expr {max($x0, $x1)}]] [grid [expr {max($y0, $y1)}]]
+    paint $layer
+}
+
+# Mirror image about the tank axis
+proc both {layer x0 y0 x1 y1} {
+    rect $layer $x0 $y0 $x1 $y1
+    rect $layer [expr {-$x0}] $y0 [expr {-$x1}] $y1
+}
+
+# Straight wire of a given width between two points on one line
+proc wire {layer width x0 y0 x1 y1} {
+    set half [expr {$width / 2.0}]
+    if {$x0 == $x1} {
+        rect $layer [expr {$x0 - $half}] $y0 [expr {$x0 + $half}] $y1
+    } else {
+        rect $layer $x0 [expr {$y0 - $half}] $x1 [expr {$y0 + $half}]
+    }
+}
+
+# Metal levels 1 to 5 are metal1..metal5, 6 is TopMetal1 and 7 TopMetal2.
+# Vias into the top metals need a large pad, so their inset grows.
+proc stack {x0 y0 x1 y1 from to} {
+    lassign [list [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]] x0 y0 x1 y1
+    for {set level $from} {$level <= $to} {incr level} {
+        rect metal$level $x0 $y0 $x1 $y1
+    }
+    for {set level $from} {$level < $to} {incr level} {
+        set inset [expr {$level == 6 ? 0.55 : $level == 5 ? 0.45 : 0.07}]
+        rect via$level [expr {$x0 + $inset}] [expr {$y0 + $inset}] \
+                       [expr {$x1 - $inset}] [expr {$y1 - $inset}]
+    }
+}
+
+# Square via stack centred on a point
+proc drop {x y from to {size 0.5}} {
+    if {$to == 6} {set size [expr {max($size, 2.4)}]}
+    if {$to == 7} {set size [expr {max($size, 3.0)}]}
+    set half [expr {$size / 2.0}]
+    stack [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] $from $to
+}
+
+proc pin {name layer x y} {
+    box values [grid $x] [grid $y] [grid $x] [grid $y]
+    label $name FreeSans 0.5 0 0 0 c $layer
+}
+
+# ----------------------------------------------------------------------------
+# Device cells
+# ----------------------------------------------------------------------------
+# Each PCell is written by KLayout into its own GDS and read back as a
+# read-only cell, which keeps the kit's layers. shapes.tcl gives the boxes
+# that the wiring lands on.
+
+set build   build/layout
+set cells   $build/cells
+file mkdir $cells
+set listing [open $cells/list w]
+
+proc cell {name kind args} {
+    global listing
+    puts $listing "$name $kind [join $args]"
+}
+
+proc mos_cell {name kind w l fingers} {
+    cell $name $kind w=${w}u l=${l}u ng=$fingers
+}
+
+proc cap_cell {name side} {
+    cell $name cmim w=${side}u l=${side}u
+}
+
+proc res_cell {name length} {
+    global res_w
+    cell $name rppd w=${res_w}u l=${length}u b=0
+}
+
+set half_mt    [expr {$mt_units / 2}]
+set half_ms    [expr {$ms_fingers / 2}]
+
+mos_cell va      nmos  [expr {$va_w / $va_fingers}] $va_l 1
+mos_cell vb      nmos  [expr {$vb_w / $vb_fingers}] $vb_l 1
+mos_cell m0      nmos  $m0_w $m0_l $m0_fingers
+mos_cell m1      nmos  $m1_w $m1_l $m1_fingers
+mos_cell mta     pmos  [expr {$mt_w * $half_mt}] $mt_l $half_mt
+mos_cell mtb     pmos  [expr {$mt_w * ($mt_units - $half_mt)}] $mt_l [expr {$mt_units - $half_mt}]
+mos_cell mtd     pmos  $mt_w $mt_l 1
+mos_cell mr      pmos  $mr_w $mr_l 1
+mos_cell msd     pmos  [expr {$ms_w / $ms_fingers}] $ms_l 1
+mos_cell mcd     pmos  [expr {$mc_w / $mc_fingers}] $mc_l 1
+mos_cell msa     pmos  [expr {$ms_w * $half_ms / $ms_fingers}] $ms_l $half_ms
+mos_cell msb     pmos  [expr {$ms_w * ($ms_fingers - $half_ms) / $ms_fingers}] $ms_l [expr {$ms_fingers - $half_ms}]
+mos_cell msr     pmos  $msr_w $msr_l 1
+mos_cell mip     pmos  $mip_w $mip_l $mip_fingers
+mos_cell mc      pmos  $mc_w $mc_l $mc_fingers
+mos_cell mg      pmos  $mg_w $mg_l 1
+mos_cell mn      nmos  $mn_w $mn_l 1
+mos_cell mnc     nmos  $mnc_w $mnc_l 1
+mos_cell mng     nmos  $mng_w $mng_l 1
+mos_cell md      nmos  $md_w $md_l 1
+mos_cell min     nmos  $min_w $min_l 1
+
+cap_cell cc      $cc_side
+cap_cell ca      $ca_side
+cap_cell cb      $cb_side
+cap_cell c0      $c0_side
+cap_cell c1      $c1_side
+cap_cell cdt     $cdt_side
+cap_cell cdf     $cdf_side
+cap_cell cf      $cf_side
+cap_cell ccomp   $ccomp_side
+cap_cell cct     $cct_side
+cap_cell cft     $cft_side
+
+res_cell rb      $rb_length
+res_cell rv      $rv_length
+res_cell rbank   $rbank_length
+res_cell rd      $rd_length
+res_cell rf      $rf_length
+res_cell rc      $rc_length
+res_cell rct     $rct_length
+res_cell rft     $rft_length
+
+cell ntap ntap1 w=1u l=1u
+cell ptap ptap1 w=1u l=1u
+close $listing
+
+exec $env(PYTHON_EXE) layout/pcells.py $cells/list $cells
+source $cells/shapes.tcl
+
+gds readonly true
+gds flatglob *CDNS*
+foreach name [split [string trim [exec cut -d " " -f 1 $cells/list]]] {
+    gds read $cells/$name.gds
+}
+gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+
+load core
+tech unlock *
+
+# ----------------------------------------------------------------------------
+# Device placement
+# ----------------------------------------------------------------------------
+
+set count 0
+proc place {cell x y} {
+    global count
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [grid $x] [grid $y]
+    identify ${cell}_[incr count]
+}
+
+proc active {cell} {
+    global shape
+    return [lindex $shape($cell,active) 0]
+}
+
+proc width {cell} {
+    lassign [active $cell] x0 y0 x1 y1
+    return [expr {$x1 - $x0}]
+}
+
+proc height {cell} {
+    lassign [active $cell] x0 y0 x1 y1
+    return [expr {$y1 - $y0}]
+}
+
+# A MOS PCell with its terminals strapped. Returns boxes in core units:
+# gate (metal1, under the device), source (metal1, over it), drain (metal2,
+# across the active). The style "tied" joins source and drain on metal1, and
+# "dummy" joins all three.
+proc mos {cell x y {style plain}} {
+    global shape
+    place $cell $x $y
+    set columns $shape($cell,m1)
+    set gates   $shape($cell,poly)
+    set ws      [height $cell]
+    set gx0     [expr {[lindex $gates 0 0] - 0.1}]
+    set gx1     [expr {[lindex $gates end 2] + 0.1}]
+
+    set foot   [lindex $gates 0 1]
+    rect poly  [expr {$x + $gx0}] [expr {$y - 0.70}] [expr {$x + $gx1}] [expr {$y + $foot}]
+    rect pc    [expr {$x + $gx0 + 0.07}] [expr {$y - 0.59}] [expr {$x + $gx1 - 0.07}] [expr {$y - 0.27}]
+    set gate   [list [expr {$x + $gx0 - 0.05}] [expr {$y - 0.60}] [expr {$x + $gx1 + 0.05}] [expr {$y - 0.26}]]
+    rect metal1 {*}$gate
+
+    set cx0    [expr {$x + [lindex $columns 0 0]}]
+    set cx1    [expr {$x + [lindex $columns end 2]}]
+    set top    [expr {$y + $ws + 0.75}]
+    if {$style eq "dummy"} {
+        set plate [list $cx0 [lindex $gate 1] $cx1 $top]
+        rect metal1 {*}$plate
+        return [list $plate $plate $plate]
+    }
+    if {$style eq "tied"} {
+        set plate [list $cx0 $y $cx1 $top]
+        rect metal1 {*}$plate
+        return [list $gate $plate $plate]
+    }
+
+    set source [list $cx0 [expr {$top - 0.30}] $cx1 $top]
+    rect metal1 {*}$source
+    if {$ws >= 1.0} {
+        set vy0 [expr {$y + $ws / 2.0}]
+        set vy1 [expr {$y + $ws - 0.10}]
+    } else {
+        set vy0 [expr {$y + $ws / 2.0 - 0.10}]
+        set vy1 [expr {$y + $ws / 2.0 + 0.10}]
+    }
+    set drain {}
+    set index 0
+    foreach column $columns {
+        set xc [expr {$x + ([lindex $column 0] + [lindex $column 2]) / 2.0}]
+        if {$index % 2 == 0} {
+            rect metal1 [expr {$xc - 0.08}] $y [expr {$xc + 0.08}] $top
+        } else {
+            set grow [expr {$ws >= 1.0 ? 0.05 : 0.1}]
+            rect metal1 [expr {$xc - 0.13}] [expr {$vy0 - $grow}] [expr {$xc + 0.13}] [expr {$vy1 + $grow}]
+            lappend drain $xc
+        }
+        incr index
+    }
+    set mid  [expr {($vy0 + $vy1) / 2.0}]
+    set half [expr {max(0.25, ($vy1 - $vy0) / 2.0 + 0.06)}]
+    set bus  [list [expr {[lindex $drain 0] - 0.2}] [expr {$mid - $half}] \
+                   [expr {[lindex $drain end] + 0.2}] [expr {$mid + $half}]]
+    rect metal2 {*}$bus
+    foreach xc $drain {
+        rect via1 [expr {$xc - 0.10}] $vy0 [expr {$xc + 0.10}] $vy1
+    }
+    set drain $bus
+    return [list $gate $source $drain]
+}
+
+proc centre {box} {
+    lassign $box x0 y0 x1 y1
+    return [list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]
+}
+
+# A resistor standing upright from its origin. Returns its two heads
+# (metal1), bottom first.
+proc resistor {cell x y} {
+    global shape
+    place $cell $x $y
+    set heads {}
+    foreach head $shape($cell,m1) {
+        lassign $head x0 y0 x1 y1
+        lappend heads [list [expr {$x + $x0}] [expr {$y + $y0}] [expr {$x + $x1}] [expr {$y + $y1}]]
+    }
+    return $heads
+}
+
+# A MIM capacitor placed by the centre of its MIM. Returns its bottom plate
+# (metal5) and its top plate (TopMetal1).
+proc capacitor {cell xc yc} {
+    global shape
+    lassign [lindex $shape($cell,tm1) 0] t0 t1 t2 t3
+    set side [expr {$t2 + $t0}]
+    set x [expr {$xc - $side / 2.0}]
+    set y [expr {$yc - $side / 2.0}]
+    place $cell $x $y
+    set plates {}
+    foreach layer {m5 tm1} {
+        lassign [lindex $shape($cell,$layer) 0] x0 y0 x1 y1
+        lappend plates [list [expr {$x + $x0}] [expr {$y + $y0}] [expr {$x + $x1}] [expr {$y + $y1}]]
+    }
+    return $plates
+}
+
+proc ntap {x y} {
+    place ntap $x $y
+    rect metal1 [expr {$x + 0.08}] [expr {$y + 0.03}] [expr {$x + 0.92}] [expr {$y + 0.97}]
+}
+
+proc ptap {x y} {
+    place ptap $x $y
+    rect metal1 [expr {$x + 0.08}] [expr {$y + 0.03}] [expr {$x + 0.92}] [expr {$y + 0.97}]
+}
+
+# ----------------------------------------------------------------------------
+# Channel tracks
+# ----------------------------------------------------------------------------
+# A terminal reaches its net's metal3 track in a channel by a metal2 stub.
+# The tracks are drawn last, from the leftmost to the rightmost stub.
+
+proc track {channel net y} {
+    global tracks
+    dict set tracks $channel $net [list $y {}]
+}
+
+proc tap {channel net x y {from 2}} {
+    global tracks
+    lassign [dict get $tracks $channel $net] ty xs
+    if {$from == 1} {
+        rect metal1 [expr {$x - 0.2}] [expr {$y - 0.17}] [expr {$x + 0.2}] [expr {$y + 0.17}]
+        rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    }
+    wire metal2 0.3 $x $y $x $ty
+    drop $x $ty 2 3
+    if {$from == 1} {
+        rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+    dict set tracks $channel $net [list $ty [concat $xs $x]]
+}
+
+# Metal4 riser between two channels' tracks of one net
+proc riser {net x from to} {
+    global tracks
+    set y0 [lindex [dict get $tracks $from $net] 0]
+    set y1 [lindex [dict get $tracks $to $net] 0]
+    wire metal4 0.5 $x $y0 $x $y1
+    drop $x $y0 3 4
+    drop $x $y1 3 4
+    foreach channel [list $from $to] {
+        lassign [dict get $tracks $channel $net] ty xs
+        dict set tracks $channel $net [list $ty [concat $xs $x]]
+    }
+}
+
+proc reach {channel net x} {
+    global tracks
+    lassign [dict get $tracks $channel $net] ty xs
+    dict set tracks $channel $net [list $ty [concat $xs $x]]
+}
+
+proc draw_tracks {} {
+    global tracks
+    dict for {channel nets} $tracks {
+        dict for {net entry} $nets {
+            lassign $entry y xs
+            if {[llength $xs] == 0} continue
+            set xs [lsort -real $xs]
+            wire metal3 0.5 [expr {[lindex $xs 0] - 0.25}] $y [expr {[lindex $xs end] + 0.25}] $y
+        }
+    }
+}
+
+# Substrate taps just beyond both ends of a row of nMOS
+proc row_taps {origins cell y} {
+    set reach [expr {[lindex $origins end] + [width $cell] + 1.0}]
+    foreach x [list [expr {-$reach - 1.0}] $reach] {
+        ptap $x [expr {$y + 0.5}]
+    }
+}
+
+# Row of equal devices centred on the tank axis. Returns their origins.
+proc row {cell count gap} {
+    set pitch [expr {[width $cell] + $gap}]
+    set start [expr {-(($count - 1) * $pitch + [width $cell]) / 2.0}]
+    set origins {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend origins [grid [expr {$start + $k * $pitch}]]
+    }
+    return $origins
+}
+
+# ============================================================================
+# Tank: pair, cross-coupling and bias resistors
+# ============================================================================
+
+set q_pitch   7.2
+set q_first   5.0
+set q_outer   [expr {$q_first + ($pair_cells - 1) * $q_pitch}]
+set bar_x     16.0
+set vss_x     35.0
+
+# ----------------------------------------------------------------------------
+# Pair cells
+# ----------------------------------------------------------------------------
+# Each side is a row of kit cells. The substrate ring of every cell gets
+# contacts, joined to the emitter bar on metal2.
+
+foreach side {-1 1} {
+    for {set k 0} {$k < $pair_cells} {incr k} {
+        set xc [expr {$side * ($q_first + $k * $q_pitch)}]
+        place npn13G2 $xc 0
+        foreach edge {-2.9 2.9} {
+            set xr [expr {$xc + $edge}]
+            rect metal1 [expr {$xr - 0.2}] -0.8 [expr {$xr + 0.2}] 2.85
+            rect psc    [expr {$xr - 0.15}] -0.75 [expr {$xr + 0.15}] 2.8
+        }
+    }
+}
+
+# Collector plate, emitter bar and base bar
+set inner [expr {$q_first - 3.1}]
+set outer [expr {$q_outer + 0.975}]
+foreach side {-1 1} {
+    set x0 [expr {$side * $inner}]
+    set x1 [expr {$side * $outer}]
+    rect metal2 $x0 1.01 $x1 5.0
+    stack $x0 1.3 $x1 5.0 2 6
+    rect metal2 $x0 -0.7 [expr {$side * ($vss_x + 1.0)}] 0.7
+    rect metal3 $x0 -0.7 [expr {$side * ($vss_x + 1.0)}] 0.7
+    rect via2   $x0 -0.55 [expr {$side * ($vss_x + 0.9)}] 0.55
+    rect metal1 [expr {$side * 2.6}] -1.9 $x1 -1.02
+    for {set k 0} {$k < $pair_cells} {incr k} {
+        set xc [expr {$side * ($q_first + $k * $q_pitch)}]
+        rect via1 [expr {$xc - 0.85}] 1.03 [expr {$xc + 0.85}] 1.23
+        foreach edge {-2.9 2.9} {
+            set xr [expr {$xc + $edge}]
+            rect via1 [expr {$xr - 0.1}] -0.5 [expr {$xr + 0.1}] 0.5
+        }
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Tank bars
+# ----------------------------------------------------------------------------
+# P and N run on TopMetal1 over the top plates of every capacitor on their
+# side. CT runs down the axis on TopMetal2 to the tail.
+
+set tank_bottom -64.0
+both metal6 [expr {-$bar_x - 1.5}] $tank_bottom [expr {-$bar_x + 1.5}] 5.0
+rect metal7 -1.5 -87.0 1.5 8.0
+
+# VSS runs down both sides on metal4
+set vss_bottom -142.0
+foreach side {-1 1} {
+    wire metal4 2.0 [expr {$side * $vss_x}] 0.7 [expr {$side * $vss_x}] $vss_bottom
+    drop [expr {$side * $vss_x}] 0 2 4 1.4
+}
+
+# ----------------------------------------------------------------------------
+# Base resistors
+# ----------------------------------------------------------------------------
+
+stack -1.5 -13.5 1.5 -10.5 1 7
+foreach side {-1 1} {
+    set x [expr {$side > 0 ? 2.75 : -3.25}]
+    lassign [resistor rb $x [expr {-3.9 - $rb_length - 0.43}]] low high
+    lassign $low  l0 l1 l2 l3
+    lassign $high h0 h1 h2 h3
+    rect metal1 $h0 $h1 $h2 -1.5
+    rect metal1 $l0 $l1 [expr {$side * 1.5}] $l3
+}
+
+# ----------------------------------------------------------------------------
+# Cross-coupling capacitors
+# ----------------------------------------------------------------------------
+# CC2 (P to BN) and CC1 (N to BP) sit at different heights, so that their
+# bottom-plate wires cross on metal4 and metal3.
+
+capacitor cc [expr {-$bar_x}] -9.5
+capacitor cc $bar_x -18.5
+
+drop -12.6 -8.0 4 5
+wire metal4 0.8 -12.6 -8.0 5.5 -8.0
+wire metal4 0.8 5.5 -8.0 5.5 -1.45
+drop 5.5 -1.45 1 4 0.8
+
+drop 12.6 -19.0 3 5
+wire metal3 0.8 12.6 -19.0 -5.5 -19.0
+wire metal3 0.8 -5.5 -19.0 -5.5 -1.45
+drop -5.5 -1.45 1 3 0.8
+
+# ============================================================================
+# Varactors and band bank
+# ============================================================================
+
+set res_pitch 1.5
+set res_x     25.5
+set res_y     [expr {-66.0}]
+
+# ----------------------------------------------------------------------------
+# Bias resistors
+# ----------------------------------------------------------------------------
+# Four per side, outside the capacitors: AP, BP, X1P and X0P from the axis
+# outward, so that their node wires never cross.
+
+track bias VCMA  -68.0
+track bias VCMB  -68.9
+track bias VBANK -69.8
+set res_nets {VCMA VCMB VBANK VBANK}
+set res_top  {}
+foreach side {-1 1} {
+    for {set k 0} {$k < 4} {incr k} {
+        set x [expr {$side * ($res_x + $k * $res_pitch) - ($side < 0 ? $res_w : 0)}]
+        set cell [expr {$k < 2 ? "rv" : "rbank"}]
+        lassign [resistor $cell $x $res_y] low high
+        lassign [centre $low] lx ly
+        lassign [centre $high] hx hy
+        tap bias [lindex $res_nets $k] $lx $ly 1
+        drop $hx $hy 1 3
+        dict set res_top $side $k [list $hx $hy]
+    }
+}
+
+proc res_node {side k y} {
+    global res_top
+    lassign [dict get $res_top $side $k] x top
+    wire metal3 0.5 $x $top $x $y
+    return $x
+}
+
+# ----------------------------------------------------------------------------
+# Tuning varactors
+# ----------------------------------------------------------------------------
+# One row across the axis: a dummy at each end, then MA1 and MA2 fingers
+# alternating. Gates all take VTUNE; source and drain go to AP or AN.
+
+set ca_y   -31.25
+set y_ma   -32.0
+set ma_x   [row va [expr {2 * $va_fingers + 2}] 0.7]
+track ma AP -27.9
+track ma AN -27.1
+set last   [expr {[llength $ma_x] - 1}]
+foreach x $ma_x k [lsort -integer [lsearch -all $ma_x *]] {
+    if {$k == 0 || $k == $last} {
+        mos va $x $y_ma dummy
+        continue
+    }
+    lassign [mos va $x $y_ma tied] gate plate
+    lassign [centre $plate] xc
+    tap ma [expr {$k % 2 ? "AP" : "AN"}] $xc [expr {[lindex $plate 3] - 0.2}] 1
+}
+set vtune_y [expr {$y_ma - 0.43}]
+row_taps $ma_x va $y_ma
+rect metal1 [lindex $ma_x 0] [expr {$y_ma - 0.60}] [expr {[lindex $ma_x end] + [width va]}] [expr {$y_ma - 0.26}]
+
+foreach side {-1 1} net {AP AN} {
+    capacitor ca [expr {$side * $bar_x}] $ca_y
+    set ty [lindex [dict get $tracks ma $net] 0]
+    drop [expr {$side * 10.0}] $ty 3 5
+    reach ma $net [expr {$side * 10.0}]
+    reach ma $net [res_node $side 0 $ty]
+}
+
+# ----------------------------------------------------------------------------
+# Fixed varactors
+# ----------------------------------------------------------------------------
+# Source and drain of every finger take VFIX; the gates go to BP or BN.
+
+set cb_y   -46.0
+set y_mb   -47.0
+set mb_x   [row vb [expr {2 * $vb_fingers + 2}] 0.7]
+track mb BP -48.9
+track mb BN -49.7
+set last   [expr {[llength $mb_x] - 1}]
+foreach x $mb_x k [lsort -integer [lsearch -all $mb_x *]] {
+    if {$k == 0 || $k == $last} {
+        mos vb $x $y_mb dummy
+        continue
+    }
+    lassign [mos vb $x $y_mb tied] gate
+    lassign [centre $gate] xc yc
+    tap mb [expr {$k % 2 ? "BP" : "BN"}] $xc $yc 1
+}
+set vfix_y [expr {$y_mb + [height vb] + 0.6}]
+row_taps $mb_x vb $y_mb
+rect metal1 [lindex $mb_x 0] [expr {$vfix_y - 0.15}] [expr {[lindex $mb_x end] + [width vb]}] [expr {$vfix_y + 0.15}]
+
+foreach side {-1 1} net {BP BN} {
+    capacitor cb [expr {$side * $bar_x}] $cb_y
+    set ty [lindex [dict get $tracks mb $net] 0]
+    drop [expr {$side * 11.5}] $ty 3 5
+    reach mb $net [expr {$side * 11.5}]
+    reach mb $net [res_node $side 1 $ty]
+}
+
+# ----------------------------------------------------------------------------
+# Decoupling of VTUNE and VFIX
+# ----------------------------------------------------------------------------
+
+set dec_x 52.0
+foreach side {-1 1} cell {cdt cdf} net {VTUNE VFIX} y [list $vtune_y $vfix_y] devices {va vb} origins [list $ma_x $mb_x] {
+    lassign [capacitor $cell [expr {$side * $dec_x}] -37.0] bottom top
+    set xe [expr {$side * ([lindex $origins end] + [width $devices] / 2.0)}]
+    set xj [expr {$side * 39.5}]
+    drop $xe $y 1 2
+    wire metal2 0.4 $xe $y $xj $y
+    drop $xj $y 2 6
+    wire metal6 2.4 $xj $y [expr {$side * ($dec_x - $cdt_side / 2.0 + 1.0)}] $y
+    set yb [lindex $bottom 1]
+    wire metal5 1.0 [expr {$side * 50.0}] $yb [expr {$side * $vss_x}] $yb
+    drop [expr {$side * $vss_x}] $yb 4 5 1.0
+    pin $net metal2 [expr {$side * 37.0}] $y
+}
+
+# ----------------------------------------------------------------------------
+# Band bank
+# ----------------------------------------------------------------------------
+# Each unit has its capacitors on the P and N bars and its switch on the
+# axis. The switch's source columns take the P side, its drains the N side.
+
+foreach cell {m1 m0} cap {c1 c0} y {-57.0 -63.0} cy {-56.3 -62.0} k {2 3} trim {TRIM1 TRIM0} {
+    set x [expr {-[width $cell] / 2.0}]
+    lassign [mos $cell $x $y] gate source drain
+    row_taps [list $x] $cell $y
+    pin $trim metal1 [expr {[lindex $gate 0] + 0.04}] [lindex [centre $gate] 1]
+    lassign [centre $source] sx sy
+    set xp [expr {[lindex $source 0] + 0.25}]
+    drop $xp $sy 1 3
+    wire metal3 0.5 $xp $sy [res_node -1 $k $sy] $sy
+    lassign [centre $drain] dx dy
+    set xn [expr {[lindex $drain 2] - 0.25}]
+    drop $xn $dy 2 3
+    wire metal3 0.5 $xn $dy [res_node 1 $k $dy] $dy
+    foreach side {-1 1} yy [list $sy $dy] {
+        capacitor $cap [expr {$side * $bar_x}] $cy
+        drop [expr {$side * 14.5}] $yy 3 5
+    }
+}
+
+# ============================================================================
+# Tail
+# ============================================================================
+
+# Devices left to right from a start, with a gap after each. Returns origins.
+proc lineup {start cells gaps} {
+    set origins {}
+    set x $start
+    foreach cell $cells gap $gaps {
+        lappend origins [grid $x]
+        set x [expr {$x + [width $cell] + ($gap eq "" ? 0 : $gap)}]
+    }
+    return $origins
+}
+
+proc span {cells gaps} {
+    set total 0
+    foreach cell $cells gap $gaps {
+        set total [expr {$total + [width $cell] + ($gap eq "" ? 0 : $gap)}]
+    }
+    return $total
+}
+
+# Tie a dummy or a tap to a metal1 bus at the top of a row
+proc top_bus {x0 x1 top} {
+    rect metal1 $x0 [expr {$top - 0.30}] $x1 $top
+}
+
+# n-well over a group of pMOS and its taps
+proc well {x0 x1 y0 y1} {
+    rect nwell [expr {$x0 - 0.5}] [expr {$y0 - 0.5}] [expr {$x1 + 0.5}] [expr {$y1 + 0.5}]
+}
+
+set group_gap 5.0
+set y_ms  -79.0
+set y_mt  -100.0
+set y_mc  -110.0
+set top_n -115.0
+
+track c1 ENB  -80.6
+track c1 VSS  -81.4
+track c2 GT   -101.6
+track c2 GR   -102.4
+track c2 R    -103.2
+track c2 CTF  -104.0
+track c3 VCG  -111.6
+track c3 GR   -112.4
+track c3 NX   -113.2
+track c3 VSS  -114.0
+track c4 VCN  -133.4
+track c4 NBIAS -134.2
+track c4 ND   -135.0
+track c4 IREF -135.8
+
+# ----------------------------------------------------------------------------
+# Enable switch and its replica
+# ----------------------------------------------------------------------------
+# MSR sits on the axis between the two halves of MS, with a dummy of the
+# same finger on each side of every device. All take VDD at the top.
+
+set ms_gaps  {0.8 0.8 0}
+set ms_top   [expr {$y_ms + [height msa] + 0.75}]
+set mt_width [span {mtd mta mtd} $ms_gaps]
+set sr_width [span {mtd mr mtd} $ms_gaps]
+set ts_inner [expr {$sr_width / 2.0 + $group_gap}]
+set ts_x     {}
+foreach centre [list [expr {-$ts_inner - 1.6 - $mt_width / 2.0}] 0 [expr {$ts_inner + 1.6 + $mt_width / 2.0}]] \
+        half {msa msr msb} {
+    set cells [list msd $half msd]
+    set origins [lineup [expr {$centre - [span $cells $ms_gaps] / 2.0}] $cells $ms_gaps]
+    foreach cell $cells x $origins {
+        if {$cell eq "msd"} {
+            mos msd $x $y_ms dummy
+            continue
+        }
+        lassign [mos $cell $x $y_ms] gate source drain
+        lassign $gate g0 g1 g2 g3
+        if {$cell eq "msr"} {
+            rect metal1 [expr {$g0 - 0.5}] $g1 $g2 $g3
+            tap c1 VSS [expr {$g0 - 0.3}] [expr {($g1 + $g3) / 2.0}] 1
+            set sr_wire [expr {[lindex $drain 2] - 0.1}]
+            wire metal2 0.3 $sr_wire [lindex $drain 3] $sr_wire [expr {$y_mt + [height mta] + 0.45}]
+            continue
+        }
+        tap c1 ENB [expr {$g0 + 0.2}] [expr {($g1 + $g3) / 2.0}] 1
+        lassign $drain d0 d1 d2 d3
+        foreach part {0.2 0.5 0.8} {
+            lappend ts_x [expr {$d0 + 0.5 + $part * ($d2 - $d0 - 1.0)}]
+        }
+    }
+    if {$half eq "msa"} {set ms_left [lindex $origins 0]}
+    if {$half eq "msb"} {set ms_right [expr {[lindex $origins end] + [width msd]}]}
+}
+
+# Inverter for the enable, left of the switch, sharing its well
+set y_inv  [expr {$ms_top - 0.75 - [height mip]}]
+set mip_x  [expr {$ms_left - 3.0 - [width mip]}]
+set min_x  [expr {$mip_x - 3.5 - [width min]}]
+foreach x [list [expr {$ms_left - 1.6}] [expr {-$ts_inner + 1.0}] [expr {$ts_inner - 2.0}] [expr {$ms_right + 0.6}]] {
+    ntap $x [expr {$ms_top - 1.0}]
+}
+lassign [mos mip $mip_x $y_inv] ip_gate ip_source ip_drain
+lassign [mos min $min_x $y_inv] in_gate in_source in_drain
+well $mip_x [expr {$ms_right + 1.6}] $y_ms $ms_top
+top_bus $mip_x [expr {$ms_right + 1.6}] $ms_top
+rect metal1 [lindex $in_gate 0] [lindex $in_gate 1] [lindex $ip_gate 2] [lindex $ip_gate 3]
+rect metal2 [lindex $in_drain 0] [lindex $ip_drain 1] [lindex $ip_drain 2] [lindex $ip_drain 3]
+tap c1 ENB [expr {[lindex $ip_drain 2] - 0.2}] [lindex $ip_drain 1]
+pin EN metal1 [expr {[lindex $in_gate 0] + 0.04}] [lindex [centre $in_gate] 1]
+ptap [expr {$min_x - 2.0}] [expr {$y_inv + 0.5}]
+lassign [centre $in_source] nx ny
+drop [expr {[lindex $in_source 0] + 0.25}] $ny 1 4
+wire metal4 0.5 [expr {[lindex $in_source 0] + 0.25}] $ny -$vss_x $ny
+pin VDD metal1 [expr {$ms_right + 1.0}] [expr {$ms_top - 0.15}]
+
+# ----------------------------------------------------------------------------
+# Tail mirror
+# ----------------------------------------------------------------------------
+# MR sits on the axis in its own well between the two halves of MT, each
+# flanked by dummies of the unit finger. Every well has a tap at each end.
+
+set mt_gaps  $ms_gaps
+set mt_top   [expr {$y_mt + [height mta] + 0.75}]
+set sr_x     [lineup [expr {-$sr_width / 2.0}] {mtd mr mtd} $mt_gaps]
+
+foreach x $sr_x k {0 1 2} {
+    if {$k != 1} {
+        mos mtd $x $y_mt dummy
+        continue
+    }
+    lassign [mos mr $x $y_mt] gate source drain
+    lassign [centre $gate] gx gy
+    tap c2 GR $gx $gy 1
+    tap c2 R [expr {[lindex $drain 2] - 0.2}] [lindex $drain 1]
+}
+top_bus [lindex $sr_x 0] [expr {[lindex $sr_x end] + [width mtd]}] $mt_top
+ntap -0.5 [expr {$mt_top + 0.3}]
+rect metal1 -0.42 [expr {$mt_top - 0.1}] 0.42 [expr {$mt_top + 0.5}]
+well [lindex $sr_x 0] [expr {[lindex $sr_x end] + [width mtd]}] $y_mt [expr {$mt_top + 1.3}]
+
+set ct_x {}
+foreach side {-1 1} half {mta mtb} {
+    set cells [list mtd $half mtd]
+    set start [expr {$side > 0 ? $ts_inner + 1.6 : -$ts_inner - 1.6 - $mt_width}]
+    set origins [lineup $start $cells $mt_gaps]
+    foreach cell $cells x $origins {
+        if {$cell eq "mtd"} {
+            mos mtd $x $y_mt dummy
+            continue
+        }
+        lassign [mos $cell $x $y_mt] gate source drain
+        lassign $gate g0 g1 g2 g3
+        tap c2 GT [expr {($g0 + $g2) / 2.0}] [expr {($g1 + $g3) / 2.0}] 1
+        lassign $drain d0 d1 d2 d3
+        rect metal3 $d0 -87.0 $d2 -84.0
+        rect via2 [expr {$d0 + 0.1}] -86.8 [expr {$d2 - 0.1}] -84.3
+        lappend ct_x $d0 $d2
+    }
+    set x0 [expr {[lindex $origins 0] - 1.6}]
+    set x1 [expr {[lindex $origins end] + [width mtd] + 0.6}]
+    ntap $x0 [expr {$mt_top - 1.0}]
+    ntap $x1 [expr {$mt_top - 1.0}]
+    top_bus $x0 [expr {$x1 + 1.0}] $mt_top
+    well $x0 [expr {$x1 + 1.0}] $y_mt $mt_top
+}
+set ct_x [lsort -real $ct_x]
+rect metal3 [lindex $ct_x 0] -87.0 [lindex $ct_x end] -84.0
+stack -5.5 -87.0 -2.5 -84.0 3 7
+rect metal7 -5.5 -87.0 1.5 -84.0
+
+# Enable switch drains to the mirror sources
+# The two TS wells are joined on metal3 across the SR well
+set ts_y [expr {$mt_top + 1.05}]
+set ts_x [lsort -real $ts_x]
+wire metal3 0.5 [lindex $ts_x 0] $ts_y [lindex $ts_x end] $ts_y
+foreach x $ts_x {
+    wire metal2 0.8 $x [expr {$y_ms + 5.0}] $x [expr {$mt_top - 0.30}]
+    drop $x $ts_y 2 3
+    rect via1 [expr {$x - 0.3}] [expr {$mt_top - 0.25}] [expr {$x + 0.3}] [expr {$mt_top - 0.05}]
+}
+rect via1 [expr {$sr_wire - 0.1}] [expr {$mt_top - 0.25}] [expr {$sr_wire + 0.1}] [expr {$mt_top - 0.05}]
+
+# ----------------------------------------------------------------------------
+# Cascode and its replica
+# ----------------------------------------------------------------------------
+# MC and MG share a finger, and each has its own well tied to its source.
+
+set mc_gaps {0.8 0.8 0}
+set mc_top  [expr {$y_mc + [height mc] + 0.75}]
+set mc_x    [lineup [expr {-[span {mcd mc mcd} $mc_gaps] / 2.0}] {mcd mc mcd} $mc_gaps]
+set mg_x    [lineup [expr {[lindex $mc_x end] + [width mcd] + $group_gap + 2.6}] {mcd mg mcd} $mc_gaps]
+foreach origins [list $mc_x $mg_x] cells {{mcd mc mcd} {mcd mg mcd}} {
+    foreach cell $cells x $origins {
+        if {$cell eq "mcd"} {
+            mos mcd $x $y_mc dummy
+            continue
+        }
+        lassign [mos $cell $x $y_mc] gate source drain
+        lassign $gate g0 g1 g2 g3
+        lassign $drain d0 d1 d2 d3
+        set gy [expr {($g1 + $g3) / 2.0}]
+        if {$cell eq "mc"} {
+            tap c2 R [expr {[lindex $source 0] + 0.3}] [expr {$mc_top - 0.15}] 1
+            tap c2 GR [expr {($d0 + $d2) / 2.0}] $d3
+            tap c3 VCG [expr {($g0 + $g2) / 2.0}] $gy 1
+        } else {
+            tap c2 CTF [expr {[lindex $source 0] + 0.2}] [expr {$mc_top - 0.15}] 1
+            tap c3 VCG [expr {$g0 + 0.2}] $gy 1
+            tap c3 VCG [expr {$d2 - 0.1}] $d1
+        }
+    }
+    set x0 [expr {[lindex $origins 0] - 1.6}]
+    set x1 [expr {[lindex $origins end] + [width mcd] + 0.6}]
+    ntap $x0 [expr {$mc_top - 1.0}]
+    ntap $x1 [expr {$mc_top - 1.0}]
+    top_bus $x0 [expr {$x1 + 1.0}] $mc_top
+    well $x0 [expr {$x1 + 1.0}] $y_mc $mc_top
+}
+
+# ----------------------------------------------------------------------------
+# Reference branch and bias nMOS
+# ----------------------------------------------------------------------------
+# Their tops line up under the third channel. Sources and drains reach up,
+# gates reach down to the fourth channel.
+
+set n_cells {mnc mn mng md}
+set n_gaps  {3.0 3.0 3.0 0}
+set n_x     [lineup [expr {-[span $n_cells $n_gaps] / 2.0}] $n_cells $n_gaps]
+set nets    {mnc {GR VCN NX} mn {NX NBIAS VSS} mng {VCG NBIAS VSS} md {ND ND VSS}}
+foreach cell $n_cells x $n_x {
+    set y [expr {$top_n - 0.75 - [height $cell]}]
+    lassign [mos $cell $x $y] gate source drain
+    lassign [dict get $nets $cell] dnet gnet snet
+    lassign [centre $gate] gx gy
+    lassign $drain d0 d1 d2 d3
+    tap c3 $snet [expr {[lindex $source 0] + 0.2}] [expr {$top_n - 0.15}] 1
+    tap c4 $gnet [expr {[lindex $gate 0] + 0.2}] $gy 1
+    if {$dnet eq "ND"} {
+        tap c4 ND [expr {$d2 - 0.1}] $d1
+    } else {
+        tap c3 $dnet [expr {$d2 - 0.1}] $d3
+    }
+    ptap [expr {$x - 2.0}] [expr {$top_n - 2.0}]
+}
+ptap [expr {[lindex $n_x end] + [width md] + 1.0}] [expr {$top_n - 2.0}]
+riser GR [expr {[lindex $n_x 0] - 1.0}] c2 c3
+
+foreach channel {c1 c3} {
+    foreach x [list -$vss_x $vss_x] {
+        reach $channel VSS $x
+        drop $x [lindex [dict get $tracks $channel VSS] 0] 3 4
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Tail resistors
+# ----------------------------------------------------------------------------
+# Both heads reach up to a channel; the lower one jogs aside first.
+
+proc upright {cell x y channel top bottom} {
+    global tracks
+    lassign [resistor $cell $x $y] low high
+    set ty [lindex [dict get $tracks $channel $top] 0]
+    if {$ty > $y} {
+        set near [list $high $top]
+        set far  [list $low $bottom]
+    } else {
+        set near [list $low $bottom]
+        set far  [list $high $top]
+    }
+    lassign [centre [lindex $near 0]] nx ny
+    tap $channel [lindex $near 1] $nx $ny 1
+    lassign [centre [lindex $far 0]] fx fy
+    set jx [expr {$fx + 0.9}]
+    rect metal1 [expr {$fx - 0.2}] [expr {$fy - 0.17}] [expr {$fx + 0.2}] [expr {$fy + 0.17}]
+    rect metal2 [expr {$fx - 0.2}] [expr {$fy - 0.2}] [expr {$jx + 0.15}] [expr {$fy + 0.2}]
+    tap $channel [lindex $far 1] $jx $fy
+    rect via1 [expr {$fx - 0.1}] [expr {$fy - 0.1}] [expr {$fx + 0.1}] [expr {$fy + 0.1}]
+}
+
+set r_top -137.5
+foreach cell {rd rf rc} x {-16.0 -13.0 -10.0} length [list $rd_length $rf_length $rc_length] \
+        top {IREF NBIAS VCN} bottom {ND ND IREF} {
+    upright $cell $x [expr {$r_top - 0.43 - $length}] c4 $top $bottom
+}
+upright rft -40.0 -100.0 c2 GT GR
+
+# RCT hangs from the end of the CT bar
+set rct_x [expr {$ts_inner + 1.6 + $mt_width + 3.5}]
+lassign [resistor rct $rct_x [expr {-85.5 - $rct_length - 0.28}]] low high
+lassign [centre $high] hx hy
+drop $hx $hy 1 3
+wire metal3 0.6 [lindex $ct_x end] $hy $hx $hy
+lassign [centre $low] lx ly
+tap c2 CTF $lx $ly 1
+
+# ----------------------------------------------------------------------------
+# Tail capacitors
+# ----------------------------------------------------------------------------
+# Each top plate is reached from the end of its net's track by a stack to
+# TopMetal1 placed clear of the bottom plate. Bottom plates go to the VSS
+# column on metal5, and CFT's to the VDD rail.
+
+proc cap_at_track {cell xc yc channel net xj} {
+    global tracks vss_x
+    lassign [capacitor $cell $xc $yc] bottom top
+    set ty [lindex [dict get $tracks $channel $net] 0]
+    reach $channel $net $xj
+    drop $xj $ty 3 6
+    return [list $bottom $top $ty]
+}
+
+lassign [cap_at_track cf -72.0 -118.0 c4 NBIAS -49.0] bottom top ty
+wire metal6 2.0 -49.0 $ty [lindex $top 2] $ty
+wire metal5 1.0 [lindex $bottom 2] -120.0 -$vss_x -120.0
+drop -$vss_x -120.0 4 5 1.0
+
+lassign [cap_at_track cct -56.0 -92.0 c2 CTF -49.0] bottom top ty
+wire metal6 2.0 -49.0 $ty -49.0 -91.0
+wire metal6 2.0 -49.0 -92.0 [lindex $top 2] -92.0
+wire metal5 1.0 [lindex $bottom 2] -90.0 -$vss_x -90.0
+drop -$vss_x -90.0 4 5 1.0
+
+lassign [cap_at_track cft 62.0 -95.0 c2 GT 44.0] bottom top ty
+wire metal6 2.0 44.0 $ty [lindex $top 0] $ty
+top_bus $ms_right 60.0 $ms_top
+drop 59.6 [expr {$ms_top - 0.15}] 1 5 0.8
+wire metal5 0.8 59.6 [expr {$ms_top - 0.15}] 59.6 [lindex $bottom 3]
+
+lassign [cap_at_track ccomp 55.0 -133.4 c4 VCN 47.0] bottom top ty
+wire metal6 2.0 47.0 $ty [lindex $top 0] $ty
+wire metal5 1.0 [lindex $bottom 0] -137.5 $vss_x -137.5
+drop $vss_x -137.5 4 5 1.0
+
+# ============================================================================
+# Ports and output
+# ============================================================================
+
+draw_tracks
+# Track ends carry vias, so the labels go on a short stub beyond them
+foreach {channel net} {bias VCMA bias VCMB bias VBANK c4 IREF c4 NBIAS} {
+    lassign [dict get $tracks $channel $net] y xs
+    set x [lindex [lsort -real $xs] 0]
+    wire metal3 0.5 [expr {$x - 2.0}] $y $x $y
+    pin $net metal3 [expr {$x - 1.7}] $y
+}
+pin P   metal6 [expr {-$bar_x}] -2.0
+pin N   metal6 $bar_x -2.0
+pin CT  metal7 0 7.0
+pin VSS metal4 [expr {-$vss_x}] -20.0
+
+gds write $build/core.gds
+quit -noprompt
