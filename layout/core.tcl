@@ -1,7 +1,7 @@
 # ============================================================================
 # core.tcl      Magic drawing of the oscillator core
 # ============================================================================
-# Run from the project root: magic -dnull -noconsole -rcfile RC layout/core.tcl
+# Run from the project root by make layout.
 
 # ----------------------------------------------------------------------------
 # Sizes (um)
@@ -136,7 +136,8 @@ proc pin {name layer x y} {
 # ----------------------------------------------------------------------------
 # Each PCell is written by KLayout into its own GDS and read back as a
 # read-only cell, which keeps the kit's layers. shapes.tcl gives the boxes
-# that the wiring lands on.
+# that the wiring lands on. Names must differ from the cells of sg13g2_pr.gds
+# (it holds an ntap and a ptap), since a later read replaces a like-named cell.
 
 set build   build/layout
 set cells   $build/cells
@@ -207,22 +208,20 @@ res_cell rc      $rc_length
 res_cell rct     $rct_length
 res_cell rft     $rft_length
 
-cell ntap ntap1 w=1u l=1u
-cell ptap ptap1 w=1u l=1u
+cell well_tap      ntap1 w=1u l=1u
+cell substrate_tap ptap1 w=1u l=1u
 close $listing
 
 exec $env(PYTHON_EXE) layout/pcells.py $cells/list $cells
 source $cells/shapes.tcl
 
 gds readonly true
-gds flatglob *CDNS*
 foreach name [split [string trim [exec cut -d " " -f 1 $cells/list]]] {
     gds read $cells/$name.gds
 }
 gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 
 load core
-tech unlock *
 
 # ----------------------------------------------------------------------------
 # Device placement
@@ -354,13 +353,11 @@ proc capacitor {cell xc yc} {
 }
 
 proc ntap {x y} {
-    place ntap $x $y
-    rect metal1 [expr {$x + 0.08}] [expr {$y + 0.03}] [expr {$x + 0.92}] [expr {$y + 0.97}]
+    place well_tap $x $y
 }
 
 proc ptap {x y} {
-    place ptap $x $y
-    rect metal1 [expr {$x + 0.08}] [expr {$y + 0.03}] [expr {$x + 0.92}] [expr {$y + 0.97}]
+    place substrate_tap $x $y
 }
 
 # ----------------------------------------------------------------------------
@@ -372,6 +369,12 @@ proc ptap {x y} {
 proc track {channel net y} {
     global tracks
     dict set tracks $channel $net [list $y {}]
+}
+
+proc reach {channel net x} {
+    global tracks
+    lassign [dict get $tracks $channel $net] y xs
+    dict set tracks $channel $net [list $y [concat $xs $x]]
 }
 
 proc tap {channel net x y {from 2}} {
@@ -386,7 +389,7 @@ proc tap {channel net x y {from 2}} {
     if {$from == 1} {
         rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     }
-    dict set tracks $channel $net [list $ty [concat $xs $x]]
+    reach $channel $net $x
 }
 
 # Metal4 riser between two channels' tracks of one net
@@ -397,16 +400,8 @@ proc riser {net x from to} {
     wire metal4 0.5 $x $y0 $x $y1
     drop $x $y0 3 4
     drop $x $y1 3 4
-    foreach channel [list $from $to] {
-        lassign [dict get $tracks $channel $net] ty xs
-        dict set tracks $channel $net [list $ty [concat $xs $x]]
-    }
-}
-
-proc reach {channel net x} {
-    global tracks
-    lassign [dict get $tracks $channel $net] ty xs
-    dict set tracks $channel $net [list $ty [concat $xs $x]]
+    reach $from $net $x
+    reach $to $net $x
 }
 
 proc draw_tracks {} {
