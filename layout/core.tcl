@@ -435,15 +435,72 @@ proc row {cell count gap} {
     return $origins
 }
 
+# Devices left to right from a start, with a gap after each. Returns origins.
+proc lineup {start cells gaps} {
+    set origins {}
+    set x $start
+    foreach cell $cells gap $gaps {
+        lappend origins [grid $x]
+        set x [expr {$x + [width $cell] + ($gap eq "" ? 0 : $gap)}]
+    }
+    return $origins
+}
+
+proc span {cells gaps} {
+    set total 0
+    foreach cell $cells gap $gaps {
+        set total [expr {$total + [width $cell] + ($gap eq "" ? 0 : $gap)}]
+    }
+    return $total
+}
+
+# Tie a dummy or a tap to a metal1 bus at the top of a row
+proc top_bus {x0 x1 top} {
+    rect metal1 $x0 [expr {$top - 0.30}] $x1 $top
+}
+
+# Well taps halfway up both ends of a row whose end dummies are tied to the
+# well's net, joined to the dummies on metal1
+proc side_taps {x0 x1 y} {
+    ntap [expr {$x0 - 1.6}] [expr {$y - 0.5}]
+    ntap [expr {$x1 + 0.6}] [expr {$y - 0.5}]
+    rect metal1 [expr {$x0 - 0.7}] [expr {$y - 0.3}] [expr {$x0 + 0.2}] [expr {$y + 0.3}]
+    rect metal1 [expr {$x1 - 0.2}] [expr {$y - 0.3}] [expr {$x1 + 0.7}] [expr {$y + 0.3}]
+}
+
+# n-well over a group of pMOS and its taps
+proc well {x0 x1 y0 y1} {
+    rect nwell [expr {$x0 - 0.5}] [expr {$y0 - 0.5}] [expr {$x1 + 0.5}] [expr {$y1 + 0.5}]
+}
+
+
+# Band of a capacitor pair and its devices under a given top. Returns the
+# centre and the next band's top.
+proc band {top block side} {
+    set height [expr {max($block, $side + 1.2)}]
+    return [list [expr {$top - $height / 2.0}] [expr {$top - $height - 1.0}]]
+}
+
+# Stack from a track down to a bottom plate, at the plate's edge nearest
+# the axis, with a metal5 strap to the middle of the plate
+proc to_plate {plate x_side y from} {
+    lassign $plate x0 y0 x1 y1
+    set x [expr {$x_side < 0 ? $x1 - 0.3 : $x0 + 0.3}]
+    drop $x $y $from 5
+    wire metal5 0.5 $x $y $x [expr {($y0 + $y1) / 2.0}]
+    return $x
+}
+
 # ============================================================================
-# Tank: pair, cross-coupling and bias resistors
+# Tank: pair, cross-coupling and base resistors
 # ============================================================================
 
 set q_pitch   7.2
 set q_first   5.0
 set q_outer   [expr {$q_first + ($pair_cells - 1) * $q_pitch}]
 set bar_x     16.0
-set vss_x     35.0
+set vss_x     [expr {max(35.0, $q_outer + 5.5)}]
+set vss_ends  {0.0}
 
 # ----------------------------------------------------------------------------
 # Pair cells
@@ -474,6 +531,7 @@ foreach side {-1 1} {
     rect metal2 $x0 -0.7 [expr {$side * ($vss_x + 1.0)}] 0.7
     rect metal3 $x0 -0.7 [expr {$side * ($vss_x + 1.0)}] 0.7
     rect via2   $x0 -0.55 [expr {$side * ($vss_x + 0.9)}] 0.55
+    drop [expr {$side * $vss_x}] 0 2 5 1.4
     rect metal1 [expr {$side * 2.6}] -1.9 $x1 -1.02
     for {set k 0} {$k < $pair_cells} {incr k} {
         set xc [expr {$side * ($q_first + $k * $q_pitch)}]
@@ -486,90 +544,99 @@ foreach side {-1 1} {
 }
 
 # ----------------------------------------------------------------------------
-# Tank bars
-# ----------------------------------------------------------------------------
-# P and N run on TopMetal1 over the top plates of every capacitor on their
-# side. CT runs down the axis on TopMetal2 to the tail.
-
-set tank_bottom -64.0
-both metal6 [expr {-$bar_x - 1.5}] $tank_bottom [expr {-$bar_x + 1.5}] 5.0
-rect metal7 -1.5 -87.0 1.5 8.0
-
-# VSS runs down both sides on metal4
-set vss_bottom -142.0
-foreach side {-1 1} {
-    wire metal4 2.0 [expr {$side * $vss_x}] 0.7 [expr {$side * $vss_x}] $vss_bottom
-    drop [expr {$side * $vss_x}] 0 2 4 1.4
-}
-
-# ----------------------------------------------------------------------------
-# Base resistors
-# ----------------------------------------------------------------------------
-
-stack -1.5 -13.5 1.5 -10.5 1 7
-foreach side {-1 1} {
-    set x [expr {$side > 0 ? 2.75 : -3.25}]
-    lassign [resistor rb $x [expr {-3.9 - $rb_length - 0.43}]] low high
-    lassign $low  l0 l1 l2 l3
-    lassign $high h0 h1 h2 h3
-    rect metal1 $h0 $h1 $h2 -1.5
-    rect metal1 $l0 $l1 [expr {$side * 1.5}] $l3
-}
-
-# ----------------------------------------------------------------------------
 # Cross-coupling capacitors
 # ----------------------------------------------------------------------------
 # CC2 (P to BN) and CC1 (N to BP) sit at different heights, so that their
-# bottom-plate wires cross on metal4 and metal3.
+# bottom-plate wires cross the axis on metal4 and metal3.
 
-capacitor cc [expr {-$bar_x}] -9.5
-capacitor cc $bar_x -18.5
+set cc2_y    [expr {-6.0 - $cc_side / 2.0}]
+set cc1_y    [expr {$cc2_y - $cc_side - 2.0}]
+set cross2   [expr {$cc2_y + 1.5}]
+set cross1   [expr {$cc1_y - 0.5}]
+set cc_inner [expr {$bar_x - $cc_side / 2.0 + 0.1}]
 
-drop -12.6 -8.0 4 5
-wire metal4 0.8 -12.6 -8.0 5.5 -8.0
-wire metal4 0.8 5.5 -8.0 5.5 -1.45
+capacitor cc [expr {-$bar_x}] $cc2_y
+capacitor cc $bar_x $cc1_y
+
+drop [expr {-$cc_inner}] $cross2 4 5
+wire metal4 0.8 [expr {-$cc_inner}] $cross2 5.5 $cross2
+wire metal4 0.8 5.5 $cross2 5.5 -1.45
 drop 5.5 -1.45 1 4 0.8
 
-drop 12.6 -19.0 3 5
-wire metal3 0.8 12.6 -19.0 -5.5 -19.0
-wire metal3 0.8 -5.5 -19.0 -5.5 -1.45
+drop $cc_inner $cross1 3 5
+wire metal3 0.8 $cc_inner $cross1 -5.5 $cross1
+wire metal3 0.8 -5.5 $cross1 -5.5 -1.45
 drop -5.5 -1.45 1 3 0.8
+
+# ----------------------------------------------------------------------------
+# Base resistors and centre tap
+# ----------------------------------------------------------------------------
+# The lower heads meet on the axis, and metal2 takes them below both
+# crossings to the stack up to CT on TopMetal2.
+
+set ct_y [expr {$cross1 - 2.5}]
+set rb_y [expr {-3.9 - $rb_length - 0.43}]
+foreach side {-1 1} {
+    lassign [resistor rb [expr {$side > 0 ? 2.75 : -3.25}] $rb_y] low high
+    lassign $high h0 h1 h2 h3
+    rect metal1 $h0 $h1 $h2 -1.5
+}
+set rb_low [expr {$rb_y - 0.28}]
+wire metal1 0.3 -3.23 $rb_low 3.23 $rb_low
+drop 0 $rb_low 1 2
+wire metal2 1.0 0 $rb_low 0 $ct_y
+drop 0 $ct_y 2 7
 
 # ============================================================================
 # Varactors and band bank
 # ============================================================================
+# The bands stack downward from below the crossings, each as tall as its
+# capacitors or its devices, whichever is more.
 
-set res_pitch 1.5
-set res_x     25.5
-set res_y     [expr {-66.0}]
+set band_top [expr {min($ct_y - 2.0, $cc1_y - $cc_side / 2.0 - 1.2)}]
+lassign [band $band_top [expr {[height va] + 3.5}] $ca_side] ca_y next
+set y_ma [expr {$ca_y - ([height va] + 2.0) / 2.0}]
+lassign [band $next [expr {[height vb] + 3.7}] $cb_side] cb_y next
+set y_mb [expr {$cb_y - ([height vb] - 2.2) / 2.0}]
+set bank {}
+foreach cell {m1 m0} cap {c1 c0} side [list $c1_side $c0_side] {
+    lassign [band $next [expr {[height $cell] + 1.55}] $side] cy next
+    lappend bank [list $cell $cap [expr {$cy - ([height $cell] + 0.15) / 2.0}] $cy]
+}
+set tank_bottom [expr {$cy - $c0_side / 2.0}]
 
 # ----------------------------------------------------------------------------
 # Bias resistors
 # ----------------------------------------------------------------------------
 # Four per side, outside the capacitors: AP, BP, X1P and X0P from the axis
-# outward, so that their node wires never cross.
+# outward, so that their node wires never cross. The bias lines run under
+# the lowest head.
 
-track bias VCMA  -68.0
-track bias VCMB  -68.9
-track bias VBANK -69.8
-set res_nets {VCMA VCMB VBANK VBANK}
-set res_top  {}
+set res_pitch 1.5
+set res_x     25.5
+set res_top   [expr {$band_top - 0.3}]
+set res_cells {rv rv rbank rbank}
+set res_nets  {VCMA VCMB VBANK VBANK}
+set lowest    [expr {min($tank_bottom, $res_top - 0.56 - max($rv_length, $rbank_length))}]
+track bias VCMA  [expr {$lowest - 2.0}]
+track bias VCMB  [expr {$lowest - 2.9}]
+track bias VBANK [expr {$lowest - 3.8}]
+set res_top_heads {}
 foreach side {-1 1} {
-    for {set k 0} {$k < 4} {incr k} {
+    foreach cell $res_cells net $res_nets k {0 1 2 3} length [list $rv_length $rv_length $rbank_length $rbank_length] {
         set x [expr {$side * ($res_x + $k * $res_pitch) - ($side < 0 ? $res_w : 0)}]
-        set cell [expr {$k < 2 ? "rv" : "rbank"}]
-        lassign [resistor $cell $x $res_y] low high
+        lassign [resistor $cell $x [expr {$res_top - 0.28 - $length}]] low high
         lassign [centre $low] lx ly
         lassign [centre $high] hx hy
-        tap bias [lindex $res_nets $k] $lx $ly 1
+        tap bias $net $lx $ly 1
         drop $hx $hy 1 3
-        dict set res_top $side $k [list $hx $hy]
+        dict set res_top_heads $side $k [list $hx $hy]
     }
 }
 
 proc res_node {side k y} {
-    global res_top
-    lassign [dict get $res_top $side $k] x top
+    global res_top_heads
+    lassign [dict get $res_top_heads $side $k] x top
     wire metal3 0.5 $x $top $x $y
     return $x
 }
@@ -580,13 +647,11 @@ proc res_node {side k y} {
 # One row across the axis: a dummy at each end, then MA1 and MA2 fingers
 # alternating. Gates all take VTUNE; source and drain go to AP or AN.
 
-set ca_y   -31.25
-set y_ma   -32.0
-set ma_x   [row va [expr {2 * $va_fingers + 2}] 0.7]
-track ma AP -27.9
-track ma AN -27.1
-set last   [expr {[llength $ma_x] - 1}]
-foreach x $ma_x k [lsort -integer [lsearch -all $ma_x *]] {
+set ma_x [row va [expr {2 * $va_fingers + 2}] 0.7]
+track ma AP [expr {$y_ma + [height va] + 1.7}]
+track ma AN [expr {$y_ma + [height va] + 2.5}]
+set last [expr {[llength $ma_x] - 1}]
+foreach x $ma_x k [lsearch -all $ma_x *] {
     if {$k == 0 || $k == $last} {
         mos va $x $y_ma dummy
         continue
@@ -600,10 +665,9 @@ row_taps $ma_x va $y_ma
 rect metal1 [lindex $ma_x 0] [expr {$y_ma - 0.60}] [expr {[lindex $ma_x end] + [width va]}] [expr {$y_ma - 0.26}]
 
 foreach side {-1 1} net {AP AN} {
-    capacitor ca [expr {$side * $bar_x}] $ca_y
+    lassign [capacitor ca [expr {$side * $bar_x}] $ca_y] bottom
     set ty [lindex [dict get $tracks ma $net] 0]
-    drop [expr {$side * 10.0}] $ty 3 5
-    reach ma $net [expr {$side * 10.0}]
+    reach ma $net [to_plate $bottom $side $ty 3]
     reach ma $net [res_node $side 0 $ty]
 }
 
@@ -612,13 +676,11 @@ foreach side {-1 1} net {AP AN} {
 # ----------------------------------------------------------------------------
 # Source and drain of every finger take VFIX; the gates go to BP or BN.
 
-set cb_y   -46.0
-set y_mb   -47.0
-set mb_x   [row vb [expr {2 * $vb_fingers + 2}] 0.7]
-track mb BP -48.9
-track mb BN -49.7
-set last   [expr {[llength $mb_x] - 1}]
-foreach x $mb_x k [lsort -integer [lsearch -all $mb_x *]] {
+set mb_x [row vb [expr {2 * $vb_fingers + 2}] 0.7]
+track mb BP [expr {$y_mb - 1.9}]
+track mb BN [expr {$y_mb - 2.7}]
+set last [expr {[llength $mb_x] - 1}]
+foreach x $mb_x k [lsearch -all $mb_x *] {
     if {$k == 0 || $k == $last} {
         mos vb $x $y_mb dummy
         continue
@@ -632,30 +694,32 @@ row_taps $mb_x vb $y_mb
 rect metal1 [lindex $mb_x 0] [expr {$vfix_y - 0.15}] [expr {[lindex $mb_x end] + [width vb]}] [expr {$vfix_y + 0.15}]
 
 foreach side {-1 1} net {BP BN} {
-    capacitor cb [expr {$side * $bar_x}] $cb_y
+    lassign [capacitor cb [expr {$side * $bar_x}] $cb_y] bottom
     set ty [lindex [dict get $tracks mb $net] 0]
-    drop [expr {$side * 11.5}] $ty 3 5
-    reach mb $net [expr {$side * 11.5}]
+    reach mb $net [to_plate $bottom $side $ty 3]
     reach mb $net [res_node $side 1 $ty]
 }
 
 # ----------------------------------------------------------------------------
 # Decoupling of VTUNE and VFIX
 # ----------------------------------------------------------------------------
+# Each line leaves its row on metal4, over the bias resistors and the VSS
+# column, to a capacitor centred on it.
 
-set dec_x 52.0
-foreach side {-1 1} cell {cdt cdf} net {VTUNE VFIX} y [list $vtune_y $vfix_y] devices {va vb} origins [list $ma_x $mb_x] {
-    lassign [capacitor $cell [expr {$side * $dec_x}] -37.0] bottom top
+foreach side {-1 1} cell {cdt cdf} size [list $cdt_side $cdf_side] net {VTUNE VFIX} \
+        y [list $vtune_y $vfix_y] devices {va vb} origins [list $ma_x $mb_x] {
+    set xc [expr {$side * ($vss_x + 7.0 + $size / 2.0)}]
+    lassign [capacitor $cell $xc $y] bottom top
     set xe [expr {$side * ([lindex $origins end] + [width $devices] / 2.0)}]
-    set xj [expr {$side * 39.5}]
-    drop $xe $y 1 2
-    wire metal2 0.4 $xe $y $xj $y
-    drop $xj $y 2 6
-    wire metal6 2.4 $xj $y [expr {$side * ($dec_x - $cdt_side / 2.0 + 1.0)}] $y
-    set yb [lindex $bottom 1]
-    wire metal5 1.0 [expr {$side * 50.0}] $yb [expr {$side * $vss_x}] $yb
-    drop [expr {$side * $vss_x}] $yb 4 5 1.0
-    pin $net metal2 [expr {$side * 37.0}] $y
+    set xj [expr {$side * ($vss_x + 4.5)}]
+    drop $xe $y 1 4
+    wire metal4 0.5 $xe $y $xj $y
+    drop $xj $y 4 6
+    wire metal6 2.4 $xj $y $xc $y
+    set yb [expr {[lindex $bottom 1] + 0.5}]
+    wire metal5 1.0 [lindex $bottom [expr {$side < 0 ? 2 : 0}]] $yb [expr {$side * $vss_x}] $yb
+    lappend vss_ends $yb
+    pin $net metal4 [expr {$side * ($vss_x - 2.0)}] $y
 }
 
 # ----------------------------------------------------------------------------
@@ -664,7 +728,8 @@ foreach side {-1 1} cell {cdt cdf} net {VTUNE VFIX} y [list $vtune_y $vfix_y] de
 # Each unit has its capacitors on the P and N bars and its switch on the
 # axis. The switch's source columns take the P side, its drains the N side.
 
-foreach cell {m1 m0} cap {c1 c0} y {-57.0 -63.0} cy {-56.3 -62.0} k {2 3} trim {TRIM1 TRIM0} {
+foreach unit $bank k {2 3} trim {TRIM1 TRIM0} {
+    lassign $unit cell cap y cy
     set x [expr {-[width $cell] / 2.0}]
     lassign [mos $cell $x $y] gate source drain
     row_taps [list $x] $cell $y
@@ -678,64 +743,45 @@ foreach cell {m1 m0} cap {c1 c0} y {-57.0 -63.0} cy {-56.3 -62.0} k {2 3} trim {
     drop $xn $dy 2 3
     wire metal3 0.5 $xn $dy [res_node 1 $k $dy] $dy
     foreach side {-1 1} yy [list $sy $dy] {
-        capacitor $cap [expr {$side * $bar_x}] $cy
-        drop [expr {$side * 14.5}] $yy 3 5
+        lassign [capacitor $cap [expr {$side * $bar_x}] $cy] bottom
+        to_plate $bottom $side $yy 3
     }
 }
+
+# ----------------------------------------------------------------------------
+# Tank bars
+# ----------------------------------------------------------------------------
+# P and N run on TopMetal1 over the top plates of every capacitor on their
+# side, from the collector plates down to the band bank.
+
+both metal6 [expr {-$bar_x - 1.5}] $tank_bottom [expr {-$bar_x + 1.5}] 5.0
 
 # ============================================================================
 # Tail
 # ============================================================================
-
-# Devices left to right from a start, with a gap after each. Returns origins.
-proc lineup {start cells gaps} {
-    set origins {}
-    set x $start
-    foreach cell $cells gap $gaps {
-        lappend origins [grid $x]
-        set x [expr {$x + [width $cell] + ($gap eq "" ? 0 : $gap)}]
-    }
-    return $origins
-}
-
-proc span {cells gaps} {
-    set total 0
-    foreach cell $cells gap $gaps {
-        set total [expr {$total + [width $cell] + ($gap eq "" ? 0 : $gap)}]
-    }
-    return $total
-}
-
-# Tie a dummy or a tap to a metal1 bus at the top of a row
-proc top_bus {x0 x1 top} {
-    rect metal1 $x0 [expr {$top - 0.30}] $x1 $top
-}
-
-# n-well over a group of pMOS and its taps
-proc well {x0 x1 y0 y1} {
-    rect nwell [expr {$x0 - 0.5}] [expr {$y0 - 0.5}] [expr {$x1 + 0.5}] [expr {$y1 + 0.5}]
-}
+# Rows from the top: enable switch, tail mirror, cascode, nMOS. Between them
+# run the channels c1 to c3, and c4 runs under the nMOS.
 
 set group_gap 5.0
-set y_ms  -79.0
-set y_mt  -100.0
-set y_mc  -110.0
-set top_n -115.0
+set ms_top    [expr {[lindex [dict get $tracks bias VBANK] 0] - 1.7}]
+set y_ms      [expr {$ms_top - 0.75 - [height msa]}]
+set mt_top    [expr {$y_ms - 4.25}]
+set y_mt      [expr {$mt_top - 0.75 - [height mta]}]
+set mc_top    [expr {$y_mt - 7.25}]
+set y_mc      [expr {$mc_top - 0.75 - [height mc]}]
+set top_n     [expr {$y_mc - 5.0}]
+set n_cells   {mnc mn mng md}
+set n_floor   $top_n
+foreach cell $n_cells {
+    set n_floor [expr {min($n_floor, $top_n - 2.05 - [height $cell])}]
+}
 
-track c1 ENB  -80.6
-track c1 VSS  -81.4
-track c2 GT   -101.6
-track c2 GR   -102.4
-track c2 R    -103.2
-track c2 CTF  -104.0
-track c3 VCG  -111.6
-track c3 GR   -112.4
-track c3 NX   -113.2
-track c3 VSS  -114.0
-track c4 VCN  -133.4
-track c4 NBIAS -134.2
-track c4 ND   -135.0
-track c4 IREF -135.8
+foreach channel {c1 c2 c3 c4} y [list $y_ms $y_mt $y_mc [expr {$n_floor + 0.65}]] \
+        nets {{ENB VSS} {GT GR R CTF} {VCG GR NX VSS} {VCN NBIAS ND IREF}} {
+    foreach net $nets offset {1.6 2.4 3.2 4.0} {
+        track $channel $net [expr {$y - $offset}]
+    }
+}
 
 # ----------------------------------------------------------------------------
 # Enable switch and its replica
@@ -744,7 +790,6 @@ track c4 IREF -135.8
 # same finger on each side of every device. All take VDD at the top.
 
 set ms_gaps  {0.8 0.8 0}
-set ms_top   [expr {$y_ms + [height msa] + 0.75}]
 set mt_width [span {mtd mta mtd} $ms_gaps]
 set sr_width [span {mtd mr mtd} $ms_gaps]
 set ts_inner [expr {$sr_width / 2.0 + $group_gap}]
@@ -764,11 +809,12 @@ foreach centre [list [expr {-$ts_inner - 1.6 - $mt_width / 2.0}] 0 [expr {$ts_in
             rect metal1 [expr {$g0 - 0.5}] $g1 $g2 $g3
             tap c1 VSS [expr {$g0 - 0.3}] [expr {($g1 + $g3) / 2.0}] 1
             set sr_wire [expr {[lindex $drain 2] - 0.1}]
-            wire metal2 0.3 $sr_wire [lindex $drain 3] $sr_wire [expr {$y_mt + [height mta] + 0.45}]
+            wire metal2 0.3 $sr_wire [lindex $drain 3] $sr_wire [expr {$mt_top - 0.30}]
             continue
         }
         tap c1 ENB [expr {$g0 + 0.2}] [expr {($g1 + $g3) / 2.0}] 1
         lassign $drain d0 d1 d2 d3
+        set ts_from [expr {($d1 + $d3) / 2.0}]
         foreach part {0.2 0.5 0.8} {
             lappend ts_x [expr {$d0 + 0.5 + $part * ($d2 - $d0 - 1.0)}]
         }
@@ -796,6 +842,8 @@ ptap [expr {$min_x - 2.0}] [expr {$y_inv + 0.5}]
 lassign [centre $in_source] nx ny
 drop [expr {[lindex $in_source 0] + 0.25}] $ny 1 4
 wire metal4 0.5 [expr {[lindex $in_source 0] + 0.25}] $ny -$vss_x $ny
+drop -$vss_x $ny 4 5
+lappend vss_ends $ny
 pin VDD metal1 [expr {$ms_right + 1.0}] [expr {$ms_top - 0.15}]
 
 # ----------------------------------------------------------------------------
@@ -805,7 +853,6 @@ pin VDD metal1 [expr {$ms_right + 1.0}] [expr {$ms_top - 0.15}]
 # flanked by dummies of the unit finger. Every well has a tap at each end.
 
 set mt_gaps  $ms_gaps
-set mt_top   [expr {$y_mt + [height mta] + 0.75}]
 set sr_x     [lineup [expr {-$sr_width / 2.0}] {mtd mr mtd} $mt_gaps]
 
 foreach x $sr_x k {0 1 2} {
@@ -818,11 +865,13 @@ foreach x $sr_x k {0 1 2} {
     tap c2 GR $gx $gy 1
     tap c2 R [expr {[lindex $drain 2] - 0.2}] [lindex $drain 1]
 }
-top_bus [lindex $sr_x 0] [expr {[lindex $sr_x end] + [width mtd]}] $mt_top
-ntap -0.5 [expr {$mt_top + 0.3}]
-rect metal1 -0.42 [expr {$mt_top - 0.1}] 0.42 [expr {$mt_top + 0.5}]
-well [lindex $sr_x 0] [expr {[lindex $sr_x end] + [width mtd]}] $y_mt [expr {$mt_top + 1.3}]
+set x0 [lindex $sr_x 0]
+set x1 [expr {[lindex $sr_x end] + [width mtd]}]
+top_bus $x0 $x1 $mt_top
+side_taps $x0 $x1 [expr {$y_mt + [height mtd] / 2.0}]
+well [expr {$x0 - 1.6}] [expr {$x1 + 1.6}] $y_mt $mt_top
 
+# The CT bar covers the upper part of the MT drain buses
 set ct_x {}
 foreach side {-1 1} half {mta mtb} {
     set cells [list mtd $half mtd]
@@ -837,29 +886,31 @@ foreach side {-1 1} half {mta mtb} {
         lassign $gate g0 g1 g2 g3
         tap c2 GT [expr {($g0 + $g2) / 2.0}] [expr {($g1 + $g3) / 2.0}] 1
         lassign $drain d0 d1 d2 d3
-        rect metal3 $d0 -87.0 $d2 -84.0
-        rect via2 [expr {$d0 + 0.1}] -86.8 [expr {$d2 - 0.1}] -84.3
+        set ct_top    $d3
+        set ct_bottom [expr {max($d1, $d3 - 3.0)}]
+        rect metal3 $d0 $ct_bottom $d2 $ct_top
+        rect via2 [expr {$d0 + 0.1}] [expr {$ct_bottom + 0.15}] [expr {$d2 - 0.1}] [expr {$ct_top - 0.15}]
         lappend ct_x $d0 $d2
     }
-    set x0 [expr {[lindex $origins 0] - 1.6}]
-    set x1 [expr {[lindex $origins end] + [width mtd] + 0.6}]
-    ntap $x0 [expr {$mt_top - 1.0}]
-    ntap $x1 [expr {$mt_top - 1.0}]
-    top_bus $x0 [expr {$x1 + 1.0}] $mt_top
-    well $x0 [expr {$x1 + 1.0}] $y_mt $mt_top
+    set x0 [lindex $origins 0]
+    set x1 [expr {[lindex $origins end] + [width mtd]}]
+    top_bus $x0 $x1 $mt_top
+    side_taps $x0 $x1 [expr {$y_mt + [height mtd] / 2.0}]
+    well [expr {$x0 - 1.6}] [expr {$x1 + 1.6}] $y_mt $mt_top
 }
 set ct_x [lsort -real $ct_x]
-rect metal3 [lindex $ct_x 0] -87.0 [lindex $ct_x end] -84.0
-stack -5.5 -87.0 -2.5 -84.0 3 7
-rect metal7 -5.5 -87.0 1.5 -84.0
+rect metal3 [lindex $ct_x 0] $ct_bottom [lindex $ct_x end] $ct_top
+stack -5.5 [expr {$ct_top - 3.0}] -2.5 $ct_top 3 7
+rect metal7 -5.5 [expr {$ct_top - 3.0}] 1.5 $ct_top
+rect metal7 -1.5 [expr {$ct_top - 3.0}] 1.5 8.0
 
-# Enable switch drains to the mirror sources
-# The two TS wells are joined on metal3 across the SR well
+# Enable switch drains to the mirror sources. The two TS wells are joined
+# on metal3 across the SR well.
 set ts_y [expr {$mt_top + 1.05}]
 set ts_x [lsort -real $ts_x]
 wire metal3 0.5 [lindex $ts_x 0] $ts_y [lindex $ts_x end] $ts_y
 foreach x $ts_x {
-    wire metal2 0.8 $x [expr {$y_ms + 5.0}] $x [expr {$mt_top - 0.30}]
+    wire metal2 0.8 $x $ts_from $x [expr {$mt_top - 0.30}]
     drop $x $ts_y 2 3
     rect via1 [expr {$x - 0.3}] [expr {$mt_top - 0.25}] [expr {$x + 0.3}] [expr {$mt_top - 0.05}]
 }
@@ -871,7 +922,6 @@ rect via1 [expr {$sr_wire - 0.1}] [expr {$mt_top - 0.25}] [expr {$sr_wire + 0.1}
 # MC and MG share a finger, and each has its own well tied to its source.
 
 set mc_gaps {0.8 0.8 0}
-set mc_top  [expr {$y_mc + [height mc] + 0.75}]
 set mc_x    [lineup [expr {-[span {mcd mc mcd} $mc_gaps] / 2.0}] {mcd mc mcd} $mc_gaps]
 set mg_x    [lineup [expr {[lindex $mc_x end] + [width mcd] + $group_gap + 2.6}] {mcd mg mcd} $mc_gaps]
 foreach origins [list $mc_x $mg_x] cells {{mcd mc mcd} {mcd mg mcd}} {
@@ -905,10 +955,9 @@ foreach origins [list $mc_x $mg_x] cells {{mcd mc mcd} {mcd mg mcd}} {
 # ----------------------------------------------------------------------------
 # Reference branch and bias nMOS
 # ----------------------------------------------------------------------------
-# Their tops line up under the third channel. Sources and drains reach up,
-# gates reach down to the fourth channel.
+# Their tops line up under c3. Sources and drains reach up, gates reach
+# down to c4.
 
-set n_cells {mnc mn mng md}
 set n_gaps  {3.0 3.0 3.0 0}
 set n_x     [lineup [expr {-[span $n_cells $n_gaps] / 2.0}] $n_cells $n_gaps]
 set nets    {mnc {GR VCN NX} mn {NX NBIAS VSS} mng {VCG NBIAS VSS} md {ND ND VSS}}
@@ -931,16 +980,19 @@ ptap [expr {[lindex $n_x end] + [width md] + 1.0}] [expr {$top_n - 2.0}]
 riser GR [expr {[lindex $n_x 0] - 1.0}] c2 c3
 
 foreach channel {c1 c3} {
+    set y [lindex [dict get $tracks $channel VSS] 0]
     foreach x [list -$vss_x $vss_x] {
         reach $channel VSS $x
-        drop $x [lindex [dict get $tracks $channel VSS] 0] 3 4
+        drop $x $y 3 5
     }
+    lappend vss_ends $y
 }
 
 # ----------------------------------------------------------------------------
 # Tail resistors
 # ----------------------------------------------------------------------------
-# Both heads reach up to a channel; the lower one jogs aside first.
+# Both heads reach one channel. The far head jogs aside first, clear of the
+# near head's stub.
 
 proc upright {cell x y channel top bottom} {
     global tracks
@@ -963,16 +1015,18 @@ proc upright {cell x y channel top bottom} {
     rect via1 [expr {$fx - 0.1}] [expr {$fy - 0.1}] [expr {$fx + 0.1}] [expr {$fy + 0.1}]
 }
 
-set r_top -137.5
+set tail_half [expr {$ts_inner + 1.6 + $mt_width + 2.1}]
+set r_top     [expr {[lindex [dict get $tracks c4 IREF] 0] - 1.7}]
 foreach cell {rd rf rc} x {-16.0 -13.0 -10.0} length [list $rd_length $rf_length $rc_length] \
         top {IREF NBIAS VCN} bottom {ND ND IREF} {
     upright $cell $x [expr {$r_top - 0.43 - $length}] c4 $top $bottom
 }
-upright rft -40.0 -100.0 c2 GT GR
+upright rft [expr {-$tail_half - 2.0}] $y_mt c2 GT GR
 
 # RCT hangs from the end of the CT bar
-set rct_x [expr {$ts_inner + 1.6 + $mt_width + 3.5}]
-lassign [resistor rct $rct_x [expr {-85.5 - $rct_length - 0.28}]] low high
+set rct_x [expr {$tail_half + 1.5}]
+set ct_mid [expr {($ct_bottom + $ct_top) / 2.0}]
+lassign [resistor rct $rct_x [expr {$ct_mid - $rct_length - 0.28}]] low high
 lassign [centre $high] hx hy
 drop $hx $hy 1 3
 wire metal3 0.6 [lindex $ct_x end] $hy $hx $hy
@@ -983,45 +1037,67 @@ tap c2 CTF $lx $ly 1
 # Tail capacitors
 # ----------------------------------------------------------------------------
 # Each top plate is reached from the end of its net's track by a stack to
-# TopMetal1 placed clear of the bottom plate. Bottom plates go to the VSS
-# column on metal5, and CFT's to the VDD rail.
+# TopMetal1 in a column clear of the bottom plates. Bottom plates go to the
+# VSS column on metal5, and CFT's to the VDD rail.
 
-proc cap_at_track {cell xc yc channel net xj} {
-    global tracks vss_x
-    lassign [capacitor $cell $xc $yc] bottom top
+set xl [expr {-(max($vss_x, $tail_half + 2.5) + 6.0)}]
+set xr [expr {max($vss_x, $rct_x + 1.0) + 6.0}]
+
+proc cap_at_track {cell xj channel net yc} {
+    global tracks
+    set side [expr {$xj < 0 ? -1 : 1}]
+    set size [expr {[lindex [lindex $::shape($cell,tm1) 0] 2] + [lindex [lindex $::shape($cell,tm1) 0] 0]}]
+    set xc [expr {$xj + $side * (3.5 + $size / 2.0)}]
     set ty [lindex [dict get $tracks $channel $net] 0]
     reach $channel $net $xj
     drop $xj $ty 3 6
-    return [list $bottom $top $ty]
+    return [concat [capacitor $cell $xc $yc] $ty $xc]
 }
 
-lassign [cap_at_track cf -72.0 -118.0 c4 NBIAS -49.0] bottom top ty
-wire metal6 2.0 -49.0 $ty [lindex $top 2] $ty
-wire metal5 1.0 [lindex $bottom 2] -120.0 -$vss_x -120.0
-drop -$vss_x -120.0 4 5 1.0
+set nbias_y [lindex [dict get $tracks c4 NBIAS] 0]
+lassign [cap_at_track cf $xl c4 NBIAS [expr {$nbias_y + $cf_side / 2.0 - 3.0}]] bottom top ty xc
+wire metal6 2.4 $xl $ty [lindex $top 2] $ty
+set cf_top [lindex $bottom 3]
+set yb [expr {($cf_top + [lindex $bottom 1]) / 2.0}]
+wire metal5 1.0 [lindex $bottom 2] $yb -$vss_x $yb
+lappend vss_ends $yb
 
-lassign [cap_at_track cct -56.0 -92.0 c2 CTF -49.0] bottom top ty
-wire metal6 2.0 -49.0 $ty -49.0 -91.0
-wire metal6 2.0 -49.0 -92.0 [lindex $top 2] -92.0
-wire metal5 1.0 [lindex $bottom 2] -90.0 -$vss_x -90.0
-drop -$vss_x -90.0 4 5 1.0
+set ctf_y [lindex [dict get $tracks c2 CTF] 0]
+set cct_y [expr {max($ctf_y, $cf_top + 1.8 + $cct_side / 2.0)}]
+lassign [cap_at_track cct $xl c2 CTF $cct_y] bottom top ty xc
+wire metal6 2.4 $xl $ty $xl [expr {$cct_y + 1.2}]
+wire metal6 2.4 $xl $cct_y [lindex $top 2] $cct_y
+set yb [expr {[lindex $bottom 3] - 0.5}]
+wire metal5 1.0 [lindex $bottom 2] $yb -$vss_x $yb
+lappend vss_ends $yb
 
-lassign [cap_at_track cft 62.0 -95.0 c2 GT 44.0] bottom top ty
-wire metal6 2.0 44.0 $ty [lindex $top 0] $ty
-top_bus $ms_right 60.0 $ms_top
-drop 59.6 [expr {$ms_top - 0.15}] 1 5 0.8
-wire metal5 0.8 59.6 [expr {$ms_top - 0.15}] 59.6 [lindex $bottom 3]
+lassign [cap_at_track cft $xr c2 GT [lindex [dict get $tracks c2 GT] 0]] bottom top ty xc
+wire metal6 2.4 $xr $ty [lindex $top 0] $ty
+top_bus $ms_right $xc $ms_top
+drop $xc [expr {$ms_top - 0.15}] 1 5 0.8
+wire metal5 0.8 $xc [expr {$ms_top - 0.15}] $xc [lindex $bottom 3]
 
-lassign [cap_at_track ccomp 55.0 -133.4 c4 VCN 47.0] bottom top ty
-wire metal6 2.0 47.0 $ty [lindex $top 0] $ty
-wire metal5 1.0 [lindex $bottom 0] -137.5 $vss_x -137.5
-drop $vss_x -137.5 4 5 1.0
+lassign [cap_at_track ccomp $xr c4 VCN [lindex [dict get $tracks c4 VCN] 0]] bottom top ty xc
+wire metal6 2.4 $xr $ty [lindex $top 0] $ty
+set yb [expr {[lindex $bottom 1] + 0.5}]
+wire metal5 1.0 [lindex $bottom 0] $yb $vss_x $yb
+lappend vss_ends $yb
+
+# ----------------------------------------------------------------------------
+# VSS columns
+# ----------------------------------------------------------------------------
+
+set vss_bottom [expr {[tcl::mathfunc::min {*}$vss_ends] - 1.0}]
+foreach side {-1 1} {
+    wire metal5 2.0 [expr {$side * $vss_x}] 0.7 [expr {$side * $vss_x}] $vss_bottom
+}
 
 # ============================================================================
 # Ports and output
 # ============================================================================
 
 draw_tracks
+
 # Track ends carry vias, so the labels go on a short stub beyond them
 foreach {channel net} {bias VCMA bias VCMB bias VBANK c4 IREF c4 NBIAS} {
     lassign [dict get $tracks $channel $net] y xs
@@ -1032,7 +1108,7 @@ foreach {channel net} {bias VCMA bias VCMB bias VBANK c4 IREF c4 NBIAS} {
 pin P   metal6 [expr {-$bar_x}] -2.0
 pin N   metal6 $bar_x -2.0
 pin CT  metal7 0 7.0
-pin VSS metal4 [expr {-$vss_x}] -20.0
+pin VSS metal5 [expr {-$vss_x}] -20.0
 
 gds write $build/core.gds
 quit -noprompt
