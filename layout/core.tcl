@@ -8,10 +8,12 @@
 # ----------------------------------------------------------------------------
 # Widths are totals, as in the schematic. Every capacitor is square.
 
-set pair_cells      4       ;# npn13G2 Nx=1 kit cells per side
+# Pair
+set pair_cells      4           ;# npn13G2 Nx=1 kit cells per side
 set cc_side         7.0
 set rb_length       8.0
 
+# Varactors
 set va_w            12.0
 set va_l            0.25
 set va_fingers      5
@@ -24,6 +26,7 @@ set rv_length       40.0
 set cdt_side        20.0
 set cdf_side        20.0
 
+# Band bank
 set c0_side         2.4
 set c1_side         3.4
 set m0_w            8.0
@@ -34,6 +37,7 @@ set m1_l            0.13
 set m1_fingers      8
 set rbank_length    40.0
 
+# Tail
 set rd_length       3.0
 set md_w            4.0
 set md_l            0.5
@@ -72,6 +76,7 @@ set mip_fingers     2
 set min_w           4.0
 set min_l           0.13
 
+# Every rppd
 set res_w           0.5
 
 # ----------------------------------------------------------------------------
@@ -143,10 +148,12 @@ set build   build/layout
 set cells   $build/cells
 file mkdir $cells
 set listing [open $cells/list w]
+set names   {}
 
 proc cell {name kind args} {
-    global listing
+    global listing names
     puts $listing "$name $kind [join $args]"
+    lappend names $name
 }
 
 proc mos_cell {name kind w l fingers} {
@@ -216,7 +223,7 @@ exec $env(PYTHON_EXE) layout/pcells.py $cells/list $cells
 source $cells/shapes.tcl
 
 gds readonly true
-foreach name [split [string trim [exec cut -d " " -f 1 $cells/list]]] {
+foreach name $names {
     gds read $cells/$name.gds
 }
 gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
@@ -473,7 +480,6 @@ proc well {x0 x1 y0 y1} {
     rect nwell [expr {$x0 - 0.5}] [expr {$y0 - 0.5}] [expr {$x1 + 0.5}] [expr {$y1 + 0.5}]
 }
 
-
 # Band of a capacitor pair and its devices under a given top. Returns the
 # centre and the next band's top.
 proc band {top block side} {
@@ -546,36 +552,33 @@ foreach side {-1 1} {
 # ----------------------------------------------------------------------------
 # Cross-coupling capacitors
 # ----------------------------------------------------------------------------
-# CC2 (P to BN) and CC1 (N to BP) sit at different heights, so that their
-# bottom-plate wires cross the axis on metal4 and metal3.
+# CC2 (P to BN) and CC1 (N to BP) sit level, one on each bar. Their
+# bottom-plate wires cross the axis on metal4 and metal3 respectively.
 
-set cc2_y    [expr {-6.0 - $cc_side / 2.0}]
-set cc1_y    [expr {$cc2_y - $cc_side - 2.0}]
-set cross2   [expr {$cc2_y + 1.5}]
-set cross1   [expr {$cc1_y - 0.5}]
+set cc_y     [expr {-6.0 - $cc_side / 2.0}]
 set cc_inner [expr {$bar_x - $cc_side / 2.0 + 0.1}]
 
-capacitor cc [expr {-$bar_x}] $cc2_y
-capacitor cc $bar_x $cc1_y
+capacitor cc [expr {-$bar_x}] $cc_y
+capacitor cc $bar_x $cc_y
 
-drop [expr {-$cc_inner}] $cross2 4 5
-wire metal4 0.8 [expr {-$cc_inner}] $cross2 5.5 $cross2
-wire metal4 0.8 5.5 $cross2 5.5 -1.45
+drop [expr {-$cc_inner}] $cc_y 4 5
+wire metal4 0.8 [expr {-$cc_inner}] $cc_y 5.5 $cc_y
+wire metal4 0.8 5.5 $cc_y 5.5 -1.45
 drop 5.5 -1.45 1 4 0.8
 
-drop $cc_inner $cross1 3 5
-wire metal3 0.8 $cc_inner $cross1 -5.5 $cross1
-wire metal3 0.8 -5.5 $cross1 -5.5 -1.45
+drop $cc_inner $cc_y 3 5
+wire metal3 0.8 $cc_inner $cc_y -5.5 $cc_y
+wire metal3 0.8 -5.5 $cc_y -5.5 -1.45
 drop -5.5 -1.45 1 3 0.8
 
 # ----------------------------------------------------------------------------
 # Base resistors and centre tap
 # ----------------------------------------------------------------------------
-# The lower heads meet on the axis, and metal2 takes them below both
+# The lower heads meet on the axis, and metal2 takes them below the
 # crossings to the stack up to CT on TopMetal2.
 
-set ct_y [expr {$cross1 - 2.5}]
 set rb_y [expr {-3.9 - $rb_length - 0.43}]
+set ct_y [expr {min($cc_y - 2.5, $rb_y - 0.28)}]
 foreach side {-1 1} {
     lassign [resistor rb [expr {$side > 0 ? 2.75 : -3.25}] $rb_y] low high
     lassign $high h0 h1 h2 h3
@@ -593,7 +596,7 @@ drop 0 $ct_y 2 7
 # The bands stack downward from below the crossings, each as tall as its
 # capacitors or its devices, whichever is more.
 
-set band_top [expr {min($ct_y - 2.0, $cc1_y - $cc_side / 2.0 - 1.2)}]
+set band_top [expr {min($ct_y - 2.0, $cc_y - $cc_side / 2.0 - 1.2)}]
 lassign [band $band_top [expr {[height va] + 3.5}] $ca_side] ca_y next
 set y_ma [expr {$ca_y - ([height va] + 2.0) / 2.0}]
 lassign [band $next [expr {[height vb] + 3.7}] $cb_side] cb_y next
