@@ -526,14 +526,14 @@ foreach side {-1 1} {
     }
 }
 
-# Collector plate, emitter bar and base bar
+# Collector stacks joined on TopMetal1, emitter bar and base bar. The lower
+# metals stay over the collector strips, to keep P and N off the emitter bar.
 set inner [expr {$q_first - 3.1}]
 set outer [expr {$q_outer + 0.975}]
 foreach side {-1 1} {
     set x0 [expr {$side * $inner}]
     set x1 [expr {$side * $outer}]
-    rect metal2 $x0 1.01 $x1 5.0
-    stack $x0 1.3 $x1 5.0 2 6
+    rect metal6 $x0 1.3 $x1 3.4
     rect metal2 $x0 -0.7 [expr {$side * ($vss_x + 1.0)}] 0.7
     rect metal3 $x0 -0.7 [expr {$side * ($vss_x + 1.0)}] 0.7
     rect via2   $x0 -0.55 [expr {$side * ($vss_x + 0.9)}] 0.55
@@ -541,6 +541,8 @@ foreach side {-1 1} {
     rect metal1 [expr {$side * 2.6}] -1.9 $x1 -1.02
     for {set k 0} {$k < $pair_cells} {incr k} {
         set xc [expr {$side * ($q_first + $k * $q_pitch)}]
+        rect metal2 [expr {$xc - 0.95}] 1.01 [expr {$xc + 0.95}] 3.4
+        stack [expr {$xc - 0.95}] 1.3 [expr {$xc + 0.95}] 3.4 2 6
         rect via1 [expr {$xc - 0.85}] 1.03 [expr {$xc + 0.85}] 1.23
         foreach edge {-2.9 2.9} {
             set xr [expr {$xc + $edge}]
@@ -757,7 +759,7 @@ foreach unit $bank k {2 3} trim {TRIM1 TRIM0} {
 # P and N run on TopMetal1 over the top plates of every capacitor on their
 # side, from the collector plates down to the band bank.
 
-both metal6 [expr {-$bar_x - 1.5}] $tank_bottom [expr {-$bar_x + 1.5}] 5.0
+both metal6 [expr {-$bar_x - 1.5}] $tank_bottom [expr {-$bar_x + 1.5}] 3.4
 
 # ============================================================================
 # Tail
