@@ -257,7 +257,7 @@ proc height {cell} {
     return [expr {$y1 - $y0}]
 }
 
-# A MOS PCell with its terminals strapped. Returns boxes in core units:
+# A MOS PCell with its terminals strapped. Returns boxes in um:
 # gate (metal1, under the device), source (metal1, over it), drain (metal2,
 # across the active). The style "tied" joins source and drain on metal1, and
 # "dummy" joins all three.

@@ -14,7 +14,7 @@ sys.path += [kit, os.path.join(kit, "pycell4klayout-api/source/python")]
 import pya
 import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 
-LAYERS = {"m1": (8, 0), "poly": (5, 0), "active": (1, 0), "m5": (67, 0), "tm1": (126, 0), "nwell": (31, 0)}
+LAYERS = {"m1": (8, 0), "poly": (5, 0), "active": (1, 0), "m5": (67, 0), "tm1": (126, 0)}
 
 library = pya.Library.library_by_name("SG13_dev").layout()
 listing, folder = sys.argv[1:3]
@@ -23,8 +23,7 @@ shapes = []
 # ----------------------------------------------------------------------------
 # One cell per line
 # ----------------------------------------------------------------------------
-# IHP's PCells misbehave when several are built in one layout, so each gets
-# a fresh one.
+# Each PCell is built in a layout of its own, one at a time.
 for line in open(listing):
     words = line.split()
     if not words:
