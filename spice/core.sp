@@ -2,9 +2,9 @@
 * core.sp    drawn oscillator core
 * ------------------------------------------------------------------------
 
-.subckt core P N VTUNE VCMA VCMB VFIX VBANK TRIM1 TRIM0 IREF EN NBIAS VSS
-Xpair  P N E VSS                            pair
+.subckt core P N CT VTUNE VCMA VCMB VFIX TRIM1 TRIM0 IREF EN NBIAS VDD VSS
+Xpair  P N CT VSS                           pair
 Xvar   P N VTUNE VCMA VCMB VFIX VSS         varactors
-Xbank  P N TRIM1 TRIM0 VBANK VSS            band_bank
-Xtail  E IREF EN NBIAS VSS                  tail
+Xbank  P N TRIM1 TRIM0 VSS                  band_bank
+Xtail  CT IREF EN NBIAS VDD VSS             tail
 .ends core

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# vdd_leaves.py      Writes the VDD-domain leaf schematics
+# vdd_leaves.py      Writes the bias and LO buffer leaf schematics
 # ============================================================================
 import json, sys, os
 OUT = sys.argv[1] if len(sys.argv) > 1 else os.path.join(os.path.dirname(os.path.abspath(__file__)), '..')
@@ -78,69 +78,6 @@ def bottom_plate(w, l):
     return 0.49 + 0.0965 * (w + l) + 0.0061 * w * l
 
 WL = 'wire load estimate'
-
-# ---------------------------------------------------------------- pair
-s = S['pair']
-sh = Sheet('pair', ['P', 'N', 'E', 'VSS'], 'cross-coupled npn13G2 pair')
-sh.dev('npn13G2', 'Q1', {'C': 'P', 'B': 'N', 'E': 'E', 'S': 'VSS'}, {'Nx': s['nx']},
-       'Nx=%d keeps the fixed tank C low enough for the band set at %g mA tail' % (s['nx'], 2.5))
-sh.dev('npn13G2', 'Q2', {'C': 'N', 'B': 'P', 'E': 'E', 'S': 'VSS'}, {'Nx': s['nx']}, 'matched to Q1')
-sh.dev('cparasitic', 'CW1', ['P', 'VSS'], {'c': s['wire']}, WL + ', core routing on P')
-sh.dev('cparasitic', 'CW2', ['N', 'VSS'], {'c': s['wire']}, WL + ', core routing on N')
-sh.dev('cparasitic', 'CW3', ['E', 'VSS'], {'c': s['wire_e']}, WL + ', emitter node')
-sh.write()
-
-# ---------------------------------------------------------------- varactors
-s = S['varactors']
-sh = Sheet('varactors', ['P', 'N', 'VTUNE', 'VCMA', 'VCMB', 'VFIX', 'VSS'], 'complementary varactor pairs A and B')
-for side, tank in (('1', 'P'), ('2', 'N')):
-    a, b = 'A' + tank, 'B' + tank
-    sh.dev('cap_cmim', 'CA' + side, [tank, a], {'w': s['ca'], 'l': s['ca']}, 'coupler A, %.0f fF, about 5x varactor A Cmax' % (1.5 * s['ca'] ** 2))
-    sh.dev('cparasitic', 'CPA' + side, [a, 'VSS'], {'c': bottom_plate(s['ca'], s['ca'])}, 'bottom plate of coupler A, ' + WL)
-    sh.dev('sg13_lv_nmos', 'MA' + side, {'D': a, 'G': 'VTUNE', 'S': a, 'B': 'VSS'},
-           {'w': s['wa'], 'l': s['la'], 'ng': s['nga']}, 'varactor A, inversion mode, gate at VTUNE, L=%g for a wider C ratio' % s['la'])
-    sh.dev('rppd', 'RA' + side, [a, 'VCMA'], {'w': 0.5, 'l': s['rl']}, 'bias feed, well above the coupler impedance at 61 GHz')
-    sh.dev('cap_cmim', 'CB' + side, [tank, b], {'w': s['cb'], 'l': s['cb']}, 'coupler B, same ratio to its varactor as A')
-    sh.dev('cparasitic', 'CPB' + side, [b, 'VSS'], {'c': bottom_plate(s['cb'], s['cb'])}, 'bottom plate of coupler B, ' + WL)
-    sh.dev('sg13_lv_nmos', 'MB' + side, {'D': 'VFIX', 'G': b, 'S': 'VFIX', 'B': 'VSS'},
-           {'w': s['wb'], 'l': s['la'], 'ng': s['ngb']}, 'varactor B, gate on the coupler side, sized for slope equal to A')
-    sh.dev('rppd', 'RB' + side, [b, 'VCMB'], {'w': 0.5, 'l': s['rl']}, 'bias feed, matched to RA')
-sh.dev('cap_cmim', 'CDT', ['VTUNE', 'VSS'], {'w': 20, 'l': 20}, 'local decoupling, holds VTUNE at the 2nd harmonic')
-sh.dev('cap_cmim', 'CDF', ['VFIX', 'VSS'], {'w': 20, 'l': 20}, 'local decoupling of the fixed point')
-sh.write()
-
-# ---------------------------------------------------------------- band_bank
-s = S['band_bank']
-sh = Sheet('band_bank', ['P', 'N', 'TRIM1', 'TRIM0', 'VBANK', 'VSS'], 'binary switched capacitor bank')
-for bit, weight in (('0', 1), ('1', 2)):
-    cw = s['cu'] * (weight ** 0.5)
-    xp, xn = 'X%sP' % bit, 'X%sN' % bit
-    sh.dev('cap_cmim', 'C%sP' % bit, ['P', xp], {'w': cw, 'l': cw}, 'bit %s unit, weight %d, about 1.2 GHz per LSB at 61 GHz' % (bit, weight))
-    sh.dev('cap_cmim', 'C%sN' % bit, ['N', xn], {'w': cw, 'l': cw}, 'bit %s unit, weight %d' % (bit, weight))
-    sh.dev('sg13_lv_nmos', 'M%s' % bit, {'D': xp, 'G': 'TRIM' + bit, 'S': xn, 'B': 'VSS'},
-           {'w': s['wsw'] * weight, 'l': 0.13, 'ng': s['ngsw'] * weight}, 'differential switch, on-state Q about 7 at 61 GHz against its off capacitance')
-    sh.dev('rppd', 'R%sP' % bit, [xp, 'VSS'], {'w': 0.5, 'l': s['rl']}, 'switch nodes at VSS give the full VDD of gate drive, and the swing here stays below threshold')
-    sh.dev('rppd', 'R%sN' % bit, [xn, 'VSS'], {'w': 0.5, 'l': s['rl']}, 'matched to R%sP' % bit)
-    sh.dev('cparasitic', 'CP%sP' % bit, [xp, 'VSS'], {'c': bottom_plate(cw, cw)}, 'bottom plate, ' + WL)
-    sh.dev('cparasitic', 'CP%sN' % bit, [xn, 'VSS'], {'c': bottom_plate(cw, cw)}, 'bottom plate, ' + WL)
-sh.write()
-
-# ---------------------------------------------------------------- tail
-s = S['tail']
-sh = Sheet('tail', ['E', 'IREF', 'EN', 'NBIAS', 'VSS'], 'tail mirror with source enable')
-sh.dev('sg13_lv_nmos', 'MD', {'D': 'IREF', 'G': 'IREF', 'S': 'VSS', 'B': 'VSS'},
-       {'w': s['wu'], 'l': s['lu'], 'ng': 1}, 'reference diode, 50 uA, long L for ro')
-sh.dev('rppd', 'RF', ['IREF', 'NBIAS'], {'w': 0.5, 'l': s['rfl']}, 'gate filter R')
-sh.dev('cap_cmim', 'CF', ['NBIAS', 'VSS'], {'w': s['cf'], 'l': s['cf']}, 'gate filter C, large against the tail channel charge')
-sh.dev('sg13_lv_nmos', 'MT', {'D': 'E', 'G': 'NBIAS', 'S': 'TS', 'B': 'VSS'},
-       {'w': s['wu'], 'l': s['lu'], 'ng': 1, 'm': s['mt']}, 'tail, %d units, about 1.9 mA at tt after the switch drop' % s['mt'])
-sh.dev('sg13_lv_nmos', 'MS', {'D': 'TS', 'G': 'EN', 'S': 'VSS', 'B': 'VSS'},
-       {'w': s['ws'], 'l': 0.13, 'ng': s['ngs']}, 'enable switch in the source, about 30 mV drop')
-sh.dev('sg13_lv_nmos', 'MC', {'D': 'EN', 'G': 'NBIAS', 'S': 'EN', 'B': 'VSS'},
-       {'w': s['wu'], 'l': s['lu'], 'ng': 1, 'm': s['mc']},
-       'charge dummy, %d tail units: its channel empties as EN rises and gives back the charge that MT draws from CF' % s['mc'])
-sh.dev('cparasitic', 'CW1', ['NBIAS', 'VSS'], {'c': 5}, WL)
-sh.write()
 
 # ---------------------------------------------------------------- lo_buffer
 s = S['lo_buffer']
