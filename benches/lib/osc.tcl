@@ -16,27 +16,45 @@ namespace eval osc {
 #  Decks
 # ==========================================================================
 
-# Tank, core, bias and buffers with the mixer's 25 fF on each side. The
-# caller supplies vdd, vtune, en, test, trim1, trim0 and iref.
-proc osc::tank {} {
-    return "Xind  p n vdd inductor
+# Tank, core, bias and buffers. The LO port carries the mixer's 25 fF on
+# each side and the test path's taps, whose supplies are VDDT (at VDDT_LEVEL)
+# and VDDD. The caller supplies vdd, vtune, en, test, trim1, trim0 and iref.
+# VDDT comes through 0.1 ohm, because with an ideal source at exactly 0 V the
+# operating point fails at slow_cold.
+proc osc::tank {{vddt_level {{vddt}}}} {
+    return "[spice::includes {div_input cml_div2 cml2cmos cmos_div2 peak_detector} {divider}]
+Xind  p n vdd inductor
 Xcore p n vtune vcma vcmb vfix vbank trim1 trim0 iref en nbias 0 core
 Xbias vdd nbias en test vcma vcmb vfix vbank vsnk ibdiv ibpd ent 0 bias
 Xbuf  p n lop lon vsnk vdd 0 lo_buffer
 Cmx1  lop 0 25f
-Cmx2  lon 0 25f"
+Cmx2  lon 0 25f
+Vddt  vddt_source 0 $vddt_level
+Rddt  vddt_source vddt 0.1
+Vddd  vddd 0 {vdd}
+Xdiv  lop lon ibdiv ent divout vddt vddd 0 divider
+Xpd   lop lon ibpd ent amp ampref ampok vddt vddd 0 peak_detector
+Cdiv  divout 0 100f
+Camp  amp    0 10p
+Ramp  amp    0 1meg
+Cref  ampref 0 10p
+Rref  ampref 0 1meg
+Cok   ampok  0 20f"
 }
 
 # The oscillator as the LO port sees it: tank, core, bias and buffers with
-# the mixer's 25 fF on each side. A short current pulse into P starts it.
-# options: vdd (an expression), iref, test (TEST level), extra (more deck
-# lines), stop_time, step
+# the mixer's 25 fF and the test taps on each side. A short current pulse
+# into P starts it. options: vdd (an expression), iref, test (TEST level),
+# vddt (VDDT level), extra (more deck lines), records (more records to
+# write, as pairs of file name and vector), stop_time, step
 proc osc::body {code vtune {options {}}} {
     variable stop
     set vdd   {{vdd}}
     set iref  50u
     set test  0
+    set vddt  {{vddt}}
     set extra ""
+    set records {}
     set tstop $stop
     set step  0.25p
     dict with options {}
@@ -44,6 +62,10 @@ proc osc::body {code vtune {options {}}} {
 
     set trim1 [expr {($code >> 1) & 1 ? "{vdd}" : "0"}]
     set trim0 [expr {$code & 1 ? "{vdd}" : "0"}]
+    set writes {}
+    foreach {file vector} $records {
+        lappend writes "wrdata $file $vector"
+    }
     return "[spice::includes {bias lo_buffer} {inductor}]
 Vdd   vdd   0 $vdd
 Vtune vtune 0 $vtune
@@ -52,7 +74,7 @@ Vtest test  0 $test
 Vtr1  trim1 0 $trim1
 Vtr0  trim0 0 $trim0
 Iref  vdd   iref $iref
-[tank]
+[tank $vddt]
 Ikick 0 p PWL(0 0 1p 100u 10p 0)
 Bdiff d 0 V=v(p)-v(n)
 Blo   lo 0 V=v(lop)-v(lon)
@@ -62,6 +84,7 @@ $extra
 run
 wrdata tank.txt v(d)
 wrdata lo.txt v(lo)
+[join $writes \n]
 .endc"
 }
 
