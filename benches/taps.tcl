@@ -21,8 +21,9 @@ puts [format "mid-band: code %d, VTUNE %.4f V, %.4f GHz" $code $vtune [expr {$fo
 #  Tap states
 # --------------------------------------------------------------------------
 # Every state runs for the same time from the same kick, so the settling of
-# the tank cancels in the differences. With TEST high the detector is still
-# charging its 10 pF pin load, which is the heavier load the port sees.
+# the tank cancels in the differences. TEST is high from the operating point
+# on, but the detector's hold nodes charge only as the tank grows, so the TEST
+# step is that of the first nanoseconds of oscillation.
 
 lassign [osc::run taps_mission $code $vtune [list stop_time $stop]] f_mission tank lo
 puts [format "mission: %.4f GHz, tank %.3f V p-p, LO %.1f mV p-p" \
