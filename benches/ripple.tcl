@@ -25,17 +25,21 @@ puts [format "mid-band: code %d, VTUNE %.4f V, %.4f GHz" $code $vtune [expr {$f_
 # --------------------------------------------------------------------------
 # The oscillator settles first and the tone starts at zero phase after
 # 20 ns. EN and the trim lines follow VDD. The tail current and the centre
-# tap pass through a 20 ps low-pass (bench fixtures) so that the tank's
-# second harmonic drops out of their 1 GHz ripple, read over the last tone
-# period.
+# tap pass through two 20 ps low-pass sections (bench fixtures), which take
+# the tank's second harmonic down 45 dB and leave the 1 GHz ripple, read
+# over the last tone period.
 
 set stop [expr {$settle + $length}]
 set from [expr {$stop - 1.0 / $tone}]
 set extra "Btail tailv 0 V=i(vtail)
-Rtail tailv tailf 1k
-Ctail tailf 0 20f
-Rct   ct    ctf   1k
-Cct   ctf   0     20f"
+Rtail tailv taila 1k
+Ctail taila 0     20f
+Rtl2  taila tailf 1k
+Ctl2  tailf 0     20f
+Rct   ct    cta   1k
+Cct   cta   0     20f
+Rct2  cta   ctf   1k
+Cct2  ctf   0     20f"
 set control "meas tran tail_pp pp v(tailf) from=$from to=$stop
 meas tran tail_dc avg v(tailf) from=$from to=$stop
 meas tran ct_pp pp v(ctf) from=$from to=$stop"

@@ -51,10 +51,11 @@ enable switch} 1610 25 0 0 0.2 0.2 {}
 T {MIP  8u/0.13u ng 2
 MIN  4u/0.13u
 enable inverter} 1960 240 0 0 0.2 0.2 {}
-T {MCD  16u/1u m 25
-half of MT, returns the
-channel charge that MT
-draws from GT when
+T {MCD  16u/1u m 40
+well on VDD: inverted
+only while EN is low,
+returns the charge that
+MT draws from GT when
 EN closes MS} 1640 440 0 0 0.2 0.2 {}
 C {iopin.sym} 1580 820 1 1 {name=p1 lab=CT}
 C {iopin.sym} 100 160 0 1 {name=p2 lab=IREF}
@@ -83,7 +84,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1560 220 0 0 {name=MT l=1u w=16u ng=1 m=50 model=
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 100 0 1 {name=MS l=0.13u w=400u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 140 0 1 {name=MIP l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 260 0 1 {name=MIN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 380 0 0 {name=MCD l=1u w=16u ng=1 m=25 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 380 0 0 {name=MCD l=1u w=16u ng=1 m=40 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
 C {lab_wire.sym} 240 300 0 0 {name=l1 sig_type=std_logic lab=ND}
 C {lab_wire.sym} 620 440 0 0 {name=l2 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 720 80 0 0 {name=l3 sig_type=std_logic lab=VSS}
@@ -225,7 +226,8 @@ N 1820 100 1820 200 {lab=}
 N 1820 200 1820 350 {lab=}
 N 1780 350 1820 350 {lab=}
 N 1820 350 1820 380 {lab=}
-N 1780 380 1820 380 {lab=}
+N 1780 380 1800 380 {lab=VDD}
+C {lab_pin.sym} 1800 380 2 1 {name=l90 sig_type=std_logic lab=VDD}
 N 1820 380 1820 410 {lab=}
 N 1820 410 1780 410 {lab=}
 N 100 0 780 0 {lab=}
