@@ -10,31 +10,31 @@
 
 # Pair
 set pair_cells      4           ;# npn13G2 Nx=1 kit cells per side
-set cc_side         7.0
+set cc_side         5.0
 set rb_length       8.0
 
 # Varactors
-set va_w            12.0
+set va_w            19.2
 set va_l            0.25
-set va_fingers      5
+set va_fingers      8
 set vb_w            8.0
 set vb_l            0.25
 set vb_fingers      4
-set ca_side         12.5
+set ca_side         17.0
 set cb_side         9.0
-set rv_length       40.0
+set rv_length       10.0
 set cdt_side        20.0
 set cdf_side        20.0
 
 # Band bank
-set c0_side         2.4
-set c1_side         3.4
-set m0_w            8.0
+set c0_side         3.4
+set c1_side         4.8
+set m0_w            30.0
 set m0_l            0.13
-set m0_fingers      4
-set m1_w            16.0
+set m0_fingers      15
+set m1_w            60.0
 set m1_l            0.13
-set m1_fingers      8
+set m1_fingers      30
 set rbank_length    40.0
 
 # Tail
@@ -66,15 +66,16 @@ set msr_w           8.0
 set msr_l           0.13
 set rft_length      10.0
 set cft_side        30.0
-set mt_units        34
-set ms_w            272.0
+set mt_units        50
+set ms_w            400.0
 set ms_l            0.13
-set ms_fingers      34
+set ms_fingers      50
 set mip_w           8.0
 set mip_l           0.13
 set mip_fingers     2
 set min_w           4.0
 set min_l           0.13
+set mcd_units       25          ;# units of MT's finger
 
 # Every rppd
 set res_w           0.5
@@ -171,6 +172,7 @@ proc res_cell {name length} {
 
 set half_mt    [expr {$mt_units / 2}]
 set half_ms    [expr {$ms_fingers / 2}]
+set half_mcd   [expr {($mcd_units + 1) / 2}]
 
 mos_cell va      nmos  [expr {$va_w / $va_fingers}] $va_l 1
 mos_cell vb      nmos  [expr {$vb_w / $vb_fingers}] $vb_l 1
@@ -179,9 +181,11 @@ mos_cell m1      nmos  $m1_w $m1_l $m1_fingers
 mos_cell mta     pmos  [expr {$mt_w * $half_mt}] $mt_l $half_mt
 mos_cell mtb     pmos  [expr {$mt_w * ($mt_units - $half_mt)}] $mt_l [expr {$mt_units - $half_mt}]
 mos_cell mtd     pmos  $mt_w $mt_l 1
+mos_cell mcda    pmos  [expr {$mt_w * $half_mcd}] $mt_l $half_mcd
+mos_cell mcdb    pmos  [expr {$mt_w * ($mcd_units - $half_mcd)}] $mt_l [expr {$mcd_units - $half_mcd}]
 mos_cell mr      pmos  $mr_w $mr_l 1
 mos_cell msd     pmos  [expr {$ms_w / $ms_fingers}] $ms_l 1
-mos_cell mcd     pmos  [expr {$mc_w / $mc_fingers}] $mc_l 1
+mos_cell mc_dummy pmos [expr {$mc_w / $mc_fingers}] $mc_l 1
 mos_cell msa     pmos  [expr {$ms_w * $half_ms / $ms_fingers}] $ms_l $half_ms
 mos_cell msb     pmos  [expr {$ms_w * ($ms_fingers - $half_ms) / $ms_fingers}] $ms_l [expr {$ms_fingers - $half_ms}]
 mos_cell msr     pmos  $msr_w $msr_l 1
@@ -322,6 +326,47 @@ proc mos {cell x y {style plain}} {
     }
     set drain $bus
     return [list $gate $source $drain]
+}
+
+# A single-finger varactor whose source and drain are joined by a metal1
+# comb, so that no metal1 lies over the gate. The gate contact is under the
+# finger and the comb's bar over it, or the other way round in a flipped
+# row. A dummy gets one plate over gate, finger and bar. Returns the gate
+# strip and the bar.
+proc varactor {cell x y flip {dummy 0}} {
+    global shape
+    place $cell $x $y
+    set columns $shape($cell,m1)
+    set gates   $shape($cell,poly)
+    set ws      [height $cell]
+    set gx0     [expr {$x + [lindex $gates 0 0] - 0.1}]
+    set gx1     [expr {$x + [lindex $gates end 2] + 0.1}]
+    set cx0     [expr {$x + [lindex $columns 0 0]}]
+    set cx1     [expr {$x + [lindex $columns end 2]}]
+    if {$flip} {
+        rect poly $gx0 [expr {$y + [lindex $gates 0 3]}] $gx1 [expr {$y + $ws + 0.70}]
+        rect pc   [expr {$gx0 + 0.07}] [expr {$y + $ws + 0.27}] [expr {$gx1 - 0.07}] [expr {$y + $ws + 0.59}]
+        set gate  [list [expr {$gx0 - 0.05}] [expr {$y + $ws + 0.26}] [expr {$gx1 + 0.05}] [expr {$y + $ws + 0.60}]]
+        set bar   [list $cx0 [expr {$y - 0.75}] $cx1 [expr {$y - 0.25}]]
+        set reach [list [expr {$y - 0.75}] [expr {$y + 0.10}]]
+    } else {
+        rect poly $gx0 [expr {$y - 0.70}] $gx1 [expr {$y + [lindex $gates 0 1]}]
+        rect pc   [expr {$gx0 + 0.07}] [expr {$y - 0.59}] [expr {$gx1 - 0.07}] [expr {$y - 0.27}]
+        set gate  [list [expr {$gx0 - 0.05}] [expr {$y - 0.60}] [expr {$gx1 + 0.05}] [expr {$y - 0.26}]]
+        set bar   [list $cx0 [expr {$y + $ws + 0.25}] $cx1 [expr {$y + $ws + 0.75}]]
+        set reach [list [expr {$y + $ws - 0.10}] [expr {$y + $ws + 0.75}]]
+    }
+    rect metal1 {*}$gate
+    rect metal1 {*}$bar
+    foreach column $columns {
+        rect metal1 [expr {$x + [lindex $column 0]}] [lindex $reach 0] [expr {$x + [lindex $column 2]}] [lindex $reach 1]
+    }
+    if {$dummy} {
+        set plate [list $cx0 [expr {min([lindex $gate 1], [lindex $bar 1])}] $cx1 [expr {max([lindex $gate 3], [lindex $bar 3])}]]
+        rect metal1 {*}$plate
+        return [list $plate $plate]
+    }
+    return [list $gate $bar]
 }
 
 proc centre {box} {
@@ -595,14 +640,187 @@ drop 0 $ct_y 2 7
 # ============================================================================
 # Varactors and band bank
 # ============================================================================
-# The bands stack downward from below the crossings, each as tall as its
-# capacitors or its devices, whichever is more.
+# The bands stack downward from below the crossings. Each varactor block sits
+# on the axis between its couplers, which move in from the bars as far as the
+# block allows, so that the coupler-side nodes stay short. The bars still
+# cover the top plates.
 
-set band_top [expr {min($ct_y - 2.0, $cc_y - $cc_side / 2.0 - 1.2)}]
-lassign [band $band_top [expr {[height va] + 3.5}] $ca_side] ca_y next
-set y_ma [expr {$ca_y - ([height va] + 2.0) / 2.0}]
-lassign [band $next [expr {[height vb] + 3.7}] $cb_side] cb_y next
-set y_mb [expr {$cb_y - ([height vb] - 2.2) / 2.0}]
+set band_top  [expr {min($ct_y - 2.0, $cc_y - $cc_side / 2.0 - 1.2)}]
+
+proc plate_half {cell} {
+    global shape
+    lassign [lindex $shape($cell,m5) 0] x0 y0 x1 y1
+    return [expr {($x1 - $x0) / 2.0}]
+}
+
+# Metal4 line from a varactor block to its decoupling capacitor outside the
+# VSS column. It runs in a gap between bands, clear of the bottom plates.
+proc decouple {cell side net xe y} {
+    global vss_x vss_ends
+    set size [expr {2.0 * [plate_half $cell] - 1.2}]
+    set xc [expr {$side * ($vss_x + 7.0 + $size / 2.0)}]
+    lassign [capacitor $cell $xc $y] bottom top
+    set xj [expr {$side * ($vss_x + 4.5)}]
+    wire metal4 0.5 $xe $y $xj $y
+    drop $xj $y 4 6
+    wire metal6 2.4 $xj $y $xc $y
+    set yb [expr {[lindex $bottom 1] + 0.5}]
+    wire metal5 1.0 [lindex $bottom [expr {$side < 0 ? 2 : 0}]] $yb [expr {$side * $vss_x}] $yb
+    lappend vss_ends $yb
+    pin $net metal4 [expr {$side * ($vss_x - 2.0)}] $y
+}
+
+# ----------------------------------------------------------------------------
+# Tuning varactors
+# ----------------------------------------------------------------------------
+# Four rows with a dummy at each end. Each row holds two MA1 fingers and two
+# MA2 fingers, side by side, and the upper pair of rows is the mirror image
+# of the lower pair. The rows of a pair face each other across their shared
+# AP and AN tracks, the upper row flipped, so every tap is short. Each track
+# ends on its coupler's bottom plate, whose inner edge comes up to the row
+# ends. The dummies take VTUNE with the gate strips and are joined from row
+# to row by the two end columns.
+
+set va_rows    4
+set va_per_row [expr {2 * $va_fingers / $va_rows}]
+set va_h       [height va]
+set ap_offset  [expr {$va_h + 1.30}]
+set an_offset  [expr {$ap_offset + 1.5}]
+set pair_pitch [expr {$an_offset + 1.3}]
+set pair_space [expr {$va_h + 1.8}]
+
+set y_rows   [list 0.0 $pair_pitch [expr {$pair_pitch + $pair_space}] [expr {2 * $pair_pitch + $pair_space}]]
+set a_height [expr {[lindex $y_rows end] + $va_h + 1.40}]
+set ca_half  [plate_half ca]
+set a_bottom [expr {$band_top - max($a_height, 2.0 * $ca_half) - 1.0}]
+set y_va     [expr {$a_bottom + 0.70}]
+set ca_y     [expr {$a_bottom + $a_height / 2.0}]
+
+set ma_x [row va [expr {$va_per_row + 2}] 0.7]
+set last [expr {[llength $ma_x] - 1}]
+set ca_x [expr {[lindex $ma_x end] + [width va] + 0.45 + $ca_half}]
+set dummy_ends {}
+foreach r {0 1 2 3} ry $y_rows {
+    set y    [expr {$y_va + $ry}]
+    set pair [expr {$r / 2}]
+    set flip [expr {$r % 2}]
+    if {!$flip} {
+        track ma$pair AP [expr {$y + $ap_offset}]
+        track ma$pair AN [expr {$y + $an_offset}]
+    }
+    foreach x $ma_x k [lsearch -all $ma_x *] {
+        if {$k == 0 || $k == $last} {
+            lassign [varactor va $x $y $flip 1] plate
+            lappend dummy_ends $plate
+            continue
+        }
+        lassign [varactor va $x $y $flip] gate bar
+        lassign [centre $bar] xc yc
+        set left [expr {2 * $k <= $va_per_row}]
+        tap ma$pair [expr {$left != $pair ? "AP" : "AN"}] $xc $yc 1
+    }
+    set strip [expr {$flip ? $y + $va_h + 0.43 : $y - 0.43}]
+    rect metal1 [lindex $ma_x 0] [expr {$strip - 0.17}] [expr {[lindex $ma_x end] + [width va]}] [expr {$strip + 0.17}]
+    row_taps $ma_x va $y
+}
+
+# Dummy columns, and VTUNE down the left one to the line out to CDT
+set vtune_y [expr {$a_bottom - 1.6}]
+foreach k [list 0 $last] {
+    set x0 [expr {[lindex $ma_x $k] + [lindex $shape(va,m1) 0 0]}]
+    set x1 [expr {[lindex $ma_x $k] + [lindex $shape(va,m1) end 2]}]
+    rect metal1 $x0 [expr {$k == 0 ? $vtune_y - 0.25 : $a_bottom}] $x1 [expr {$a_bottom + $a_height}]
+}
+set vtune_x [lindex [centre [lindex $dummy_ends 0]] 0]
+drop $vtune_x $vtune_y 1 4
+
+# Bias resistors under the couplers, the upper head stacked up to the plate
+# and the lower head on the VCMA line under the block
+set vcma_y [expr {$a_bottom - 0.5}]
+track va VCMA $vcma_y
+foreach side {-1 1} net {AP AN} {
+    lassign [capacitor ca [expr {$side * $ca_x}] $ca_y] bottom
+    foreach pair {0 1} {
+        set ty [lindex [dict get $tracks ma$pair $net] 0]
+        reach ma$pair $net [to_plate $bottom $side $ty 3]
+    }
+    set x [expr {$side * ($ca_x - $ca_half + 2.5) - ($side < 0 ? $res_w : 0)}]
+    lassign [resistor rv $x [expr {$a_bottom + 0.7}]] low high
+    lassign [centre $high] hx hy
+    drop $hx $hy 1 5
+    lassign [centre $low] lx ly
+    tap va VCMA $lx $ly 1
+}
+
+# ----------------------------------------------------------------------------
+# Fixed varactors
+# ----------------------------------------------------------------------------
+# One row, MB1 and MB2 fingers alternating in twos, a dummy at each end.
+# Source and drain of every finger take VFIX through a comb, strapped along
+# the top of the row; the gates go to BP or BN under the row. The bias
+# resistors stand under the couplers on their tracks and meet on the VCMB
+# line above the row.
+
+set cb_half  [plate_half cb]
+set vb_h     [height vb]
+set b_top    [expr {$vtune_y - 1.2}]
+set vfix_out [expr {$b_top - 0.5}]
+set vcmb_y   [expr {$vfix_out - 1.0}]
+set y_mb     [expr {$vcmb_y - 0.8 - $rv_length - 0.56 + 1.3}]
+set cb_y     [expr {$y_mb + ($vb_h + 0.75 - 2.75) / 2.0}]
+
+set mb_x [row vb [expr {2 * $vb_fingers + 2}] 0.7]
+set last [expr {[llength $mb_x] - 1}]
+set cb_x [expr {[lindex $mb_x end] + [width vb] + 0.3 + $cb_half}]
+track mb BP [expr {$y_mb - 1.3}]
+track mb BN [expr {$y_mb - 2.5}]
+foreach x $mb_x k [lsearch -all $mb_x *] {
+    if {$k == 0 || $k == $last} {
+        varactor vb $x $y_mb 0 1
+        continue
+    }
+    lassign [varactor vb $x $y_mb 0] gate
+    lassign [centre $gate] xc yc
+    tap mb [expr {(($k + 1) / 2) % 2 ? "BP" : "BN"}] $xc $yc 1
+}
+set vfix_y [expr {$y_mb + $vb_h + 0.5}]
+row_taps $mb_x vb $y_mb
+rect metal1 [lindex $mb_x 0] [expr {$vfix_y - 0.25}] [expr {[lindex $mb_x end] + [width vb]}] [expr {$vfix_y + 0.25}]
+
+track vb VCMB $vcmb_y
+foreach side {-1 1} net {BP BN} {
+    lassign [capacitor cb [expr {$side * $cb_x}] $cb_y] bottom
+    set ty [lindex [dict get $tracks mb $net] 0]
+    reach mb $net [to_plate $bottom $side $ty 3]
+    set x [expr {$side * ($cb_x - $cb_half + 2.5) - ($side < 0 ? $res_w : 0)}]
+    lassign [resistor rv $x [expr {$ty + 0.28}]] low high
+    lassign [centre $low] lx ly
+    drop $lx $ly 1 3
+    reach mb $net $lx
+    lassign [centre $high] hx hy
+    tap vb VCMB $hx $hy 1
+}
+
+# ----------------------------------------------------------------------------
+# Decoupling of VTUNE and VFIX
+# ----------------------------------------------------------------------------
+# VFIX rises on metal4 from the end of its row to a line above the bottom
+# plates of CB.
+
+decouple cdt -1 VTUNE $vtune_x $vtune_y
+set xe [expr {[lindex $mb_x end] + [width vb] / 2.0}]
+drop $xe $vfix_y 1 4
+wire metal4 0.5 $xe $vfix_y $xe $vfix_out
+decouple cdf 1 VFIX $xe $vfix_out
+
+# ----------------------------------------------------------------------------
+# Bank resistors
+# ----------------------------------------------------------------------------
+# Two per side, outside the capacitors: X1P and X0P from the axis outward.
+# Their lower heads take the VSS track of the bias channel under them.
+
+set bank_top [expr {min($cb_y - $cb_half, [lindex [dict get $tracks mb BN] 0] - 0.25) - 1.0}]
+set next     $bank_top
 set bank {}
 foreach cell {m1 m0} cap {c1 c0} side [list $c1_side $c0_side] {
     lassign [band $next [expr {[height $cell] + 1.55}] $side] cy next
@@ -610,30 +828,19 @@ foreach cell {m1 m0} cap {c1 c0} side [list $c1_side $c0_side] {
 }
 set tank_bottom [expr {$cy - $c0_side / 2.0}]
 
-# ----------------------------------------------------------------------------
-# Bias resistors
-# ----------------------------------------------------------------------------
-# Four per side, outside the capacitors: AP, BP, X1P and X0P from the axis
-# outward, so that their node wires never cross. The bias lines run under
-# the lowest head.
-
 set res_pitch 1.5
-set res_x     25.5
-set res_top   [expr {$band_top - 0.3}]
-set res_cells {rv rv rbank rbank}
-set res_nets  {VCMA VCMB VBANK VBANK}
-set lowest    [expr {min($tank_bottom, $res_top - 0.56 - max($rv_length, $rbank_length))}]
-track bias VCMA  [expr {$lowest - 2.0}]
-track bias VCMB  [expr {$lowest - 2.9}]
-track bias VBANK [expr {$lowest - 3.8}]
+set res_x     28.5
+set res_top   [expr {$bank_top + 0.3}]
+set lowest    [expr {min($tank_bottom, $res_top - 0.56 - $rbank_length)}]
+track bias VSS [expr {$lowest - 2.0}]
 set res_top_heads {}
 foreach side {-1 1} {
-    foreach cell $res_cells net $res_nets k {0 1 2 3} length [list $rv_length $rv_length $rbank_length $rbank_length] {
+    foreach k {0 1} {
         set x [expr {$side * ($res_x + $k * $res_pitch) - ($side < 0 ? $res_w : 0)}]
-        lassign [resistor $cell $x [expr {$res_top - 0.28 - $length}]] low high
+        lassign [resistor rbank $x [expr {$res_top - 0.28 - $rbank_length}]] low high
         lassign [centre $low] lx ly
         lassign [centre $high] hx hy
-        tap bias $net $lx $ly 1
+        tap bias VSS $lx $ly 1
         drop $hx $hy 1 3
         dict set res_top_heads $side $k [list $hx $hy]
     }
@@ -647,93 +854,12 @@ proc res_node {side k y} {
 }
 
 # ----------------------------------------------------------------------------
-# Tuning varactors
-# ----------------------------------------------------------------------------
-# One row across the axis: a dummy at each end, then MA1 and MA2 fingers
-# alternating. Gates all take VTUNE; source and drain go to AP or AN.
-
-set ma_x [row va [expr {2 * $va_fingers + 2}] 0.7]
-track ma AP [expr {$y_ma + [height va] + 1.7}]
-track ma AN [expr {$y_ma + [height va] + 2.5}]
-set last [expr {[llength $ma_x] - 1}]
-foreach x $ma_x k [lsearch -all $ma_x *] {
-    if {$k == 0 || $k == $last} {
-        mos va $x $y_ma dummy
-        continue
-    }
-    lassign [mos va $x $y_ma tied] gate plate
-    lassign [centre $plate] xc
-    tap ma [expr {$k % 2 ? "AP" : "AN"}] $xc [expr {[lindex $plate 3] - 0.2}] 1
-}
-set vtune_y [expr {$y_ma - 0.43}]
-row_taps $ma_x va $y_ma
-rect metal1 [lindex $ma_x 0] [expr {$y_ma - 0.60}] [expr {[lindex $ma_x end] + [width va]}] [expr {$y_ma - 0.26}]
-
-foreach side {-1 1} net {AP AN} {
-    lassign [capacitor ca [expr {$side * $bar_x}] $ca_y] bottom
-    set ty [lindex [dict get $tracks ma $net] 0]
-    reach ma $net [to_plate $bottom $side $ty 3]
-    reach ma $net [res_node $side 0 $ty]
-}
-
-# ----------------------------------------------------------------------------
-# Fixed varactors
-# ----------------------------------------------------------------------------
-# Source and drain of every finger take VFIX; the gates go to BP or BN.
-
-set mb_x [row vb [expr {2 * $vb_fingers + 2}] 0.7]
-track mb BP [expr {$y_mb - 1.9}]
-track mb BN [expr {$y_mb - 2.7}]
-set last [expr {[llength $mb_x] - 1}]
-foreach x $mb_x k [lsearch -all $mb_x *] {
-    if {$k == 0 || $k == $last} {
-        mos vb $x $y_mb dummy
-        continue
-    }
-    lassign [mos vb $x $y_mb tied] gate
-    lassign [centre $gate] xc yc
-    tap mb [expr {$k % 2 ? "BP" : "BN"}] $xc $yc 1
-}
-set vfix_y [expr {$y_mb + [height vb] + 0.6}]
-row_taps $mb_x vb $y_mb
-rect metal1 [lindex $mb_x 0] [expr {$vfix_y - 0.15}] [expr {[lindex $mb_x end] + [width vb]}] [expr {$vfix_y + 0.15}]
-
-foreach side {-1 1} net {BP BN} {
-    lassign [capacitor cb [expr {$side * $bar_x}] $cb_y] bottom
-    set ty [lindex [dict get $tracks mb $net] 0]
-    reach mb $net [to_plate $bottom $side $ty 3]
-    reach mb $net [res_node $side 1 $ty]
-}
-
-# ----------------------------------------------------------------------------
-# Decoupling of VTUNE and VFIX
-# ----------------------------------------------------------------------------
-# Each line leaves its row on metal4, over the bias resistors and the VSS
-# column, to a capacitor centred on it.
-
-foreach side {-1 1} cell {cdt cdf} size [list $cdt_side $cdf_side] net {VTUNE VFIX} \
-        y [list $vtune_y $vfix_y] devices {va vb} origins [list $ma_x $mb_x] {
-    set xc [expr {$side * ($vss_x + 7.0 + $size / 2.0)}]
-    lassign [capacitor $cell $xc $y] bottom top
-    set xe [expr {$side * ([lindex $origins end] + [width $devices] / 2.0)}]
-    set xj [expr {$side * ($vss_x + 4.5)}]
-    drop $xe $y 1 4
-    wire metal4 0.5 $xe $y $xj $y
-    drop $xj $y 4 6
-    wire metal6 2.4 $xj $y $xc $y
-    set yb [expr {[lindex $bottom 1] + 0.5}]
-    wire metal5 1.0 [lindex $bottom [expr {$side < 0 ? 2 : 0}]] $yb [expr {$side * $vss_x}] $yb
-    lappend vss_ends $yb
-    pin $net metal4 [expr {$side * ($vss_x - 2.0)}] $y
-}
-
-# ----------------------------------------------------------------------------
 # Band bank
 # ----------------------------------------------------------------------------
 # Each unit has its capacitors on the P and N bars and its switch on the
 # axis. The switch's source columns take the P side, its drains the N side.
 
-foreach unit $bank k {2 3} trim {TRIM1 TRIM0} {
+foreach unit $bank k {0 1} trim {TRIM1 TRIM0} {
     lassign $unit cell cap y cy
     set x [expr {-[width $cell] / 2.0}]
     lassign [mos $cell $x $y] gate source drain
@@ -768,7 +894,7 @@ both metal6 [expr {-$bar_x - 1.5}] $tank_bottom [expr {-$bar_x + 1.5}] 3.4
 # run the channels c1 to c3, and c4 runs under the nMOS.
 
 set group_gap 5.0
-set ms_top    [expr {[lindex [dict get $tracks bias VBANK] 0] - 1.7}]
+set ms_top    [expr {[lindex [dict get $tracks bias VSS] 0] - 1.7}]
 set y_ms      [expr {$ms_top - 0.75 - [height msa]}]
 set mt_top    [expr {$y_ms - 4.25}]
 set y_mt      [expr {$mt_top - 0.75 - [height mta]}]
@@ -901,7 +1027,16 @@ foreach side {-1 1} half {mta mtb} {
     set x1 [expr {[lindex $origins end] + [width mtd]}]
     top_bus $x0 $x1 $mt_top
     side_taps $x0 $x1 [expr {$y_mt + [height mtd] / 2.0}]
-    well [expr {$x0 - 1.6}] [expr {$x1 + 1.6}] $y_mt $mt_top
+
+    # A half is too wide for its end taps alone (LU.a), so more taps stand
+    # along its top, strapped to the source bus.
+    set extra [expr {int(($x1 - $x0) / 12.0)}]
+    for {set k 1} {$k <= $extra} {incr k} {
+        set xt [expr {$x0 + $k * ($x1 - $x0) / ($extra + 1)}]
+        ntap [expr {$xt - 0.5}] [expr {$mt_top + 0.15}]
+        rect metal1 [expr {$xt - 0.3}] [expr {$mt_top - 0.3}] [expr {$xt + 0.3}] [expr {$mt_top + 0.6}]
+    }
+    well [expr {$x0 - 1.6}] [expr {$x1 + 1.6}] $y_mt [expr {$mt_top + 1.15}]
 }
 set ct_x [lsort -real $ct_x]
 rect metal3 [lindex $ct_x 0] $ct_bottom [lindex $ct_x end] $ct_top
@@ -922,17 +1057,51 @@ foreach x $ts_x {
 rect via1 [expr {$sr_wire - 0.1}] [expr {$mt_top - 0.25}] [expr {$sr_wire + 0.1}] [expr {$mt_top - 0.05}]
 
 # ----------------------------------------------------------------------------
+# Charge dummy
+# ----------------------------------------------------------------------------
+# MCD stands beside the two halves of MT, one unit more on the left than on
+# the right, each part between unit dummies in its own well on ENB. The drain
+# bus rises to ENB in c1 through the source bus; the gates take GT in c2.
+
+set mcd_start [expr {$ts_inner + 1.6 + $mt_width + $group_gap + 1.6}]
+set mcd_outer 0.0
+foreach side {-1 1} half {mcda mcdb} {
+    set cells   [list mtd $half mtd]
+    set width   [span $cells $mt_gaps]
+    set start   [expr {$side > 0 ? $mcd_start : -$mcd_start - $width}]
+    set origins [lineup $start $cells $mt_gaps]
+    foreach cell $cells x $origins {
+        if {$cell eq "mtd"} {
+            mos mtd $x $y_mt dummy
+            continue
+        }
+        lassign [mos $cell $x $y_mt] gate source drain
+        lassign $gate g0 g1 g2 g3
+        tap c2 GT [expr {($g0 + $g2) / 2.0}] [expr {($g1 + $g3) / 2.0}] 1
+        set xe [expr {[lindex $drain 2] - 0.2}]
+        tap c1 ENB $xe [lindex $drain 3]
+        rect via1 [expr {$xe - 0.1}] [expr {$mt_top - 0.25}] [expr {$xe + 0.1}] [expr {$mt_top - 0.05}]
+    }
+    set x0 [lindex $origins 0]
+    set x1 [expr {[lindex $origins end] + [width mtd]}]
+    top_bus $x0 $x1 $mt_top
+    side_taps $x0 $x1 [expr {$y_mt + [height mtd] / 2.0}]
+    well [expr {$x0 - 1.6}] [expr {$x1 + 1.6}] $y_mt $mt_top
+    set mcd_outer [expr {max($mcd_outer, abs($side > 0 ? $x1 + 1.6 : $x0 - 1.6))}]
+}
+
+# ----------------------------------------------------------------------------
 # Cascode and its replica
 # ----------------------------------------------------------------------------
 # MC and MG share a finger, and each has its own well tied to its source.
 
 set mc_gaps {0.8 0.8 0}
-set mc_x    [lineup [expr {-[span {mcd mc mcd} $mc_gaps] / 2.0}] {mcd mc mcd} $mc_gaps]
-set mg_x    [lineup [expr {[lindex $mc_x end] + [width mcd] + $group_gap + 2.6}] {mcd mg mcd} $mc_gaps]
-foreach origins [list $mc_x $mg_x] cells {{mcd mc mcd} {mcd mg mcd}} {
+set mc_x    [lineup [expr {-[span {mc_dummy mc mc_dummy} $mc_gaps] / 2.0}] {mc_dummy mc mc_dummy} $mc_gaps]
+set mg_x    [lineup [expr {[lindex $mc_x end] + [width mc_dummy] + $group_gap + 2.6}] {mc_dummy mg mc_dummy} $mc_gaps]
+foreach origins [list $mc_x $mg_x] cells {{mc_dummy mc mc_dummy} {mc_dummy mg mc_dummy}} {
     foreach cell $cells x $origins {
-        if {$cell eq "mcd"} {
-            mos mcd $x $y_mc dummy
+        if {$cell eq "mc_dummy"} {
+            mos mc_dummy $x $y_mc dummy
             continue
         }
         lassign [mos $cell $x $y_mc] gate source drain
@@ -950,7 +1119,7 @@ foreach origins [list $mc_x $mg_x] cells {{mcd mc mcd} {mcd mg mcd}} {
         }
     }
     set x0 [expr {[lindex $origins 0] - 1.6}]
-    set x1 [expr {[lindex $origins end] + [width mcd] + 0.6}]
+    set x1 [expr {[lindex $origins end] + [width mc_dummy] + 0.6}]
     ntap $x0 [expr {$mc_top - 1.0}]
     ntap $x1 [expr {$mc_top - 1.0}]
     top_bus $x0 [expr {$x1 + 1.0}] $mc_top
@@ -984,7 +1153,7 @@ foreach cell $n_cells x $n_x {
 ptap [expr {[lindex $n_x end] + [width md] + 1.0}] [expr {$top_n - 2.0}]
 riser GR [expr {[lindex $n_x 0] - 1.0}] c2 c3
 
-foreach channel {c1 c3} {
+foreach channel {bias c1 c3} {
     set y [lindex [dict get $tracks $channel VSS] 0]
     foreach x [list -$vss_x $vss_x] {
         reach $channel VSS $x
@@ -1020,7 +1189,7 @@ proc upright {cell x y channel top bottom} {
     rect via1 [expr {$fx - 0.1}] [expr {$fy - 0.1}] [expr {$fx + 0.1}] [expr {$fy + 0.1}]
 }
 
-set tail_half [expr {$ts_inner + 1.6 + $mt_width + 2.1}]
+set tail_half [expr {$mcd_outer + 0.5}]
 set r_top     [expr {[lindex [dict get $tracks c4 IREF] 0] - 1.7}]
 foreach cell {rd rf rc} x {-16.0 -13.0 -10.0} length [list $rd_length $rf_length $rc_length] \
         top {IREF NBIAS VCN} bottom {ND ND IREF} {
@@ -1104,7 +1273,7 @@ foreach side {-1 1} {
 draw_tracks
 
 # Track ends carry vias, so the labels go on a short stub beyond them
-foreach {channel net} {bias VCMA bias VCMB bias VBANK c4 IREF c4 NBIAS} {
+foreach {channel net} {va VCMA vb VCMB c4 IREF c4 NBIAS} {
     lassign [dict get $tracks $channel $net] y xs
     set x [lindex [lsort -real $xs] 0]
     wire metal3 0.5 [expr {$x - 2.0}] $y $x $y
