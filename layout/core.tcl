@@ -263,8 +263,7 @@ proc height {cell} {
 
 # A MOS PCell with its terminals strapped. Returns boxes in um:
 # gate (metal1, under the device), source (metal1, over it), drain (metal2,
-# across the active). The style "tied" joins source and drain on metal1, and
-# "dummy" joins all three.
+# across the active). The style "dummy" joins all three on metal1.
 proc mos {cell x y {style plain}} {
     global shape
     place $cell $x $y
@@ -287,11 +286,6 @@ proc mos {cell x y {style plain}} {
         set plate [list $cx0 [lindex $gate 1] $cx1 $top]
         rect metal1 {*}$plate
         return [list $plate $plate $plate]
-    }
-    if {$style eq "tied"} {
-        set plate [list $cx0 $y $cx1 $top]
-        rect metal1 {*}$plate
-        return [list $gate $plate $plate]
     }
 
     set source [list $cx0 [expr {$top - 0.30}] $cx1 $top]
@@ -676,10 +670,12 @@ proc decouple {cell side net xe y} {
 # Four rows with a dummy at each end. Each row holds two MA1 fingers and two
 # MA2 fingers, side by side, and the upper pair of rows is the mirror image
 # of the lower pair. The rows of a pair face each other across their shared
-# AP and AN tracks, the upper row flipped, so every tap is short. Each track
-# ends on its coupler's bottom plate, whose inner edge comes up to the row
-# ends. The dummies take VTUNE with the gate strips and are joined from row
-# to row by the two end columns.
+# AP and AN tracks, the upper row flipped, so every tap is short, and the
+# two pairs share the gate strip between them. Each track ends on its
+# coupler's bottom plate, whose inner edge comes up to the row ends. The
+# dummies take VTUNE with the gate strips and are joined from row to row by
+# the two end columns. The wider gaps next to the dummies and between MA1
+# and MA2 lower their coupling to AP and AN.
 
 set va_rows    4
 set va_per_row [expr {2 * $va_fingers / $va_rows}]
@@ -687,7 +683,7 @@ set va_h       [height va]
 set ap_offset  [expr {$va_h + 1.30}]
 set an_offset  [expr {$ap_offset + 1.5}]
 set pair_pitch [expr {$an_offset + 1.3}]
-set pair_space [expr {$va_h + 1.8}]
+set pair_space [expr {$va_h + 0.86}]
 
 set y_rows   [list 0.0 $pair_pitch [expr {$pair_pitch + $pair_space}] [expr {2 * $pair_pitch + $pair_space}]]
 set a_height [expr {[lindex $y_rows end] + $va_h + 1.40}]
@@ -696,7 +692,9 @@ set a_bottom [expr {$band_top - max($a_height, 2.0 * $ca_half) - 1.0}]
 set y_va     [expr {$a_bottom + 0.70}]
 set ca_y     [expr {$a_bottom + $a_height / 2.0}]
 
-set ma_x [row va [expr {$va_per_row + 2}] 0.7]
+set ma_cells [lrepeat [expr {$va_per_row + 2}] va]
+set ma_gaps  {1.1 0.7 1.5 0.7 1.1 0}
+set ma_x     [lineup [expr {-[span $ma_cells $ma_gaps] / 2.0}] $ma_cells $ma_gaps]
 set last [expr {[llength $ma_x] - 1}]
 set ca_x [expr {[lindex $ma_x end] + [width va] + 0.45 + $ca_half}]
 set dummy_ends {}
@@ -763,9 +761,8 @@ foreach side {-1 1} net {AP AN} {
 
 set cb_half  [plate_half cb]
 set vb_h     [height vb]
-set b_top    [expr {$vtune_y - 1.2}]
-set vfix_out [expr {$b_top - 0.5}]
-set vcmb_y   [expr {$vfix_out - 1.0}]
+set vfix_out $vtune_y
+set vcmb_y   [expr {$vtune_y - 1.0}]
 set y_mb     [expr {$vcmb_y - 0.8 - $rv_length - 0.56 + 1.3}]
 set cb_y     [expr {$y_mb + ($vb_h + 0.75 - 2.75) / 2.0}]
 
@@ -804,8 +801,8 @@ foreach side {-1 1} net {BP BN} {
 # ----------------------------------------------------------------------------
 # Decoupling of VTUNE and VFIX
 # ----------------------------------------------------------------------------
-# VFIX rises on metal4 from the end of its row to a line above the bottom
-# plates of CB.
+# VFIX rises on metal4 from the end of its row to the height of the VTUNE
+# line, above the bottom plates of CB, and leaves on the other side.
 
 decouple cdt -1 VTUNE $vtune_x $vtune_y
 set xe [expr {[lindex $mb_x end] + [width vb] / 2.0}]
@@ -814,10 +811,11 @@ wire metal4 0.5 $xe $vfix_y $xe $vfix_out
 decouple cdf 1 VFIX $xe $vfix_out
 
 # ----------------------------------------------------------------------------
-# Bank resistors
+# Bank bands and resistors
 # ----------------------------------------------------------------------------
-# Two per side, outside the capacitors: X1P and X0P from the axis outward.
-# Their lower heads take the VSS track of the bias channel under them.
+# The two units stack under the fixed varactors. Their resistors stand two
+# per side outside the capacitors, X1P and X0P from the axis outward, and
+# their lower heads take the VSS track of the bias channel under them.
 
 set bank_top [expr {min($cb_y - $cb_half, [lindex [dict get $tracks mb BN] 0] - 0.25) - 1.0}]
 set next     $bank_top
