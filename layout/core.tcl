@@ -325,9 +325,11 @@ proc mos {cell x y {style plain}} {
 # A single-finger varactor whose source and drain are joined by a metal1
 # comb, so that no metal1 lies over the gate. The gate contact is under the
 # finger and the comb's bar over it, or the other way round in a flipped
-# row. A dummy gets one plate over gate, finger and bar. Returns the gate
-# strip and the bar.
-proc varactor {cell x y flip {dummy 0}} {
+# row. With strap metal2 the bar is a short metal2 strap on vias at the ends
+# of the contact columns instead, which leaves the least metal on the node.
+# A dummy gets one plate over gate, finger and bar. Returns the gate strip
+# and the bar.
+proc varactor {cell x y flip {dummy 0} {strap metal1}} {
     global shape
     place $cell $x $y
     set columns $shape($cell,m1)
@@ -351,6 +353,17 @@ proc varactor {cell x y flip {dummy 0}} {
         set reach [list [expr {$y + $ws - 0.10}] [expr {$y + $ws + 0.75}]]
     }
     rect metal1 {*}$gate
+    if {!$dummy && $strap eq "metal2"} {
+        set yv [expr {$flip ? $y + 0.2 : $y + $ws - 0.2}]
+        foreach column $columns {
+            set xc [expr {$x + ([lindex $column 0] + [lindex $column 2]) / 2.0}]
+            rect metal1 [expr {$xc - 0.13}] [expr {$yv - 0.16}] [expr {$xc + 0.13}] [expr {$yv + 0.16}]
+            rect via1   [expr {$xc - 0.10}] [expr {$yv - 0.10}] [expr {$xc + 0.10}] [expr {$yv + 0.10}]
+        }
+        set bar [list [expr {$cx0 - 0.02}] [expr {$yv - 0.2}] [expr {$cx1 + 0.02}] [expr {$yv + 0.2}]]
+        rect metal2 {*}$bar
+        return [list $gate $bar]
+    }
     rect metal1 {*}$bar
     foreach column $columns {
         rect metal1 [expr {$x + [lindex $column 0]}] [lindex $reach 0] [expr {$x + [lindex $column 2]}] [lindex $reach 1]
@@ -712,10 +725,10 @@ foreach r {0 1 2 3} ry $y_rows {
             lappend dummy_ends $plate
             continue
         }
-        lassign [varactor va $x $y $flip] gate bar
+        lassign [varactor va $x $y $flip 0 metal2] gate bar
         lassign [centre $bar] xc yc
         set left [expr {2 * $k <= $va_per_row}]
-        tap ma$pair [expr {$left != $pair ? "AP" : "AN"}] $xc $yc 1
+        tap ma$pair [expr {$left != $pair ? "AP" : "AN"}] $xc $yc
     }
     set strip [expr {$flip ? $y + $va_h + 0.43 : $y - 0.43}]
     rect metal1 [lindex $ma_x 0] [expr {$strip - 0.17}] [expr {[lindex $ma_x end] + [width va]}] [expr {$strip + 0.17}]
