@@ -48,6 +48,7 @@ def div_input():
     s.add("rppd", "RREFC", dict(P="REFC", M="REFQ"), "3 kohm, holds QREF under 1.5 V Vce", w="1u", l="11.4u")
     s.add("npn", "QREF", dict(C="REFQ", B="VBN", E="VSS", S="VSS"), "reference, Nx 1 at 250 uA")
     s.add("nhv", "MHELP", dict(D="VDDT", G="REFC", S="VBN", B="VSS"), "base-current helper, stands off VDDT; wide, so REFC leaves MI2 0.6 V", w="10u", l="0.5u")
+    s.add("rppd", "RPD", dict(P="REFC", M="VSS"), "about 0.5 Mohm, sinks MI2's leakage while the sink is off, so MHELP stays off hot (4 uA taken from 250)", w="0.5u", l="950u")
     s.add("rppd", "RHELP", dict(P="VBN", M="VSS"), "18 kohm, about 50 uA helper bias", w="0.5u", l="35u")
     s.add("rppd", "RREF", dict(P="VDDT", M="VREF"), "500 ohm, half the CML swing", w="1u", l="1.65u")
     s.add("npn", "QREFS", dict(C="VREF", B="VBN", E="VSS", S="VSS"), "250 uA through RREF")

@@ -30,7 +30,9 @@ def peak_detector():
     s.add("phv", "MB1", dict(S="VDDT", G="IBPD", D="IBPD", B="VDDT"), "input diode for the 50 uA sink", w="10u", l="1u", ng=2)
     s.add("phv", "MB2", dict(S="VDDT", G="IBPD", D="VBP", B="VDDT"), "50 uA copy", w="10u", l="1u", ng=2)
     s.add("nhv", "MB3", dict(D="VBP", G="VBP", S="VSS", B="VSS"), "sink reference, two units", w="5u", l="2u")
-    s.add("rppd", "RVB", dict(P="VDDT", M="VBIAS"), "6 kohm, VBIAS 150 mV below VDDT", w="0.5u", l=P["RVB_L"])
+    s.add("phv", "MVBS", dict(S="VDDT", G="IBPD", D="VBT", B="VDDT"), "test-rail switch, off while IBPD idles at VDDT", w="80u", l="0.45u", ng=8)
+    s.add("rppd", "RVB", dict(P="VBT", M="VBIAS"), "6 kohm, VBIAS 150 mV below VDDT", w="0.5u", l=P["RVB_L"])
+    s.add("nhv", "MVBOFF", dict(D="VBIAS", G="ENTB", S="VSS", B="VSS"), "holds the rectifier bases low with ENT low; wide, so the coupler and switch drain discharge in about 1 ns", w="10u", l="0.45u")
     unit_sink(s, "MSVB", "VBIAS", "25 uA unit sinks")
 
     # detector and replica
@@ -46,6 +48,8 @@ def peak_detector():
     unit_sink(s, "MSD", "DET")
     unit_sink(s, "MSR", "REP")
     s.add("rppd", "RT", dict(P="DET", M="THR"), "2.48 kohm threshold shift", w="0.5u", l=P["RT_L"])
+    s.add("nhv", "MDOFF", dict(D="DET", G="ENTB", S="VSS", B="VSS"), "holds DET and REP low with ENT low, so no node floats", w="4u", l="0.45u")
+    s.add("nhv", "MROFF", dict(D="REP", G="ENTB", S="VSS", B="VSS"), w="4u", l="0.45u")
 
     # threshold current, Vbe over an rppd
     s.add("phv", "MBX", dict(S="VDDT", G="IBPD", D="XC", B="VDDT"), "50 uA into the Vbe reference", w="10u", l="1u", ng=2)
@@ -55,6 +59,7 @@ def peak_detector():
     s.add("npn", "QY1", dict(C="THR", B="XC", E="XB", S="VSS"), "27.5 uA through RT at tt")
     s.add("npn", "QY2", dict(C="REP", B="XC", E="XB", S="VSS"), "matches the RT current on REP")
     s.add("cmim", "CXC", dict(c0="XC", c1="VSS"), "100 fF, dominant pole of the Vbe loop", w="8u", l="8u")
+    s.add("nhv", "MXOFF", dict(D="XC", G="ENTB", S="VSS", B="VSS"), "holds QY1 and QY2 off with ENT low", w="2u", l="0.45u")
 
     # pin followers
     s.add("nhv", "MCA", dict(D="VDDT", G="VDDT", S="KA", B="VSS"), "hv cascode, keeps the follower's Vce near 0.6 V", w="60u", l="0.45u", ng=6)
