@@ -9,9 +9,9 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist schematics logic layout test signoff typical clean
+.PHONY: all netlist schematics logic layout extracted test signoff typical clean
 
-all: netlist logic
+all: netlist logic layout extracted
 
 # ----------------------------------------------------------------------------
 # Leaf schematics, written from their generators
@@ -41,6 +41,13 @@ build/layout/core.gds: layout/core.tcl layout/pcells.py
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1
 	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+# Magic's extraction through signoff, then its fingers merged for the benches
+extracted: build/extracted/core_merged.spice
+
+build/extracted/core_merged.spice: build/layout/core.gds layout/merge.tcl $(NETLISTS) spice/core.sp
+	signoff extract signoff/core.toml core
+	tclsh layout/merge.tcl build/extracted/core.spice $@
 
 # ----------------------------------------------------------------------------
 # Self-test logic

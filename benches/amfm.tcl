@@ -9,7 +9,7 @@ source [file join [file dirname [info script]] lib osc.tcl]
 set target 61.0e9
 set iref   50e-6
 set spread 0.1
-set stop   20e-9
+set stop   14e-9
 set window 3e-9
 
 # --------------------------------------------------------------------------
@@ -24,12 +24,15 @@ puts [format "mid-band: code %d, VTUNE %.4f V, %.4f GHz" $code $vtune [expr {$f_
 #  Tail current steps
 # --------------------------------------------------------------------------
 # The bias block keeps its own 50 uA reference through a replica of the
-# tail, so VCMA, VCMB and VFIX hold still and only the tail current moves.
-# Each run settles for 17 ns before it is read, because the varactor
+# tail (its schematic, since the core is extracted flat), so VCMA, VCMB and
+# VFIX hold still and only the tail current moves.
+# Each run settles for 11 ns before it is read, because the varactor
 # couplers and bias lines take several nanoseconds to follow the tank's
 # drop in DC level at start-up.
 
-set fixture "Iref2 vdd  iref2 [expr {$iref}]
+set fixture "[spice::includes {tail} {}]
+Iref2 vdd  iref2 [expr {$iref}]
+Riref2 iref2 0 10meg
 Xtail2 ctreplica iref2 en nbias2 vdd 0 tail
 Vrep  ctreplica 0 0.75"
 

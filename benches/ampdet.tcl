@@ -26,6 +26,7 @@ Vdd    vdd  0 {vdd}
 Vddt   vddt 0 {vddt}
 Vddd   vddd 0 {vdd}
 Iref   vdd  iref @IREF@
+Riref iref 0 10meg
 Ven    en_s   0 {vdd}
 Ren    en_s   en   200
 Vtest  test_s 0 {vdd}

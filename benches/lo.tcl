@@ -85,6 +85,7 @@ Vtest test  0 0
 Vtr1  trim1 0 $trim1
 Vtr0  trim0 0 $trim0
 Iref  vdd   iref 50u
+Riref iref 0 10meg
 [string map {"Xbuf  p n " "Xbuf  pb nb "} [osc::tank]]
 Vsp   p pb 0
 Vsn   n nb 0

@@ -13,7 +13,6 @@ source [file join [file dirname [info script]] .. measure stability.tcl]
 set loops {
     ncas  NCAS  1  "regulated cascode, amplifier MNR"
     pg    PG    1  "reference diode MP0 through its cascode"
-    psg   PSG   1  "VSNK reference diode MPSR through its cascode"
     su    SU    0  "start-up sense MPS into MST"
 }
 

@@ -44,6 +44,7 @@ Vdd    vdd    0 PWL(0 0 $ramp {vdd})
 Vddt   vddt   0 {vddt}
 Vddd   vddd   0 PWL(0 0 $ramp {vdd})
 Iref   0      iref 50u
+Riref iref 0 10meg
 Vtn    tdrive 0 0.6
 Rtn    tdrive vtune 1k
 Ven    edrive 0 PWL(0 0 $ramp {vdd})

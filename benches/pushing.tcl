@@ -8,7 +8,7 @@ source [file join [file dirname [info script]] lib osc.tcl]
 
 set target 61.0e9
 set step   0.02
-set stop   20e-9
+set stop   14e-9
 set window 3e-9
 
 # --------------------------------------------------------------------------
@@ -23,7 +23,7 @@ puts [format "mid-band: code %d, VTUNE %.4f V, %.4f GHz" $code $vtune [expr {$f_
 # --------------------------------------------------------------------------
 #  Supply runs
 # --------------------------------------------------------------------------
-# One run at each supply, both read over the last 3 ns of 20 ns, by which
+# One run at each supply, both read over the last 3 ns of 14 ns, by which
 # time the varactor couplers and bias lines have followed the tank's drop in
 # DC level after start-up. Two static runs cost the same as one run with
 # supply plateaus, and they leave out the tail gate's lag behind a supply

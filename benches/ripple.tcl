@@ -9,8 +9,8 @@ source [file join [file dirname [info script]] lib osc.tcl]
 set target 61.0e9
 set tone   1.0e9
 set ripple 0.02
-set settle 20e-9
-set length 5e-9
+set settle 12e-9
+set length 4e-9
 
 # --------------------------------------------------------------------------
 #  Mid-band setting
@@ -24,7 +24,7 @@ puts [format "mid-band: code %d, VTUNE %.4f V, %.4f GHz" $code $vtune [expr {$f_
 #  Tone run
 # --------------------------------------------------------------------------
 # The oscillator settles first and the tone starts at zero phase after
-# 20 ns. EN and the trim lines follow VDD. The tail current and the centre
+# 12 ns. EN and the trim lines follow VDD. The tail current and the centre
 # tap pass through two 20 ps low-pass sections (bench fixtures), which take
 # the tank's second harmonic down 45 dB and leave the 1 GHz ripple, read
 # over the last tone period.

@@ -27,6 +27,7 @@ Vtest test  0 0
 Vtr1  trim1 0 0
 Vtr0  trim0 0 0
 Iref  vdd   iref 50u
+Riref iref 0 10meg
 Vdrv  drive 0 $enable
 Rdrv  drive en 1k
 [osc::tank]

@@ -26,6 +26,7 @@ Vdd    vdd    0 {vdd}
 Vddt   vddt   0 {vddt}
 Vddd   vddd   0 {vdd}
 Iref   0      iref 50u
+Riref iref 0 10meg
 Vtn    tdrive 0 0.6
 Rtn    tdrive vtune 1k
 Ven    edrive 0 $enable

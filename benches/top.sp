@@ -16,6 +16,7 @@ Vdd   vdd  0 {vdd}
 Vddt  vddt 0 {vddt}
 Vddd  vddd 0 {vdd}
 Iref  vdd  iref 50u
+Riref iref 0 10meg
 
 Vtune vtune_s 0 0.6
 Rtune vtune_s vtune 1k

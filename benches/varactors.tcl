@@ -23,12 +23,12 @@ puts [format "mid-band: code %d, VTUNE %.4f V, %.4f GHz" $code $vtune [expr {$f_
 #  Deck
 # --------------------------------------------------------------------------
 # The core and the bias block set VCMA, VCMB and VFIX. A second copy of the
-# varactors is driven from sources on its tank side and is the one that is
-# measured. Vsa and Vsb move its coupler-side bias as a slow tank-side step
+# varactors (its schematic, since the core is extracted flat) is driven from
+# sources on its tank side and is the one that is measured. Vsa and Vsb move its coupler-side bias as a slow tank-side step
 # would reach it through the couplers.
 
 proc deck {code vtune control} {
-    return "[spice::includes {bias lo_buffer} {inductor}]
+    return "[spice::includes {bias lo_buffer varactors} {inductor}]
 .param dvdd=0
 Vdd   vdd   0 {vdd+dvdd}
 Vtune vtune 0 $vtune
@@ -37,6 +37,7 @@ Vtest test  0 0
 Vtr1  trim1 0 [expr {$code & 2 ? "{vdd}" : "0"}]
 Vtr0  trim0 0 [expr {$code & 1 ? "{vdd}" : "0"}]
 Iref  vdd   iref 50u
+Riref iref 0 10meg
 [osc::tank]
 Vmp   mp    0 DC {vdd} AC 0.5
 Vmn   mn    0 DC {vdd} AC 0.5 180

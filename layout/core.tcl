@@ -14,21 +14,21 @@ set cc_side         5.0
 set rb_length       8.0
 
 # Varactors
-set va_w            19.2
+set va_w            28.8
 set va_l            0.25
 set va_fingers      8
 set vb_w            8.0
 set vb_l            0.25
 set vb_fingers      4
-set ca_side         17.0
+set ca_side         21.0
 set cb_side         9.0
 set rv_length       10.0
 set cdt_side        20.0
 set cdf_side        20.0
 
 # Band bank
-set c0_side         3.4
-set c1_side         4.8
+set c0_side         4.0
+set c1_side         5.7
 set m0_w            30.0
 set m0_l            0.13
 set m0_fingers      15
@@ -66,16 +66,16 @@ set msr_w           8.0
 set msr_l           0.13
 set rft_length      10.0
 set cft_side        30.0
-set mt_units        50
-set ms_w            400.0
+set mt_units        60
+set ms_w            480.0
 set ms_l            0.13
-set ms_fingers      50
+set ms_fingers      60
 set mip_w           8.0
 set mip_l           0.13
 set mip_fingers     2
 set min_w           4.0
 set min_l           0.13
-set mcd_units       25          ;# units of MT's finger
+set mcd_units       30          ;# units of MT's finger
 
 # Every rppd
 set res_w           0.5

@@ -8,10 +8,10 @@ T {------------------------------------------------
 band_bank.sch
 binary switched capacitor bank
 ------------------------------------------------} 60 20 0 0 0.4 0.4 {}
-T {C0P  cmim 3.4u x 3.4u
+T {C0P  cmim 4u x 4u
 bit 0 unit} 130 250 0 0 0.2 0.2 {}
 T {C0N  as C0P} 520 250 0 0 0.2 0.2 {}
-T {C1P  cmim 4.8u x 4.8u
+T {C1P  cmim 5.7u x 5.7u
 bit 1, twice the area
 of C0P} 730 250 0 0 0.2 0.2 {}
 T {C1N  as C1P} 1120 250 0 0 0.2 0.2 {}
@@ -33,13 +33,13 @@ C {iopin.sym} 1300 200 0 0 {name=p2 lab=N}
 C {iopin.sym} 1000 540 1 1 {name=p3 lab=TRIM1}
 C {iopin.sym} 400 540 1 1 {name=p4 lab=TRIM0}
 C {iopin.sym} 100 700 0 1 {name=p5 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 300 270 0 0 {name=C0P model=cap_cmim w=3.4e-6 l=3.4e-6 m=1 spiceprefix=X hide_texts=true}
-C {sg13g2_pr/cap_cmim.sym} 500 270 0 0 {name=C0N model=cap_cmim w=3.4e-6 l=3.4e-6 m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 300 270 0 0 {name=C0P model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 500 270 0 0 {name=C0N model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 3 0 {name=M0 l=0.13u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/rppd.sym} 300 450 0 0 {name=R0P w=0.5e-6 l=40e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
 C {sg13g2_pr/rppd.sym} 500 450 0 0 {name=R0N w=0.5e-6 l=40e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
-C {sg13g2_pr/cap_cmim.sym} 900 270 0 0 {name=C1P model=cap_cmim w=4.8e-6 l=4.8e-6 m=1 spiceprefix=X hide_texts=true}
-C {sg13g2_pr/cap_cmim.sym} 1100 270 0 0 {name=C1N model=cap_cmim w=4.8e-6 l=4.8e-6 m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 900 270 0 0 {name=C1P model=cap_cmim w=5.7e-6 l=5.7e-6 m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 1100 270 0 0 {name=C1N model=cap_cmim w=5.7e-6 l=5.7e-6 m=1 spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 3 0 {name=M1 l=0.13u w=60u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/rppd.sym} 900 450 0 0 {name=R1P w=0.5e-6 l=40e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
 C {sg13g2_pr/rppd.sym} 1100 450 0 0 {name=R1N w=0.5e-6 l=40e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}

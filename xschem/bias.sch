@@ -43,34 +43,12 @@ sets PCAS: copies
 at Vds 0.24 V, tt} 1670 108 0 0 0.2 0.2 {}
 T {MN1  1u/0.5u
 12.5 uA for PCAS} 1670 808 0 0 0.2 0.2 {}
-T {VSNK: cascoded copy with its Vds set by RW} 1900 -120 0 0 0.3 0.3 {}
-T {MPSR  320u/1u ng 16
-wide, so Vdsat stays
-near 0.1 V at slow_hot} 2070 108 0 0 0.2 0.2 {}
-T {MPSRC  640u/0.5u ng 32
-cascode at the
-density of MPCSNK} 2070 308 0 0 0.2 0.2 {}
-T {MNS0C  16u/0.5u
-cascode} 2070 608 0 0 0.2 0.2 {}
-T {MNS0  4u/0.5u
-50 uA from NBIAS} 2070 808 0 0 0.2 0.2 {}
-T {RW  rppd 0.5u/24u
-9.6 kohm, 0.12 V at
-12.5 uA: the Vds of
-MPSR and MPSNK} 2350 110 0 0 0.2 0.2 {}
-T {MPW  160u/0.5u ng 8
-a quarter of MPSRC
-at a quarter of
-its current} 2370 308 0 0 0.2 0.2 {}
-T {MNW0C  4u/0.5u
-cascode} 2370 608 0 0 0.2 0.2 {}
-T {MNW0  1u/0.5u
-12.5 uA} 2370 808 0 0 0.2 0.2 {}
-T {MPSNK  640u/1u ng 32
-twice MPSR, 100 uA} 2670 108 0 0 0.2 0.2 {}
-T {MPCSNK  1280u/0.5u ng 64
-cascode, 0.21 V of
-headroom at slow_cold} 2670 308 0 0 0.2 0.2 {}
+T {VSNK: cascoded copy of the reference} 1900 -120 0 0 0.3 0.3 {}
+T {MPSNK  80u/1u ng 10
+twice MP0, 100 uA} 2670 108 0 0 0.2 0.2 {}
+T {MPCSNK  128u/2u ng 16
+cascode on PCAS, as
+the other copies} 2670 308 0 0 0.2 0.2 {}
 T {MNSNK  0.78u/0.13u
 sink replica,
 VSNK 0.85 V at tt} 2670 808 0 0 0.2 0.2 {}
@@ -192,33 +170,6 @@ N 1580 140 1560 140 {lab=}
 N 1560 140 1560 280 {lab=}
 N 1580 840 1560 840 {lab=}
 N 1560 840 1560 780 {lab=}
-N 2020 110 2020 0 {lab=}
-N 2020 170 2020 240 {lab=}
-N 2020 370 2020 480 {lab=}
-N 2020 670 2020 740 {lab=}
-N 2020 870 2020 1000 {lab=}
-N 1980 140 1960 140 {lab=}
-N 1960 140 1960 50 {lab=}
-N 1980 340 1960 340 {lab=}
-N 1960 340 1960 250 {lab=}
-N 1980 640 1960 640 {lab=}
-N 1960 640 1960 580 {lab=}
-N 1980 840 1960 840 {lab=}
-N 1960 840 1960 780 {lab=}
-N 2020 480 1940 480 {lab=}
-N 1940 480 1940 50 {lab=}
-N 2320 110 2320 0 {lab=}
-N 2320 170 2320 240 {lab=}
-N 2320 370 2320 480 {lab=}
-N 2320 670 2320 740 {lab=}
-N 2320 870 2320 1000 {lab=}
-N 2280 340 2260 340 {lab=}
-N 2260 250 2260 340 {lab=}
-N 2260 480 2320 480 {lab=}
-N 2280 640 2260 640 {lab=}
-N 2260 640 2260 580 {lab=}
-N 2280 840 2260 840 {lab=}
-N 2260 840 2260 780 {lab=}
 N 2620 110 2620 0 {lab=}
 N 2620 170 2620 240 {lab=}
 N 2620 370 2620 500 {lab=}
@@ -363,15 +314,11 @@ N 4460 280 4830 280 {lab=}
 N 4830 280 4910 280 {lab=}
 N 280 580 640 580 {lab=}
 N 640 580 1960 580 {lab=}
-N 1960 580 2260 580 {lab=}
 N 60 780 280 780 {lab=}
 N 280 780 1210 780 {lab=}
 N 1210 780 1560 780 {lab=}
 N 1560 780 1960 780 {lab=}
-N 1960 780 2260 780 {lab=}
-N 1940 50 1960 50 {lab=}
 N 1960 50 2560 50 {lab=}
-N 1960 250 2260 250 {lab=}
 N 2260 250 2560 250 {lab=}
 N 1270 1000 1620 1000 {lab=}
 N 5940 600 5940 840 {lab=}
@@ -398,15 +345,12 @@ N 1130 0 1270 0 {lab=}
 N 2780 1000 2870 1000 {lab=}
 N 6610 480 6610 840 {lab=}
 N 4520 1000 4660 1000 {lab=}
-N 2260 340 2260 480 {lab=}
-N 2020 480 2020 540 {lab=}
 N 3410 1000 3970 1000 {lab=}
 N 6670 480 6670 810 {lab=}
 N 4250 1000 4520 1000 {lab=}
 N 340 480 340 610 {lab=}
 N 2870 1000 2930 1000 {lab=}
 N 5720 1000 6120 1000 {lab=}
-N 2320 480 2320 540 {lab=}
 N 1270 230 1270 420 {lab=}
 N 4970 0 6120 0 {lab=}
 N 2620 740 2620 810 {lab=}
@@ -418,7 +362,6 @@ N 4970 1000 5220 1000 {lab=}
 N 3970 0 4520 0 {lab=}
 N 3670 0 3970 0 {lab=}
 N 4150 1000 4250 1000 {lab=}
-N 2020 0 2320 0 {lab=}
 N 6670 0 6700 0 {lab=}
 N 3270 500 3270 620 {lab=}
 N 240 480 120 480 {lab=}
@@ -435,7 +378,6 @@ N 1620 280 1620 420 {lab=}
 N 5940 140 5940 480 {lab=}
 N 4520 500 4520 620 {lab=}
 N 3970 460 3970 610 {lab=}
-N 2020 1000 2320 1000 {lab=}
 N 2620 1000 2780 1000 {lab=}
 N 340 1000 640 1000 {lab=}
 N 5470 1000 5720 1000 {lab=}
@@ -459,12 +401,6 @@ N 340 720 340 740 {lab=}
 N 640 420 640 580 {lab=}
 N 1270 420 1270 810 {lab=}
 N 1620 420 1620 810 {lab=}
-N 2020 240 2020 310 {lab=}
-N 2020 540 2020 610 {lab=}
-N 2020 740 2020 810 {lab=}
-N 2320 240 2320 310 {lab=}
-N 2320 540 2320 610 {lab=}
-N 2320 740 2320 810 {lab=}
 N 2620 240 2620 310 {lab=}
 N 3270 240 3270 310 {lab=}
 N 3670 240 3670 310 {lab=}
@@ -510,23 +446,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1600 140 0 0 {name=MPD l=2u w=2u ng=1 m=1 model=s
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 840 0 0 {name=MN1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
 C {lab_pin.sym} 1620 140 0 1 {name=l10 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1620 840 0 1 {name=l11 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 140 0 0 {name=MPSR l=1u w=320u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 340 0 0 {name=MPSRC l=0.5u w=640u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 640 0 0 {name=MNS0C l=0.5u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 840 0 0 {name=MNS0 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
-C {lab_pin.sym} 2020 140 0 1 {name=l12 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2020 340 0 1 {name=l13 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2020 640 0 1 {name=l14 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2020 840 0 1 {name=l15 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 2320 140 0 0 {name=RW w=0.5e-6 l=24e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 340 0 0 {name=MPW l=0.5u w=160u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 640 0 0 {name=MNW0C l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 840 0 0 {name=MNW0 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
-C {lab_pin.sym} 2320 340 0 1 {name=l16 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2320 640 0 1 {name=l17 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2320 840 0 1 {name=l18 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 140 0 0 {name=MPSNK l=1u w=640u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 340 0 0 {name=MPCSNK l=0.5u w=1280u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 140 0 0 {name=MPSNK l=1u w=80u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 340 0 0 {name=MPCSNK l=2u w=128u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 840 0 0 {name=MNSNK l=0.13u w=0.78u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2850 840 0 0 {name=MNSOFF l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
 C {lab_pin.sym} 2830 840 0 0 {name=l19 sig_type=std_logic lab=ENB}
@@ -602,12 +523,6 @@ C {lab_pin.sym} 340 720 0 1 {name=l54 sig_type=std_logic lab=N0}
 C {lab_pin.sym} 640 420 0 1 {name=l55 sig_type=std_logic lab=NCAS}
 C {lab_pin.sym} 1270 420 0 1 {name=l56 sig_type=std_logic lab=SU}
 C {lab_pin.sym} 1620 420 0 1 {name=l57 sig_type=std_logic lab=PCAS}
-C {lab_pin.sym} 2020 240 0 1 {name=l58 sig_type=std_logic lab=KR}
-C {lab_pin.sym} 2020 540 0 1 {name=l59 sig_type=std_logic lab=PSG}
-C {lab_pin.sym} 2020 740 0 1 {name=l60 sig_type=std_logic lab=NS0}
-C {lab_pin.sym} 2320 240 0 1 {name=l61 sig_type=std_logic lab=SW}
-C {lab_pin.sym} 2320 540 0 1 {name=l62 sig_type=std_logic lab=PCS}
-C {lab_pin.sym} 2320 740 0 1 {name=l63 sig_type=std_logic lab=NW0}
 C {lab_pin.sym} 2620 240 0 1 {name=l64 sig_type=std_logic lab=KSNK}
 C {lab_pin.sym} 3270 240 0 1 {name=l65 sig_type=std_logic lab=KVCMA}
 C {lab_pin.sym} 3670 240 0 1 {name=l66 sig_type=std_logic lab=KVFIX}
@@ -617,3 +532,7 @@ C {lab_pin.sym} 4970 240 0 1 {name=l69 sig_type=std_logic lab=KT0}
 C {lab_pin.sym} 4970 440 0 1 {name=l70 sig_type=std_logic lab=KT}
 C {lab_pin.sym} 4970 660 0 1 {name=l71 sig_type=std_logic lab=HG}
 C {lab_pin.sym} 6470 740 0 1 {name=l72 sig_type=std_logic lab=NX}
+C {lab_pin.sym} 1960 50 0 0 {name=l91 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 2260 250 0 0 {name=l92 sig_type=std_logic lab=PCAS}
+N 2020 0 2320 0 {lab=}
+N 2020 1000 2320 1000 {lab=}

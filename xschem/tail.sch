@@ -43,19 +43,18 @@ T {RFT  rppd 0.5u x 10u
 CFT  cmim 30u x 30u
 MT gate filter,
 referenced to VDD} 1320 240 0 0 0.2 0.2 {}
-T {MT  16u/1u m 50
-50 units from VDD
+T {MT  16u/1u m 60
+60 units from VDD
 through MS into CT} 1645 225 0 0 0.2 0.2 {}
-T {MS  400u/0.13u ng 50
+T {MS  480u/0.13u ng 60
 enable switch} 1610 25 0 0 0.2 0.2 {}
 T {MIP  8u/0.13u ng 2
 MIN  4u/0.13u
 enable inverter} 1960 240 0 0 0.2 0.2 {}
-T {MCD  16u/1u m 40
-well on VDD: inverted
-only while EN is low,
-returns the charge that
-MT draws from GT when
+T {MCD  16u/1u m 30
+half of MT, returns the
+channel charge that MT
+draws from GT when
 EN closes MS} 1640 440 0 0 0.2 0.2 {}
 C {iopin.sym} 1580 820 1 1 {name=p1 lab=CT}
 C {iopin.sym} 100 160 0 1 {name=p2 lab=IREF}
@@ -80,11 +79,11 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 760 200 0 0 {name=MR l=1u w=16u ng=1 m=1 model=sg
 C {sg13g2_pr/sg13_lv_pmos.sym} 760 80 0 0 {name=MSR l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/rppd.sym} 1200 380 3 0 {name=RFT w=0.5e-6 l=10e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
 C {sg13g2_pr/cap_cmim.sym} 1300 300 2 0 {name=CFT model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X hide_texts=true}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 220 0 0 {name=MT l=1u w=16u ng=1 m=50 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 100 0 1 {name=MS l=0.13u w=400u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 220 0 0 {name=MT l=1u w=16u ng=1 m=60 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 100 0 1 {name=MS l=0.13u w=480u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 140 0 1 {name=MIP l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 260 0 1 {name=MIN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 380 0 0 {name=MCD l=1u w=16u ng=1 m=40 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 380 0 0 {name=MCD l=1u w=16u ng=1 m=30 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
 C {lab_wire.sym} 240 300 0 0 {name=l1 sig_type=std_logic lab=ND}
 C {lab_wire.sym} 620 440 0 0 {name=l2 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 720 80 0 0 {name=l3 sig_type=std_logic lab=VSS}
@@ -226,8 +225,7 @@ N 1820 100 1820 200 {lab=}
 N 1820 200 1820 350 {lab=}
 N 1780 350 1820 350 {lab=}
 N 1820 350 1820 380 {lab=}
-N 1780 380 1800 380 {lab=VDD}
-C {lab_pin.sym} 1800 380 2 1 {name=l90 sig_type=std_logic lab=VDD}
+N 1780 380 1820 380 {lab=}
 N 1820 380 1820 410 {lab=}
 N 1820 410 1780 410 {lab=}
 N 100 0 780 0 {lab=}

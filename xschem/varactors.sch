@@ -8,11 +8,12 @@ T {------------------------------------------------
 varactors.sch
 varactor pairs A and B with their couplers
 ------------------------------------------------} 60 20 0 0 0.4 0.4 {}
-T {CA1  cmim 17u x 17u
+T {CA1  cmim 21u x 21u
 coupler A} 320 245 0 0 0.2 0.2 {}
-T {MA1  19.2u/0.25u ng 8
-26 fF of swing through
-the 17u coupler} 400 380 0 0 0.2 0.2 {}
+T {MA1  28.8u/0.25u ng 8
+about 45 fF of swing through
+the 21u coupler, which the
+extracted wiring needs} 400 380 0 0 0.2 0.2 {}
 T {RA1  rppd 0.5u x 10u
 coupler bias settles
 near 3 ns} 400 500 0 0 0.2 0.2 {}
@@ -22,7 +23,7 @@ T {MB1  8u/0.25u ng 4
 at its amplitude null} 860 380 0 0 0.2 0.2 {}
 T {RB1  rppd 0.5u x 10u
 as RA1} 560 500 0 0 0.2 0.2 {}
-T {CA2  cmim 17u x 17u
+T {CA2  cmim 21u x 21u
 coupler A} 1240 245 0 0 0.2 0.2 {}
 T {MA2  as MA1} 1320 380 0 0 0.2 0.2 {}
 T {RA2  as RA1} 1320 500 0 0 0.2 0.2 {}
@@ -40,14 +41,14 @@ C {iopin.sym} 100 600 0 1 {name=p4 lab=VCMA}
 C {iopin.sym} 100 640 0 1 {name=p5 lab=VCMB}
 C {iopin.sym} 100 720 0 1 {name=p6 lab=VFIX}
 C {iopin.sym} 100 800 0 1 {name=p7 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 300 270 0 0 {name=CA1 model=cap_cmim w=17e-6 l=17e-6 m=1 spiceprefix=X hide_texts=true}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 420 0 0 {name=MA1 l=0.25u w=19.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 300 270 0 0 {name=CA1 model=cap_cmim w=21e-6 l=21e-6 m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 420 0 0 {name=MA1 l=0.25u w=28.8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/rppd.sym} 380 520 0 0 {name=RA1 w=0.5e-6 l=10e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
 C {sg13g2_pr/cap_cmim.sym} 760 270 0 0 {name=CB1 model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 420 0 0 {name=MB1 l=0.25u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/rppd.sym} 700 520 0 0 {name=RB1 w=0.5e-6 l=10e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
-C {sg13g2_pr/cap_cmim.sym} 1220 270 0 0 {name=CA2 model=cap_cmim w=17e-6 l=17e-6 m=1 spiceprefix=X hide_texts=true}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 420 0 0 {name=MA2 l=0.25u w=19.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 1220 270 0 0 {name=CA2 model=cap_cmim w=21e-6 l=21e-6 m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 420 0 0 {name=MA2 l=0.25u w=28.8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/rppd.sym} 1300 520 0 0 {name=RA2 w=0.5e-6 l=10e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
 C {sg13g2_pr/cap_cmim.sym} 1680 270 0 0 {name=CB2 model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1660 420 0 0 {name=MB2 l=0.25u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}

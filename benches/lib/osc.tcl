@@ -84,6 +84,7 @@ Vtest test  0 $test
 Vtr1  trim1 $trim1
 Vtr0  trim0 $trim0
 Iref  vdd   iref $iref
+Riref iref 0 10meg
 [tank $vddt]
 Ikick 0 p PWL(0 0 1p 100u 10p 0)
 Bdiff d 0 V=v(p)-v(n)
