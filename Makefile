@@ -9,7 +9,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist schematics logic layout test signoff typical clean
+.PHONY: all netlist schematics logic layout test signoff typical crossings clean
 
 all: netlist logic
 
@@ -64,6 +64,38 @@ test: all build/selftest_tb.vvp
 
 signoff: all
 	signoff run signoff/drumlo.toml
+
+# ----------------------------------------------------------------------------
+# Crossings, run once outside CI and recorded in doc/crossings.rst
+# ----------------------------------------------------------------------------
+# One bench never runs at two corners at once, because signoff sim empties
+# the bench's run folder at each start. make -j2 runs two benches side by
+# side. The LO swing is read at 61 GHz, and the divider runs at 63 GHz only,
+# its hardest and shortest point.
+
+CROSSINGS           := fast_hot_low slow_fast_passives fast_slow_passives
+CROSSING_BENCH      := tuning startup supply ampok lo divider
+CROSSING_CONFIG     := signoff/crossings/crossings.toml
+CROSSING_AT_lo      := --at fosc=61e9
+CROSSING_AT_divider := --at fosc=63e9
+
+crossings: $(CROSSING_BENCH:%=build/crossings/%.log)
+	@grep -h -v '^Not a sign-off' $^ || true
+
+# Each corner's run folder is kept under build/crossings, since the next
+# corner's run empties it.
+build/crossings/%.log: $(NETLISTS) $(CROSSING_CONFIG)
+	@mkdir -p build/crossings
+	@rm -f $@ $@.part
+	@for corner in $(CROSSINGS); do \
+	  echo "bench $* at $$corner" >> $@.part; \
+	  signoff sim $(CROSSING_CONFIG) $* --corner $$corner \
+	    $(CROSSING_AT_$*) >> $@.part 2>&1; \
+	  echo "bench $* at $$corner: exit $$?" >> $@.part; \
+	  rm -rf build/crossings/$*.$$corner; \
+	  cp -r build/signoff/crossings.sim.$*/spec build/crossings/$*.$$corner; \
+	done
+	@mv $@.part $@
 
 clean:
 	rm -rf build

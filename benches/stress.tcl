@@ -13,6 +13,8 @@ set levels  {inductor divider drumlo}
 set instance {xmacro vdd vddt vddd 0 vtune iref en test trim1 trim0
               lop lon divout amp ampref ampok drumlo}
 
+# An npn13G2 counts as conducting above 1 uA of collector current. VDDT is
+# taken to the top of its range at every corner.
 set vddt_high  2.6
 set conducting 1e-6
 set rating     1.5
