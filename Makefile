@@ -14,10 +14,11 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 all: netlist logic layout extracted
 
 # ----------------------------------------------------------------------------
-# Leaf schematics, written from their generators
+# Test-path leaf schematics, written from their generators; the core, bias
+# and LO buffer sheets are drawn and are their own sources
 # ----------------------------------------------------------------------------
 schematics:
-	cd xschem/gen && python3 vdd_leaves.py && python3 divider_leaves.py && python3 peak_leaf.py
+	cd xschem/gen && python3 divider_leaves.py && python3 peak_leaf.py
 
 # ----------------------------------------------------------------------------
 # Leaf netlists

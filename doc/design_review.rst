@@ -126,3 +126,125 @@ A second reading of the plan found three more cases. They are listed in the foll
      - AMPOK threshold between 0.4 V (the divider's minimum input) and 0.6 V (the minimum design swing) at every corner, and a weak-core case.
      - ampok bench, rows ampok_threshold_low, ampok_threshold_high and weak_core; selftest testbench weak-core case
      - fixed: threshold 451 to 535 mV at every corner, weak-core AMPOK low, testbench weak-core case passes
+
+3 Review of the first circuit
+-----------------------------
+
+The first circuit was read at review together with its clean-clone CI run and a split of its pushing paths at tt. The findings are listed in the following table, and each changed the plan before the core was rebuilt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 14 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - C1
+     - Static pushing at tt. The nMOS tail at a drain voltage of VDD minus Vbe, with its reference diode at VGS, moved the tail current 34 %/V, which carried about -1100 MHz/V.
+     - blocks pushing
+     - Top-fed pMOS tail whose reference MR sees the output's own source-drain voltage, because MC and MG copy the centre tap's filtered level onto R.
+     - pushing bench, rows pushing and tail_slope
+     - @C1@
+   * - C2
+     - 20 mV, 1 GHz tone. The centre tap at VDD put the tone on the tank's common mode, and the couplers passed it to the varactors (5.4 to 7.5 GHz/V).
+     - blocks supply_ripple
+     - Centre tap fed from the tail, pair emitters on VSS, so the tank's common mode sits at Vbe.
+     - ripple bench, rows supply_ripple and centre_tap_ripple
+     - @C2@
+   * - C3
+     - Tail current moved alone. 200 fF of tail drain on the emitter node turned amplitude into frequency at 6.8 GHz/V.
+     - blocks amplitude_to_fm
+     - No emitter node: the emitters go to VSS.
+     - amfm bench, row amplitude_to_fm
+     - @C3@
+   * - C4
+     - The Nx = 1 pair peaked at 3.53 mA against 2.36 mA at peak fT, and its internal base-collector junction reached +0.86 V.
+     - risks pushing
+     - Pair at Nx = 4 with capacitive cross-coupling (bases at about 0.7 of the tank swing), the swing set by the tail current.
+     - stress bench, row stress_pair_vbc
+     - @C4@
+   * - C5
+     - Top run at tt. Amplitude and frequency drifted for about 40 ns, while the pushing runs were read 1 to 2 ns after their kick.
+     - risks pushing
+     - The drift was traced to the varactor couplers' bias and the bias lines following the tank's drop in DC level at start-up; pushing, ripple and amfm read settled runs and print their amplitude drift.
+     - pushing, ripple and amfm bench logs
+     - @C5@
+   * - C6
+     - Neither the stability of the bias's regulated cascode nor its start-up from a VDD ramp was shown.
+     - blocks a check
+     - Locked rows loop_stability and bias_powerup with their benches. The tail holds its current without a loop.
+     - loops and powerup benches
+     - @C6@
+   * - C7
+     - CI took 30 min 41 s to 32 min 52 s, with the top runs started last.
+     - risks the CI aim
+     - Whole-macro rows locked first; the core benches simulate the extracted core with its parallel fingers merged.
+     - CI wall time in the README
+     - @C7@
+   * - C8
+     - The LO buffer's sinks were driven from the opposite tank node, so each tank side carried 27 fF of buffer, part of it a gate whose capacitance moved with VDD.
+     - risks tuning, pushing
+     - Sinks driven from the opposite LO output; follower bases coupled through cap_cmim and biased from VDD.
+     - lo bench, input capacitance figure
+     - @C8@
+   * - C9
+     - The leaf sheets were written by generators as rows of unwired devices.
+     - minor
+     - The core, bias and LO buffer sheets are drawn as wired circuits; the generator of those sheets and its size table are removed.
+     - reading at review
+     - @C9@
+   * - C10
+     - VDDT drew 81 to 156 uA in mission mode and 2.7 to 31 uA with EN low; VSNK moved 21 to 146 mV/V.
+     - risks the test-rail rows, pushing
+     - Detector bases switched off with the test path, the divider's reference held low, the supply bench reads VDDT settled; VSNK a cascoded copy of the reference.
+     - supply bench, rows test_rail_mission and test_rail_off
+     - @C10@
+
+4 Review of the revised plan
+----------------------------
+
+The revised plan was read once more before the core was rebuilt. The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 14 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - V1
+     - A fixed bank step tunes less at higher codes, and with 22 fF of pair A swing and 7 fF steps no code covered 1.6 GHz of the centre shifts.
+     - blocks tuning
+     - Pair A widened to 28.8 um behind a 21 um coupler and the bank steps chosen so that every corner has a covering code, judged on the extracted core.
+     - tuning bench, rows tuning_low and tuning_high; core configuration
+     - @V1@
+   * - V2
+     - The output's drain capacitance to its well moves the tail current at 1 GHz, so the tail and centre-tap lines of the ripple budget must come from the drawn output.
+     - blocks supply_ripple
+     - Tail current ripple and centre-tap ripple printed per volt of the tone.
+     - ripple bench, rows tail_ripple and centre_tap_ripple (recorded)
+     - @V2@
+   * - V3
+     - Settled pushing and ripple runs cost about 310 CPU minutes in the plan's form.
+     - risks the CI aim
+     - Two settled supply runs per corner and sample, read over the last 3 ns of 14 ns; one settled tone run.
+     - CI wall time in the README
+     - @V3@
+   * - V4
+     - The core benches loaded LOP/LON with the mixer only, while the test path taps them in every mode.
+     - risks tuning_high
+     - Every core bench carries the divider's input stage and the detector, TEST low, VDDT at its corner value; a bench gives the frequency step when TEST toggles and with VDDT at 0 V.
+     - taps bench, rows test_toggle_step and vddt_off_step
+     - @V4@
+   * - V5
+     - An Nx = 2 follower put LOP/LON at 0.10 to 0.18 V at slow_cold.
+     - risks lo_swing
+     - Followers at Nx = 4, base bias under 10 mV of drop, the sink's trough voltage printed.
+     - lo bench, rows lo_swing and sink_trough
+     - @V5@

@@ -82,3 +82,35 @@ Each failure met in the self-test logic and the benches is listed with its cause
 
 5. d_cosim arguments.
    sim_args must name the compiled .vvp file with its extension, and ngspice lowercases a path written in the deck, so the benches name it through $ROOT.
+
+4 Rebuilt core
+--------------
+
+Each failure met while the core was rebuilt around the top-fed tail is listed with its cause and fix. The path splits were run in scratch copies at tt on the schematic core, outside the product, with one path's supply held at 1.2 V while the others moved by plus and minus 20 mV, each run read over the same window after it had settled.
+
+1. Tail current against VDD.
+   A plain pMOS mirror at the centre tap moved 30 to 45 %/V, because its reference sat at a different source-drain voltage and its l = 0.5 um nMOS sink moved 38 %/V with its drain. MC and MG now copy the centre tap's filtered level onto the reference's drain, the sink is cascoded by MNC, and MS and MSR share one finger width. The tail moved 2 to 3 %/V in a DC sweep and -3 %/V in two settled oscillating runs at 1.18 and 1.22 V.
+
+2. Path split of static pushing on the new core.
+   With the tail, the bias, the trim lines and the LO buffer each moved alone, the tail gave -2.5 MHz/V, the bias +52 MHz/V, the trim lines -32 MHz/V and the LO buffer +1437 MHz/V. The buffer's share splits into +345 MHz/V from its collectors (the followers' base-collector voltage) and about +1450 MHz/V from the emitter level, which moves the push-pull sinks' drain junctions with VDD: the share was +912 MHz/V with 15 um sinks and +3350 MHz/V with 80 um sinks of 0.35 um length. The buffer is the open path of the pushing row; its sinks must keep a drain level that does not follow VDD, or the tank must see less of them.
+
+3. Stepped supply plateaus read the tail gate's lag.
+   The charge dummy on GT (25 units, well on ENB) holds about 3 pF from GT to VSS while EN is high, so GT followed a supply step only partly and recovered with a time constant of 20 to 40 ns, and 7 ns plateaus read the tail 7 % apart for 40 mV. Pushing is read from two settled runs at the two supplies instead, which cost the same; the lag stays in the ripple figure.
+
+4. Start-up with the source switch.
+   Without a dummy, MS lifted GT by 0.26 V as TS rose, and the tail stayed near 0.4 mA for over 10 ns because only the reference current discharges GT. The charge dummy returns that charge, and t90 is about 3 ns at tt.
+
+5. Varactor bias drift after start-up.
+   The tank's DC level falls from about 0.85 to 0.77 V once it oscillates, and the couplers pass the step to AP, AN, BP and BN, so frequency climbed 0.4 to 0.6 GHz over 15 ns. Bias resistors of 10 um instead of 40 um shortened the couplers' part to about 3 ns; the rest follows the bias lines, so the settled benches read after 11 ns.
+
+6. Amplitude to frequency against pair B's bias.
+   With VCMB - VFIX held by ideal sources at 0.43, 0.33 and 0.23 V, frequency against tank amplitude read +710, +227 and -111 MHz/V, so the null lies near 0.26 V at tt. The replica that sets VFIX gives 0.346 V.
+
+7. Frequency of the extracted core.
+   The first extraction ran 8 GHz below the schematic (51.6 to 56.0 GHz at code 0 and tt), because P and N carry 20 fF of wiring each and AP and AN about 12 fF, which also dilutes pair A's swing. The inductor went from 35 to 22.2 pH per half, pair A from 19.2 to 28.8 um behind a 21 um coupler, and the bank units from 3.4 and 4.8 um to 4 and 5.7 um.
+
+8. Run time of the extracted core.
+   Magic gives every finger as its own device, 254 MOS devices against 25 in the schematic, and a tuning run took 7 minutes against 2. layout/merge.tcl merges parallel fingers into one device with m set, and the benches simulate that netlist.
+
+9. Operating point at slow_cold.
+   With a VSNK reference of its own (a 320 um diode with a resistor setting its copy's drain), every deck that held the bias and the LO buffer together failed its operating point at slow_cold, with NaN on the HBT and rppd thermal nodes, whatever the solver options. VSNK is a cascoded copy of the main reference again, which solves at every corner, and its slope against VDD is left to the LO buffer's rework.
