@@ -47,7 +47,8 @@ build/layout/core.gds: layout/core.tcl layout/pcells.py
 extracted: build/extracted/core_merged.spice
 
 build/extracted/core_merged.spice: build/layout/core.gds layout/merge.tcl $(NETLISTS) spice/core.sp
-	signoff extract signoff/core.toml core
+	@rm -f $@
+	signoff extract layout/extract.toml core
 	tclsh layout/merge.tcl build/extracted/core.spice $@
 
 # ----------------------------------------------------------------------------
