@@ -25,7 +25,7 @@ The plan was reviewed before design work began, by reviewers who had only the sp
      - blocks startup
      - Enable switch in the tail's source, so the filtered gate never discharges. Final amplitude from a separate settled run.
      - startup bench at four corners; planted fault fault_enable_in_gate_line
-     - startup met at every corner (0.50 to 3.28 ns); planted fault not built yet
+     - open since the core was rebuilt: 2.8 ns at tt and 1.9 ns at fast_cold, no 90 % crossing within 12 ns at slow_cold and slow_hot (extracted core); planted fault not built yet
    * - R2
      - Mid-band, VDD plus and minus 20 mV. Inversion-mode varactors on one shared tank-side bias cannot have opposite slopes inside the rails, so pair B cancels nothing.
      - blocks pushing
@@ -43,7 +43,7 @@ The plan was reviewed before design work began, by reviewers who had only the sp
      - blocks lo_swing
      - Push-pull followers, each sink driven from the opposite phase through cap_cmim, 3.5 mA a side, sink drain counted in the load.
      - lo bench at 59, 61 and 63 GHz, four corners
-     - lo_swing met at every point (at least 574 mV)
+     - open since the core was rebuilt: 3.4 to 587 mV, short at 59 GHz (extracted core)
    * - R5
      - Test mode with a dead core. A static CML first stage free-runs near 60 GHz with no input, so the count falls inside the limits and PASS is high.
      - blocks the screen
@@ -55,7 +55,7 @@ The plan was reviewed before design work began, by reviewers who had only the sp
      - risks divider, lo_swing, tuning
      - Corners tt, slow_cold, slow_hot and fast_cold; fast and hot at low supply runs once outside CI.
      - every bench at four corners; crossing runs
-     - every bench at four corners; crossings not run yet (signoff/pending)
+     - every bench at four corners; crossings run once on the schematic core and recorded in doc/crossings.rst
    * - R7
      - Tuning at tt and the band edges. Each side sees 4 Cbc, so the pair was undercounted by 16 fF, the band shrank to 5.7 GHz and the step exceeded the band less 4 GHz.
      - risks tuning
@@ -79,19 +79,19 @@ The plan was reviewed before design work began, by reviewers who had only the sp
      - risks amplitude_drop
      - Detector coupler at least 9 times its input capacitance, drop budgeted at 65 mV at 85 C.
      - ampdet bench at slow_hot
-     - amplitude_drop met at every corner, 62.4 mV at slow_hot
+     - open since the core was rebuilt: 42.5 mV at slow_hot, 80 to 97 mV elsewhere (extracted core)
    * - R11
      - TEST low with VDDT at 2.6 V, or VDDT first. CML emitter nodes float to 1.7 to 2.1 V, over the lv limits, and no bench runs that mode.
      - minor
      - A stress bench steps every mode and rail order and prints the largest lv terminal voltage and conducting HBT Vce.
-     - own stress rows
-     - not built yet
+     - stress bench, rows stress_lv and stress_hbt
+     - open: 2.44 to 2.61 V at every corner (schematic core before extraction); the violating devices are listed in signoff/pending
    * - R12
      - CI time. The top run costs about 3 ms a step and may end before VALID, and the mismatch and fault runs add up.
      - risks the CI aim
      - Per-bench CPU budgets, the top run's step set by what it measures.
      - CPU times in the README
-     - the top runs start first, and the clean-clone CI run took 22 min 57 s on eight cores (177 CPU minutes)
+     - the top runs start first; the clean-clone CI time of the rebuilt core is not measured yet
 
 2 Second review
 ---------------
@@ -147,61 +147,61 @@ The first circuit was read at review together with its clean-clone CI run and a 
      - blocks pushing
      - Top-fed pMOS tail whose reference MR sees the output's own source-drain voltage, because MC and MG copy the centre tap's filtered level onto R.
      - pushing bench, rows pushing and tail_slope
-     - @C1@
+     - open: pushing 91.1 MHz/V at tt and 191 to 423 MHz/V at the other corners, tail 0.14 %/V at tt and 39 %/V at slow_cold (extracted core)
    * - C2
      - 20 mV, 1 GHz tone. The centre tap at VDD put the tone on the tank's common mode, and the couplers passed it to the varactors (5.4 to 7.5 GHz/V).
      - blocks supply_ripple
      - Centre tap fed from the tail, pair emitters on VSS, so the tank's common mode sits at Vbe.
      - ripple bench, rows supply_ripple and centre_tap_ripple
-     - @C2@
+     - open: 933 to 1484 MHz/V, centre tap 40 to 95 mV/V (extracted core)
    * - C3
      - Tail current moved alone. 200 fF of tail drain on the emitter node turned amplitude into frequency at 6.8 GHz/V.
      - blocks amplitude_to_fm
      - No emitter node: the emitters go to VSS.
      - amfm bench, row amplitude_to_fm
-     - @C3@
+     - open: 70.7 to 770 MHz/V against 62 (extracted core)
    * - C4
      - The Nx = 1 pair peaked at 3.53 mA against 2.36 mA at peak fT, and its internal base-collector junction reached +0.86 V.
      - risks pushing
      - Pair at Nx = 4 with capacitive cross-coupling (bases at about 0.7 of the tank swing), the swing set by the tail current.
      - stress bench, row stress_pair_vbc
-     - @C4@
+     - open: internal vbc 0.44 to 0.56 V (stress bench, schematic core before extraction)
    * - C5
      - Top run at tt. Amplitude and frequency drifted for about 40 ns, while the pushing runs were read 1 to 2 ns after their kick.
      - risks pushing
      - The drift was traced to the varactor couplers' bias and the bias lines following the tank's drop in DC level at start-up; pushing, ripple and amfm read settled runs and print their amplitude drift.
      - pushing, ripple and amfm bench logs
-     - @C5@
+     - amplitude drift 0.02 to 0.06 % across the pushing windows (extracted core)
    * - C6
      - Neither the stability of the bias's regulated cascode nor its start-up from a VDD ramp was shown.
      - blocks a check
      - Locked rows loop_stability and bias_powerup with their benches. The tail holds its current without a loop.
      - loops and powerup benches
-     - @C6@
+     - met: 73.7 to 75.7 degrees, power-up error at most 0.001 % at every corner
    * - C7
      - CI took 30 min 41 s to 32 min 52 s, with the top runs started last.
      - risks the CI aim
      - Whole-macro rows locked first; the core benches simulate the extracted core with its parallel fingers merged.
      - CI wall time in the README
-     - @C7@
+     - not measured on a clean clone after the rebuild
    * - C8
      - The LO buffer's sinks were driven from the opposite tank node, so each tank side carried 27 fF of buffer, part of it a gate whose capacitance moved with VDD.
      - risks tuning, pushing
      - Sinks driven from the opposite LO output; follower bases coupled through cap_cmim and biased from VDD.
      - lo bench, input capacitance figure
-     - @C8@
+     - open: buffer input 13.7 to 22.3 fF per side (lo bench, extracted core)
    * - C9
      - The leaf sheets were written by generators as rows of unwired devices.
      - minor
      - The core, bias and LO buffer sheets are drawn as wired circuits; the generator of those sheets and its size table are removed.
      - reading at review
-     - @C9@
+     - core, bias and LO buffer drawn; divider and detector sheets still generated (signoff/pending)
    * - C10
      - VDDT drew 81 to 156 uA in mission mode and 2.7 to 31 uA with EN low; VSNK moved 21 to 146 mV/V.
      - risks the test-rail rows, pushing
      - Detector bases switched off with the test path, the divider's reference held low, the supply bench reads VDDT settled; VSNK a cascoded copy of the reference.
      - supply bench, rows test_rail_mission and test_rail_off
-     - @C10@
+     - met: VDDT 0.06 to 0.41 uA in mission mode and at most 0.001 uA with EN low
 
 4 Review of the revised plan
 ----------------------------
@@ -223,28 +223,28 @@ The revised plan was read once more before the core was rebuilt. The findings ar
      - blocks tuning
      - Pair A widened to 28.8 um behind a 21 um coupler and the bank steps chosen so that every corner has a covering code, judged on the extracted core.
      - tuning bench, rows tuning_low and tuning_high; core configuration
-     - @V1@
+     - met: a covering code at every corner, tuning_low 57.6 to 58.2 GHz and tuning_high 63.7 to 64.9 GHz (extracted core)
    * - V2
      - The output's drain capacitance to its well moves the tail current at 1 GHz, so the tail and centre-tap lines of the ripple budget must come from the drawn output.
      - blocks supply_ripple
      - Tail current ripple and centre-tap ripple printed per volt of the tone.
      - ripple bench, rows tail_ripple and centre_tap_ripple (recorded)
-     - @V2@
+     - recorded: tail 86 to 150 %/V, centre tap 40 to 95 mV/V (extracted core)
    * - V3
      - Settled pushing and ripple runs cost about 310 CPU minutes in the plan's form.
      - risks the CI aim
      - Two settled supply runs per corner and sample, read over the last 3 ns of 14 ns; one settled tone run.
      - CI wall time in the README
-     - @V3@
+     - not measured on a clean clone after the rebuild
    * - V4
      - The core benches loaded LOP/LON with the mixer only, while the test path taps them in every mode.
      - risks tuning_high
      - Every core bench carries the divider's input stage and the detector, TEST low, VDDT at its corner value; a bench gives the frequency step when TEST toggles and with VDDT at 0 V.
      - taps bench, rows test_toggle_step and vddt_off_step
-     - @V4@
+     - met: 0.011 to 0.035 % when TEST toggles, 0.001 to 0.007 % with VDDT at 0 V (extracted core)
    * - V5
      - An Nx = 2 follower put LOP/LON at 0.10 to 0.18 V at slow_cold.
      - risks lo_swing
      - Followers at Nx = 4, base bias under 10 mV of drop, the sink's trough voltage printed.
      - lo bench, rows lo_swing and sink_trough
-     - @V5@
+     - open: lo_swing 266 mV at 59 GHz at tt and lower at slow_hot; trough 114 to 304 mV (extracted core)
