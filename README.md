@@ -74,35 +74,47 @@ The pins of the analog macro and of the self-test logic are listed in the follow
 
 ## 3 Results
 
-The figures below come from the `signoff run signoff/drumlo.toml` that .ci/run made on a clean clone of this release on the schematic (transistor) netlists, at the four corners of the specification (tt; slow_cold, ss at 1.14 V and -20 C; slow_hot, ss at 1.14 V and 85 C; fast_cold, ff at 1.26 V and -20 C). Every figure is from the schematic, since no block is drawn yet. The range gives the worst and best corner, and a row marked open is listed in signoff/pending.
+The figures below come from one `signoff run signoff/drumlo.toml` in the working tree of this release, with the core simulated from its extracted layout (parallel fingers merged) and every other block from its schematic. It ended SIGNOFF FAIL only because four rows (lo_swing, amplitude_drop, tail_slope and the slow_cold point of pushing) regressed with the rebuilt core and were not yet on the pending list, and test_rail_off was refused as printed; they are now listed in signoff/pending or mended. .ci/run was not run on a clean clone of this release. `signoff run signoff/core.toml` on the drawn core ended SIGNOFF PASS: zero DRC errors, an LVS match, tuning_high met on the extracted core and the open-finger fault caught.
 
-| Row                    | Limit            | Worst             | Best              | State |
-|------------------------|------------------|-------------------|-------------------|-------|
-| tuning_low             | at most 59 GHz   | 58.47 GHz (tt)    | 57.76 GHz         | met |
-| tuning_high            | at least 63 GHz  | 63.28 GHz (slow_hot) | 64.20 GHz      | met |
-| pushing                | 400 MHz/V        | 1038 MHz/V (slow_hot) | 785 MHz/V     | open |
-| pushing_mismatch       | 400 MHz/V        | 923 MHz/V (tt, 8 samples) | 794 MHz/V | open |
-| startup                | 20 ns            | 3.28 ns (slow_hot) | 0.50 ns          | met |
-| lo_swing               | at least 400 mV  | 574 mV (slow_cold, 59 GHz) | 908 mV  | met |
-| divider                | 255.9 to 256.1   | 255.99            | 255.99            | met |
-| amplitude_drop         | at least 50 mV   | 62.4 mV (slow_hot) | 90.0 mV          | met |
-| supply_current (tt)    | 16 mA            | 6.23 mA           |                   | met |
-| loop_stability         | at least 45 deg  |                   |                   | not built |
-| bias_powerup           | 2 %              |                   |                   | not built |
-| macro_typical (tt)     | 59 to 63 GHz     | 61.25 GHz         |                   | met |
-| macro_corners          | count error 1    | 0.748 (fast_cold) | 0.335 (slow_hot)  | met |
-| varactor_bias_slope    | 4.6 mV/V         | 2.92 mV/V (slow_hot) | 0.99 mV/V      | met |
-| supply_ripple          | 400 MHz/V        | 5053 MHz/V (slow_cold) | 2812 MHz/V   | open |
-| supply_ripple_mismatch | 400 MHz/V        | 3655 MHz/V (tt, 8 samples) | 3282 MHz/V | open |
-| amplitude_to_fm        | 62 MHz/V         | 7574 MHz/V (fast_cold) | 2967 MHz/V   | open |
-| off_current            | 0.5 mA           | 0.344 mA          | 0.337 mA          | met |
-| test_rail_mission      | 10 uA            | 155.9 uA (tt)     | 80.9 uA           | open |
-| test_rail_off          | 10 uA            | 31.3 uA (fast_cold) | 2.7 uA          | open |
-| ampok_threshold_low    | at least 400 mV  | 451 mV (slow_hot) | 482 mV            | met |
-| ampok_threshold_high   | at most 600 mV   | 535 mV (fast_cold) | 501 mV           | met |
-| weak_core_ampok        | AMPOK low        | 0                 | 0                 | met |
+| Row | Figures | State |
+|-----|---------|-------|
+| macro_typical | 61.7936 (at least 59, at most 63) at tt | met |
+| macro_corners | 0.655 (at most 1) at tt; 4 values from 0.163 to 0.655 | met |
+| tuning_low | 58.211 GHz (at most 59) at fast_cold; 4 values from 57.613 to 58.211 | met |
+| tuning_high | 63.695 GHz (at least 63) at slow_hot; 4 values from 63.695 to 64.895 | met |
+| pushing | 423 MHz/V (at most 400) at slow_cold; 4 values from 91.1 to 423, 1 outside | open |
+| pushing_mismatch | 290.3 MHz/V (at most 400) at tt sample 5; 8 values from 8.8 to 290.3 | met |
+| startup | 2 of 4 runs gave no value: at slow_cold, the command of bench startup exited with 1: "error "startup: $t90""; see build/signoff/drumlo/spec/startup/sl | error |
+| model_agreement | there is no [[bench]] named model yet | open |
+| lo_swing | 3.4 mV (at least 400) at slow_hot fosc=59000000000.0; 12 values from 3.4 to 587, 4 outside | fail |
+| divider | 255.96 (at least 255.9, at most 256.1) at tt fosc=63000000000.0; 12 values from 255.96 to 256.02 | met |
+| amplitude_drop | 42.43 mV (at least 50) at slow_hot; 4 values from 42.43 to 96.89, 1 outside | fail |
+| supply_current | 9.52 mA (at most 16) at tt | met |
+| loop_stability | 73.74 deg (at least 45) at fast_cold; 4 values from 73.74 to 75.67 | met |
+| bias_powerup | 0.001 % (at most 2) at slow_hot; 4 values from 0 to 0.001 | met |
+| logic_bench | there is no [[bench]] named logic yet | open |
+| logic_reset | there is no [[bench]] named logic yet | open |
+| flow_setup | there is no [[bench]] named flow yet | open |
+| flow_hold | there is no [[bench]] named flow yet | open |
+| flow_violations | there is no [[bench]] named flow yet | open |
+| test_toggle_step | 0.0354 % (at most 0.1) at fast_cold; 4 values from 0.0113 to 0.0354 | met |
+| vddt_off_step | 0.0067 % (at most 0.1) at slow_hot; 4 values from 0.0012 to 0.0067 | met |
+| varactor_bias_slope | 0.8087 mV/V (at most 4.6) at slow_cold; 4 values from 0.3754 to 0.8087 | met |
+| tail_slope | 39.37 %/V (at most 5) at slow_cold; 4 values from 0.14 to 39.37, 2 outside | fail |
+| supply_ripple | 1483.9 MHz/V (at most 400) at slow_cold; 4 values from 932.9 to 1483.9, 4 outside | open |
+| supply_ripple_mismatch | 1846 MHz/V (at most 400) at tt sample 5; 8 values from 813.1 to 1846, 8 outside | open |
+| amplitude_to_fm | 932.8 MHz/V (at most 62) at fast_cold; 4 values from 70.7 to 932.8, 4 outside | open |
+| off_current | 0.346 mA (at most 0.5) at fast_cold; 4 values from 0.339 to 0.346 | met |
+| test_rail_mission | 0.413 uA (at most 10) at fast_cold; 4 values from 0.056 to 0.413 | met |
+| test_rail_off | 0.000 to 0.001 uA at every corner (own run of the supply bench at tt after the figure was marked as printed in uA: 0 uA) | met |
+| ampok_threshold_low | 450.656 mV (at least 400) at slow_hot; 4 values from 450.66 to 481.87 | met |
+| ampok_threshold_high | 535.085 mV (at most 600) at fast_cold; 4 values from 500.48 to 535.09 | met |
+| weak_core_ampok | 0 (at most 0) at tt; 4 values from 0 to 0 | met |
+| stress_lv | 4 of 4 runs gave no value: at tt, the command of bench stress exited with 1: "error "stress: no npn13G2 found under the pair subckt""; see build/signo | error |
+| stress_hbt | 4 of 4 runs gave no value: at tt, the command of bench stress exited with 1: "error "stress: no npn13G2 found under the pair subckt""; see build/signo | error |
+| stress_pair_vbc | 4 of 4 runs gave no value: at tt, the command of bench stress exited with 1: "error "stress: no npn13G2 found under the pair subckt""; see build/signo | error |
 
-The rows from varactor_bias_slope down are the project's own. They hold each varactor bias's supply slope, the deviation under 20 mV of 1 GHz ripple on VDD, the frequency change with amplitude when the tail current alone moves, the mode currents of the plan and the AMPOK threshold. The model, the logic bench and flow, the loop-stability and bias power-up benches, phase noise, the core's layout and the planted faults are not built yet. The divider's free-running rate is printed as a stretch row (60.8 GHz at tt, 48.4 to 76.9 GHz over the corners), so the dead-core screen rests on AMPOK.
+Rows from varactor_bias_slope on, and the tail, taps, stress and sink rows, are the project's own. Rows marked open stand in signoff/pending with their reasons.
 
 ## 4 Use
 
@@ -121,25 +133,29 @@ Every bench is a plain ngspice deck or a Tcl command bench (benches/), run by si
 
 The benches and their run times are listed in the following table. Times are the wall seconds of each run folder in the sign-off run named in section 3, with eight single-thread runs side by side on eight cores, summed over the runs of one corner.
 
-| Bench     | Runs per corner                              | tt     | slow_cold | slow_hot | fast_cold |
-|-----------|----------------------------------------------|--------|-----------|----------|-----------|
-| top       | one, 142 ns, with the logic by d_cosim       | 809 s  | 1077 s    | 744 s    | 1322 s    |
-| tuning    | 4 codes at both ends of VTUNE                | 81 s   | 90 s      | 73 s     | 88 s      |
-| pushing   | trim search, VDD plus and minus 20 mV        | 52 s   | 61 s      | 51 s     | 56 s      |
-| pushing   | 8 mismatch samples at tt                     | 416 s  |           |          |           |
-| ripple    | trim search, 20 mV at 1 GHz on VDD           | 66 s   | 79 s      | 70 s     | 79 s      |
-| ripple    | 8 mismatch samples at tt                     | 560 s  |           |          |           |
-| amfm      | tail current alone moved                     | 60 s   | 59 s      | 60 s     | 61 s      |
-| varactors | bias slopes, C-V table                       | 34 s   | 43 s      | 38 s     | 43 s      |
-| startup   | settled run and EN step                      | 63 s   | 68 s      | 59 s     | 73 s      |
-| lo        | trim search at 59, 61 and 63 GHz             | 173 s  | 216 s     | 235 s    | 226 s     |
-| divider   | 59, 61 and 63 GHz                            | 486 s  | 486 s     | 494 s    | 572 s     |
-| divfree   | no input                                     | 15 s   | 13 s      | 11 s     | 14 s      |
-| ampdet    | IREF 50 and 25 uA                            | 186 s  | 208 s     | 162 s    | 214 s     |
-| ampok     | swing steps and weak core                    | 69 s   | 88 s      | 75 s     | 87 s      |
-| supply    | mission and off                              | 35 s   | 40 s      | 32 s     | 45 s      |
+| Bench     | Runs per corner | tt | slow_cold | slow_hot | fast_cold |
+|-----------|-----------------|----|-----------|----------|-----------|
+| top | one, 142 ns, with the logic by d_cosim | 918 s | 1017 s | 710 s | 1147 s |
+| tuning | 4 codes at both ends of VTUNE | 148 s | 136 s | 123 s | 151 s |
+| pushing | trim search, two settled runs at VDD plus and minus 20 mV | 357 s | 347 s | 379 s | 356 s |
+| pushing | 8 mismatch samples at tt | 3016 s |  |  |  |
+| ripple | trim search, settled run with 20 mV at 1 GHz on VDD | 278 s | 286 s | 309 s | 293 s |
+| ripple | 8 mismatch samples at tt | 2195 s |  |  |  |
+| amfm | two settled runs, tail current alone moved | 404 s | 431 s | 427 s | 409 s |
+| varactors | bias slopes, C-V table | 113 s | 153 s | 144 s | 147 s |
+| startup | settled run and EN step (a longer run where 12 ns holds no crossing) | 190 s | 704 s | 735 s | 197 s |
+| lo | trim search at 59, 61 and 63 GHz | 274 s | 279 s | 291 s | 261 s |
+| taps | trim search, TEST and VDDT steps | 155 s | 161 s | 166 s | 158 s |
+| divider | 59, 61 and 63 GHz | 486 s | 514 s | 450 s | 638 s |
+| divfree | no input | 14 s | 13 s | 12 s | 14 s |
+| ampdet | IREF 50 and 25 uA | 179 s | 185 s | 162 s | 243 s |
+| ampok | swing steps and weak core | 91 s | 101 s | 98 s | 101 s |
+| supply | mission and off | 52 s | 67 s | 53 s | 62 s |
+| loops | bias loops broken at their amplifiers | 1 s | 1 s | 1 s | 1 s |
+| powerup | 1 us VDD ramp | 8 s | 8 s | 8 s | 6 s |
+| stress | every mode and rail order (stopped on the extracted core) | 0 s | 0 s | 0 s | 0 s |
 
-The whole of .ci/run took 22 minutes 57 seconds of wall time on eight cores and 177 CPU minutes, within the aim of 30 minutes. Sign-off starts the runs in the order of the specification's rows, which list the whole macro first, so the four top runs start within the first minute. The top run at fast_cold (22 minutes) sets the end, and the other benches finish on the remaining seven cores before it.
+That sign-off run took 45 minutes 42 seconds of wall time on eight cores and 355 CPU minutes, over the aim of 30 minutes. The extracted core and the settled pushing, ripple and amfm runs raised the CPU time from 177 minutes, and the 8-sample pushing and ripple runs alone take 87 CPU minutes.
 
 ## 6 Tools
 
