@@ -74,7 +74,7 @@ The pins of the analog macro and of the self-test logic are listed in the follow
 
 ## 3 Results
 
-The figures below come from one `signoff run signoff/drumlo.toml` in the working tree of this release, with the core simulated from its extracted layout (parallel fingers merged) and every other block from its schematic. It ended SIGNOFF FAIL only because four rows (lo_swing, amplitude_drop, tail_slope and the slow_cold point of pushing) regressed with the rebuilt core and were not yet on the pending list, and test_rail_off was refused as printed; they are now listed in signoff/pending or mended. .ci/run was not run on a clean clone of this release. `signoff run signoff/core.toml` on the drawn core ended SIGNOFF PASS: zero DRC errors, an LVS match, tuning_high met on the extracted core and the open-finger fault caught.
+The figures below come from one `signoff run signoff/drumlo.toml` in the working tree at commit 8551c6c, with the core simulated from its extracted layout (parallel fingers merged) and every other block from its schematic. It ended SIGNOFF FAIL only because four rows (lo_swing, amplitude_drop, tail_slope and the slow_cold point of pushing) regressed with the rebuilt core and were not yet on the pending list, and test_rail_off was refused as printed; they are now listed in signoff/pending or mended. .ci/run was not run on a clean clone of this release. `signoff run signoff/core.toml` on the drawn core ended SIGNOFF PASS: zero DRC errors, an LVS match, tuning_high met on the extracted core and the open-finger fault caught.
 
 | Row | Figures | State |
 |-----|---------|-------|
