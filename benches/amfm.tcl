@@ -33,7 +33,7 @@ puts [format "mid-band: code %d, VTUNE %.4f V, %.4f GHz" $code $vtune [expr {$f_
 set fixture "[spice::includes {tail} {}]
 Iref2 vdd  iref2 [expr {$iref}]
 Riref2 iref2 0 10meg
-Xtail2 ctreplica iref2 en nbias2 vdd 0 tail
+Xtail2 ctreplica iref2 en nbias2 nx2 vdd 0 tail
 Vrep  ctreplica 0 0.75"
 
 proc tank {name current} {

@@ -39,8 +39,8 @@ Vtrim0 trim0 0 0
 
 * oscillator and LO buffers
 Xind   p n ct                                                inductor
-Xcore  p n ct vtune vcma vcmb vfix trim1 trim0 iref en nbias vdd 0  core
-Xbias  vdd nbias en test vcma vcmb vfix vbank vsnk ibdiv ibpd ent 0  bias
+Xcore  p n ct vtune vcma vcmb vfix trim1 trim0 iref en nbias nx vdd 0  core
+Xbias  vdd nbias en test trim1 trim0 nx vcma vcmb vfix vbank vsnk ibdiv ibpd ent 0  bias
 Xbuf   p n lop lon vsnk vdd 0                                lo_buffer
 
 * The tank starts from a 20 ps differential current pulse, since its

@@ -92,9 +92,11 @@ XRF$loop     ${loop}_iref ${loop}_nbias 0 rppd w=0.5e-6 l=10e-6 m=1 b=0
 XCF$loop     ${loop}_nbias 0 cap_cmim w=40e-6 l=40e-6 m=1
 Ren$loop     vdd ${loop}_en 1k
 Rtest$loop   0 ${loop}_test 1k
+Rnx$loop     vdd ${loop}_nx 10k
 Rdiv$loop    vddt ${loop}_ibdiv 10k
 Rpd$loop     vddt ${loop}_ibpd 10k
-Xbias$loop   vdd ${loop}_nbias ${loop}_en ${loop}_test ${loop}_vcma ${loop}_vcmb
+Xbias$loop   vdd ${loop}_nbias ${loop}_en ${loop}_test 0 0 ${loop}_nx
++            ${loop}_vcma ${loop}_vcmb
 +            ${loop}_vfix ${loop}_vbank ${loop}_vsnk ${loop}_ibdiv ${loop}_ibpd
 +            ${loop}_ent 0 ${loop}_amp ${loop}_load bias_$loop
 Vprobe$loop  ${loop}_load ${loop}_amp DC 0 AC 1

@@ -10,7 +10,7 @@
 
 # Pair
 set pair_cells      4           ;# npn13G2 Nx=1 kit cells per side
-set cc_side         5.0
+set cc_side         6.0
 set rb_length       8.0
 
 # Varactors
@@ -29,12 +29,12 @@ set cdf_side        20.0
 # Band bank
 set c0_side         4.0
 set c1_side         5.7
-set m0_w            30.0
+set m0_w            46.0
 set m0_l            0.13
-set m0_fingers      15
-set m1_w            60.0
+set m0_fingers      23
+set m1_w            90.0
 set m1_l            0.13
-set m1_fingers      30
+set m1_fingers      45
 set rbank_length    40.0
 
 # Tail
@@ -66,16 +66,16 @@ set msr_w           8.0
 set msr_l           0.13
 set rft_length      10.0
 set cft_side        30.0
-set mt_units        60
-set ms_w            480.0
+set mt_units        64
+set ms_w            512.0
 set ms_l            0.13
-set ms_fingers      60
+set ms_fingers      64
 set mip_w           8.0
 set mip_l           0.13
 set mip_fingers     2
 set min_w           4.0
 set min_l           0.13
-set mcd_units       30          ;# units of MT's finger
+set mcd_units       32          ;# units of MT's finger
 
 # Every rppd
 set res_w           0.5
@@ -1284,7 +1284,7 @@ foreach side {-1 1} {
 draw_tracks
 
 # Track ends carry vias, so the labels go on a short stub beyond them
-foreach {channel net} {va VCMA vb VCMB c4 IREF c4 NBIAS} {
+foreach {channel net} {va VCMA vb VCMB c4 IREF c4 NBIAS c3 NX} {
     lassign [dict get $tracks $channel $net] y xs
     set x [lindex [lsort -real $xs] 0]
     wire metal3 0.5 [expr {$x - 2.0}] $y $x $y

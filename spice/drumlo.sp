@@ -7,10 +7,10 @@
 
 * tank and core
 Xind   P N CT                                           inductor
-Xcore  P N CT VTUNE VCMA VCMB VFIX TRIM1 TRIM0 IREF EN NBIAS VDD VSS  core
+Xcore  P N CT VTUNE VCMA VCMB VFIX TRIM1 TRIM0 IREF EN NBIAS NX VDD VSS  core
 
 * bias and LO buffers
-Xbias  VDD NBIAS EN TEST VCMA VCMB VFIX VBANK VSNK IBDIV IBPD ENT VSS  bias
+Xbias  VDD NBIAS EN TEST TRIM1 TRIM0 NX VCMA VCMB VFIX VBANK VSNK IBDIV IBPD ENT VSS  bias
 Xbuf   P N LOP LON VSNK VDD VSS                         lo_buffer
 
 * test path

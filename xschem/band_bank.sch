@@ -15,10 +15,10 @@ T {C1P  cmim 5.7u x 5.7u
 bit 1, twice the area
 of C0P} 730 250 0 0 0.2 0.2 {}
 T {C1N  as C1P} 1120 250 0 0 0.2 0.2 {}
-T {M0  30u/0.13u ng 15
-2u fingers sized for
-Q in the on state} 330 290 0 0 0.2 0.2 {}
-T {M1  60u/0.13u ng 30
+T {M0  46u/0.13u ng 23
+2u fingers, on-state loss
+low enough for slow_hot} 330 290 0 0 0.2 0.2 {}
+T {M1  90u/0.13u ng 45
 as M0, twice the width} 930 290 0 0 0.2 0.2 {}
 T {R0P, R0N
 rppd 0.5u x 40u
@@ -35,12 +35,12 @@ C {iopin.sym} 400 540 1 1 {name=p4 lab=TRIM0}
 C {iopin.sym} 100 700 0 1 {name=p5 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 300 270 0 0 {name=C0P model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X hide_texts=true}
 C {sg13g2_pr/cap_cmim.sym} 500 270 0 0 {name=C0N model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X hide_texts=true}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 3 0 {name=M0 l=0.13u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 3 0 {name=M0 l=0.13u w=46u ng=23 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/rppd.sym} 300 450 0 0 {name=R0P w=0.5e-6 l=40e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
 C {sg13g2_pr/rppd.sym} 500 450 0 0 {name=R0N w=0.5e-6 l=40e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
 C {sg13g2_pr/cap_cmim.sym} 900 270 0 0 {name=C1P model=cap_cmim w=5.7e-6 l=5.7e-6 m=1 spiceprefix=X hide_texts=true}
 C {sg13g2_pr/cap_cmim.sym} 1100 270 0 0 {name=C1N model=cap_cmim w=5.7e-6 l=5.7e-6 m=1 spiceprefix=X hide_texts=true}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 3 0 {name=M1 l=0.13u w=60u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 3 0 {name=M1 l=0.13u w=90u ng=45 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/rppd.sym} 900 450 0 0 {name=R1P w=0.5e-6 l=40e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
 C {sg13g2_pr/rppd.sym} 1100 450 0 0 {name=R1N w=0.5e-6 l=40e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
 C {lab_wire.sym} 300 340 0 0 {name=l1 sig_type=std_logic lab=X0P}

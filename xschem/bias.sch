@@ -410,10 +410,22 @@ N 4970 240 4970 310 {lab=}
 N 4970 440 4970 510 {lab=}
 N 4970 660 4970 700 {lab=}
 N 6470 740 6470 810 {lab=}
+T {Band trim sinks: extra tail reference for the lossier codes} 7000 -120 0 0 0.3 0.3 {}
+T {MTS0  1u/0.13u
+closes with TRIM0} 6900 320 0 0 0.2 0.2 {}
+T {MTR0  0.75u/0.5u
+3/16 of the tail's MN} 6900 620 0 0 0.2 0.2 {}
+T {MTS1  1u/0.13u
+closes with TRIM1} 7460 320 0 0 0.2 0.2 {}
+T {MTR1  1.5u/0.5u
+3/8 of the tail's MN} 7460 620 0 0 0.2 0.2 {}
 C {iopin.sym} 40 0 0 1 {name=PVDD lab=VDD}
 C {iopin.sym} 60 780 0 1 {name=PNBIAS lab=NBIAS}
 C {iopin.sym} 5860 480 0 1 {name=PEN lab=EN}
 C {iopin.sym} 5860 940 0 1 {name=PTEST lab=TEST}
+C {iopin.sym} 7300 400 0 1 {name=PTRIM1 lab=TRIM1}
+C {iopin.sym} 7000 400 0 1 {name=PTRIM0 lab=TRIM0}
+C {iopin.sym} 7270 300 0 0 {name=PITRIM lab=ITRIM}
 C {iopin.sym} 3500 500 0 0 {name=PVCMA lab=VCMA}
 C {iopin.sym} 4330 400 0 0 {name=PVCMB lab=VCMB}
 C {iopin.sym} 4330 760 0 0 {name=PVFIX lab=VFIX}
@@ -536,3 +548,33 @@ C {lab_pin.sym} 1960 50 0 0 {name=l91 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 2260 250 0 0 {name=l92 sig_type=std_logic lab=PCAS}
 N 2020 0 2320 0 {lab=}
 N 2020 1000 2320 1000 {lab=}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7100 400 0 0 {name=MTS0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7100 560 0 0 {name=MTR0 l=0.5u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7400 400 0 0 {name=MTS1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7400 560 0 0 {name=MTR1 l=0.5u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} 7150 400 0 1 {name=ltr1 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 7150 560 0 1 {name=ltr2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 7450 400 0 1 {name=ltr3 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 7450 560 0 1 {name=ltr4 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 7200 640 0 0 {name=ltr5 sig_type=std_logic lab=NBIAS}
+N 7120 370 7120 300 {lab=}
+N 7420 370 7420 300 {lab=}
+N 7120 300 7270 300 {lab=}
+N 7270 300 7420 300 {lab=}
+N 7120 430 7120 530 {lab=}
+N 7420 430 7420 530 {lab=}
+N 7120 590 7120 1000 {lab=}
+N 7420 590 7420 1000 {lab=}
+N 6700 1000 7120 1000 {lab=}
+N 7120 1000 7420 1000 {lab=}
+N 7120 400 7150 400 {lab=}
+N 7120 560 7150 560 {lab=}
+N 7420 400 7450 400 {lab=}
+N 7420 560 7450 560 {lab=}
+N 7060 560 7080 560 {lab=}
+N 7060 560 7060 640 {lab=}
+N 7060 640 7360 640 {lab=}
+N 7360 640 7360 560 {lab=}
+N 7360 560 7380 560 {lab=}
+N 7000 400 7080 400 {lab=}
+N 7300 400 7380 400 {lab=}

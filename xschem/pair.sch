@@ -13,10 +13,10 @@ keeps the internal Vbc
 under 0.5 V at mid-band} 150 390 0 0 0.2 0.2 {}
 T {Q2  npn13G2 Nx 4
 matches Q1} 870 400 0 0 0.2 0.2 {}
-T {CC1  cmim 5u x 5u
-the bases see about
-0.7 of the tank swing} 392 300 0 0 0.2 0.2 {}
-T {CC2  cmim 5u x 5u
+T {CC1  cmim 6u x 6u
+sets the pair's negative
+conductance at slow_hot} 392 300 0 0 0.2 0.2 {}
+T {CC2  cmim 6u x 6u
 as CC1} 690 300 0 0 0.2 0.2 {}
 T {RB1  rppd 0.5u x 8u
 base bias from
@@ -29,8 +29,8 @@ C {iopin.sym} 600 580 0 0 {name=p3 lab=CT}
 C {iopin.sym} 160 680 0 1 {name=p4 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 400 460 0 1 {name=Q1 model=npn13G2 spiceprefix=X Nx=4 hide_texts=true}
 C {sg13g2_pr/npn13G2.sym} 800 460 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=4 hide_texts=true}
-C {sg13g2_pr/cap_cmim.sym} 540 330 0 0 {name=CC1 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X hide_texts=true}
-C {sg13g2_pr/cap_cmim.sym} 660 330 0 0 {name=CC2 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 540 330 0 0 {name=CC1 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 660 330 0 0 {name=CC2 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X hide_texts=true}
 C {sg13g2_pr/rppd.sym} 480 520 0 0 {name=RB1 w=0.5e-6 l=8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
 C {sg13g2_pr/rppd.sym} 720 520 0 0 {name=RB2 w=0.5e-6 l=8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
 C {lab_pin.sym} 360 460 0 0 {name=l1 sig_type=std_logic lab=VSS}

@@ -20,7 +20,8 @@ T {RC  rppd 0.5u x 10u
 CC  cmim 10u x 10u
 cascode gate filter} 535 720 0 0 0.2 0.2 {}
 T {MN  4u/0.5u
-copy of IREF} 830 540 0 0 0.2 0.2 {}
+copy of IREF; the band
+trim's sinks join at NX} 830 540 0 0 0.2 0.2 {}
 T {MNC  16u/1u
 cascode of MN} 830 465 0 0 0.2 0.2 {}
 T {MC  40u/1u ng 20
@@ -43,15 +44,15 @@ T {RFT  rppd 0.5u x 10u
 CFT  cmim 30u x 30u
 MT gate filter,
 referenced to VDD} 1320 240 0 0 0.2 0.2 {}
-T {MT  16u/1u m 60
-60 units from VDD
+T {MT  16u/1u m 64
+64 units from VDD
 through MS into CT} 1645 225 0 0 0.2 0.2 {}
-T {MS  480u/0.13u ng 60
+T {MS  512u/0.13u ng 64
 enable switch} 1610 25 0 0 0.2 0.2 {}
 T {MIP  8u/0.13u ng 2
 MIN  4u/0.13u
 enable inverter} 1960 240 0 0 0.2 0.2 {}
-T {MCD  16u/1u m 30
+T {MCD  16u/1u m 32
 half of MT, returns the
 channel charge that MT
 draws from GT when
@@ -60,6 +61,7 @@ C {iopin.sym} 1580 820 1 1 {name=p1 lab=CT}
 C {iopin.sym} 100 160 0 1 {name=p2 lab=IREF}
 C {iopin.sym} 2000 200 0 0 {name=p3 lab=EN}
 C {iopin.sym} 600 620 1 1 {name=p4 lab=NBIAS}
+C {iopin.sym} 880 500 0 0 {name=p7 lab=NX}
 C {iopin.sym} 100 0 0 1 {name=p5 lab=VDD}
 C {iopin.sym} 100 900 0 1 {name=p6 lab=VSS}
 C {sg13g2_pr/rppd.sym} 300 230 0 0 {name=RD w=0.5e-6 l=3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
@@ -79,11 +81,11 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 760 200 0 0 {name=MR l=1u w=16u ng=1 m=1 model=sg
 C {sg13g2_pr/sg13_lv_pmos.sym} 760 80 0 0 {name=MSR l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/rppd.sym} 1200 380 3 0 {name=RFT w=0.5e-6 l=10e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
 C {sg13g2_pr/cap_cmim.sym} 1300 300 2 0 {name=CFT model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X hide_texts=true}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 220 0 0 {name=MT l=1u w=16u ng=1 m=60 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 100 0 1 {name=MS l=0.13u w=480u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 220 0 0 {name=MT l=1u w=16u ng=1 m=64 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 100 0 1 {name=MS l=0.13u w=512u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 140 0 1 {name=MIP l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 260 0 1 {name=MIN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 380 0 0 {name=MCD l=1u w=16u ng=1 m=30 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 380 0 0 {name=MCD l=1u w=16u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
 C {lab_wire.sym} 240 300 0 0 {name=l1 sig_type=std_logic lab=ND}
 C {lab_wire.sym} 620 440 0 0 {name=l2 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 720 80 0 0 {name=l3 sig_type=std_logic lab=VSS}
@@ -146,7 +148,9 @@ N 780 380 780 410 {lab=}
 N 740 200 700 200 {lab=}
 N 700 200 700 380 {lab=}
 N 700 380 780 380 {lab=}
-N 780 470 780 530 {lab=}
+N 780 470 780 500 {lab=}
+N 780 500 780 530 {lab=}
+N 780 500 880 500 {lab=}
 N 780 440 800 440 {lab=}
 N 780 590 780 620 {lab=}
 N 780 620 780 900 {lab=}

@@ -28,8 +28,8 @@ proc osc::tank {{vddt_level {{vddt}}}} {
     return "[spice::includes {div_input cml_div2 peak_detector} {}]
 Xind  p n ctl inductor
 Vtail ct ctl 0
-Xcore p n ct vtune vcma vcmb vfix trim1 trim0 iref en nbias vdd 0 core
-Xbias vdd nbias en test vcma vcmb vfix vbank vsnk ibdiv ibpd ent 0 bias
+Xcore p n ct vtune vcma vcmb vfix trim1 trim0 iref en nbias nx vdd 0 core
+Xbias vdd nbias en test trim1 trim0 nx vcma vcmb vfix vbank vsnk ibdiv ibpd ent 0 bias
 Xbuf  p n lop lon vsnk vdd 0 lo_buffer
 Cmx1  lop 0 25f
 Cmx2  lon 0 25f
