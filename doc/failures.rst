@@ -114,3 +114,21 @@ Each failure met while the core was rebuilt around the top-fed tail is listed wi
 
 9. Operating point at slow_cold.
    With a VSNK reference of its own (a 320 um diode with a resistor setting its copy's drain), every deck that held the bias and the LO buffer together failed its operating point at slow_cold, with NaN on the HBT and rppd thermal nodes, whatever the solver options. VSNK is a cascoded copy of the main reference again, which solves at every corner, and its slope against VDD is left to the LO buffer's rework.
+
+10. LO buffer share of static pushing.
+    The buffer was split from the rest of the oscillator on the extracted core at mid-band (code 1, 61 GHz), with the buffer's VDD (follower collectors and base bias) on a rail of its own, each run read over 7 to 10 ns. At tt the buffer's rail alone gave +699 MHz/V, and the core and bias with the buffer held gave -810 MHz/V (core -839, of which -108 through EN and the trim lines, bias +29). The two nearly cancel in the 91 MHz/V of the pushing bench, so a buffer without this share would leave the core's own path at tt. At slow_cold the buffer's rail alone gave +747 MHz/V. The buffer's rail current moved 80 %/V at tt and 150 %/V at slow_cold, because the sinks sit in triode.
+
+    The small-signal input capacitance of one side at 61 GHz was read from an AC run into P and N at the operating point, with the mixer load, the test taps and the bias block on the port and VDD at plus and minus 20 mV. The results are given in the following table.
+
+    ============  ========  ==============
+    Corner        Cin       dCin/dVDD
+    ============  ========  ==============
+    tt            17.5 fF   -3.5 fF/V
+    slow_cold     19.6 fF   -5.9 fF/V
+    slow_hot      22.0 fF   -3.4 fF/V
+    fast_cold     13.9 fF   -2.7 fF/V
+    ============  ========  ==============
+
+    The whole slope comes from the sinks. With ideal 3.8 mA sinks in their place the input capacitance was 13.8 fF and flat within 0.01 fF/V, the large-signal share was 0 MHz/V, and the port swing rose from 0.71 to 0.875 of the tank's. At a drain level of 0.31 V (0.21 V at slow_cold) the sink's drain conductance falls by about 19 mS/V as the port rises, and the follower turns a change of port conductance into input capacitance (3.2 mS on the port adds 0.5 fF at the input). Holding the base level against VDD removes that term but leaves the follower's base-collector junction, which alone moved the input capacitance by -1.2 fF/V with ideal sinks. Holding both needs a regulated rail for the buffer, and at 1.14 V there is no headroom for a pass device above the follower and the sink.
+
+    Other sinks were tried in the AC run. An npn13G2 sink saturates at slow_cold (its drain conductance falls 139 mS/V there), a sink at 40 % of the current loses a fifth of the gain, and a MOS varactor from the base to VSNK moved the slope from -3.5 to +10 fF/V at tt but left slow_cold unchanged. Sinks of 44 um at the same current with 12 um base couplers cut the slope by a fifth (-2.8 fF/V at tt). In the pushing bench they gave 6.5 MHz/V at tt, where the lower frequency moved the search to code 0, and 407 MHz/V at slow_cold, against 91 and 423. The lo bench then read 0.61 to 0.74 of the tank's swing at the port, 2 to 7 % below the 30 um sinks at the same frequencies, so the change was not kept. Open (signoff/pending).
