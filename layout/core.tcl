@@ -75,7 +75,7 @@ set mip_l           0.13
 set mip_fingers     2
 set min_w           4.0
 set min_l           0.13
-set mcd_units       32          ;# units of MT's finger
+set mcd_units       36          ;# units of MT's finger
 
 # Every rppd
 set res_w           0.5

@@ -52,11 +52,11 @@ enable switch} 1610 25 0 0 0.2 0.2 {}
 T {MIP  8u/0.13u ng 2
 MIN  4u/0.13u
 enable inverter} 1960 240 0 0 0.2 0.2 {}
-T {MCD  16u/1u m 32
-half of MT, returns the
-channel charge that MT
-draws from GT when
-EN closes MS} 1640 440 0 0 0.2 0.2 {}
+T {MCD  16u/1u m 36
+returns the charge that
+MT draws from GT when
+EN closes MS; sized to
+reach t90 at slow_cold} 1640 440 0 0 0.2 0.2 {}
 C {iopin.sym} 1580 820 1 1 {name=p1 lab=CT}
 C {iopin.sym} 100 160 0 1 {name=p2 lab=IREF}
 C {iopin.sym} 2000 200 0 0 {name=p3 lab=EN}
@@ -85,7 +85,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1560 220 0 0 {name=MT l=1u w=16u ng=1 m=64 model=
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 100 0 1 {name=MS l=0.13u w=512u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 140 0 1 {name=MIP l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 260 0 1 {name=MIN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 380 0 0 {name=MCD l=1u w=16u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 380 0 0 {name=MCD l=1u w=16u ng=1 m=36 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
 C {lab_wire.sym} 240 300 0 0 {name=l1 sig_type=std_logic lab=ND}
 C {lab_wire.sym} 620 440 0 0 {name=l2 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 720 80 0 0 {name=l3 sig_type=std_logic lab=VSS}
