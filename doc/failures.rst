@@ -132,3 +132,22 @@ Each failure met while the core was rebuilt around the top-fed tail is listed wi
     The whole slope comes from the sinks. With ideal 3.8 mA sinks in their place the input capacitance was 13.8 fF and flat within 0.01 fF/V, the large-signal share was 0 MHz/V, and the port swing rose from 0.71 to 0.875 of the tank's. At a drain level of 0.31 V (0.21 V at slow_cold) the sink's drain conductance falls by about 19 mS/V as the port rises, and the follower turns a change of port conductance into input capacitance (3.2 mS on the port adds 0.5 fF at the input). Holding the base level against VDD removes that term but leaves the follower's base-collector junction, which alone moved the input capacitance by -1.2 fF/V with ideal sinks. Holding both needs a regulated rail for the buffer, and at 1.14 V there is no headroom for a pass device above the follower and the sink.
 
     Other sinks were tried in the AC run. An npn13G2 sink saturates at slow_cold (its drain conductance falls 139 mS/V there), a sink at 40 % of the current loses a fifth of the gain, and a MOS varactor from the base to VSNK moved the slope from -3.5 to +10 fF/V at tt but left slow_cold unchanged. Sinks of 44 um at the same current with 12 um base couplers cut the slope by a fifth (-2.8 fF/V at tt). In the pushing bench they gave 6.5 MHz/V at tt, where the lower frequency moved the search to code 0, and 407 MHz/V at slow_cold, against 91 and 423. The lo bench then read 0.61 to 0.74 of the tank's swing at the port, 2 to 7 % below the 30 um sinks at the same frequencies, so the change was not kept. Open (signoff/pending).
+
+11. Tank amplitude of the extracted core.
+    After the inductor went to 22.2 pH the tank gave 0.35 to 0.84 V p-p, smallest at codes 2 and 3 and at slow_hot, and did not start at 59 GHz there. The tank was split by block in an AC run at 61 GHz and the operating point (code 0 to 3, VTUNE 0.6 V, schematic blocks, a 0 V source in series with each block's P and N), reading each block's differential conductance. The results are given in the following table.
+
+    ==============  ==========  ==========
+    Block           tt          slow_hot
+    ==============  ==========  ==========
+    inductor        3.65 mS     3.65 mS
+    varactors       0.66 mS     0.52 mS
+    bank, code 0    0.03 mS     0.03 mS
+    bank, code 3    1.43 mS     2.12 mS
+    LO buffer       -0.32 mS    -0.37 mS
+    pair            -7.13 mS    -5.39 mS
+    ==============  ==========  ==========
+
+    The pair's negative conductance barely exceeded the loss at the lossier codes, so the amplitude followed the bank's loss and not the tail current (plus and minus 10 % of tail current moved it 40 %). In scratch runs on the extracted core the couplers gave the most negative conductance for their cost (-4.0, -5.6, -6.8 and -8.2 mS at 4, 5, 6 and 8 um at slow_hot), more tail units gave less (-5.6 to -7.1 mS from 64 to 100 units), and Nx 2 against Nx 4 changed little. The couplers are now 6 um, the bank switches 46 and 90 um, MT 64 units, and TRIM0 and TRIM1 add 3/16 and 3/8 of the reference through two switched sinks in the bias block at NX, so the lossier codes get more tail current. The inductor went to 21.0 pH to keep the band. The tank now gives 0.67 to 1.03 V p-p and the port 432 to 670 mV at 59, 61 and 63 GHz at every corner (lo bench), and every corner keeps at least 0.56 GHz at each end of its covering code (tuning bench).
+
+12. Start-up at the slow corners after the tail grew.
+    With the charge dummy at half of MT (32 units), GT settled 30 mV high at slow_cold after EN rose and recovered only at the reference's current, so the tank reached 80 % of its final amplitude after 22 ns. The dummy's charge leaves while ENB falls through its top 0.25 V, before MS conducts, and MT's arrives as TS rises, so the two match only at tt. At 40 units the slow corners started in 5 ns, but tt and fast_cold overshot to 1.3 and 1.7 V p-p against about 0.9 V and took over 20 ns to come back. At 36 units t90 is 1.8 to 4.6 ns at every corner (startup bench). Without a dummy and at l = 0.5 um, GT rose 0.28 V and the tank did not start within 22 ns.
