@@ -6,7 +6,7 @@
 package require Tcl 8.6
 
 namespace eval devices {
-    namespace export read_netlists flatten checks worst
+    namespace export read_netlists flatten instances pair checks worst
 
     # Kit devices by terminal list. Only sg13_lv MOS and npn13G2 are
     # checked; the others are known so that they are not taken for
@@ -201,15 +201,25 @@ proc devices::ReadFile {library path seenName} {
 # node count or a device card other than R, C, L or K inside the
 # hierarchy is an error.
 proc devices::flatten {library cards} {
-    variable kit
+    return [dict get [Walk $library $cards] devices]
+}
+
+# Every subckt instance of the same walk, as dicts with path, model,
+# ports (port name to flattened net) and parents.
+proc devices::instances {library cards} {
+    return [dict get [Walk $library $cards] instances]
+}
+
+proc devices::Walk {library cards} {
     set result {}
+    set instances {}
     foreach card $cards {
         lassign $card fields where
         set letter [string index [lindex $fields 0] 0]
         if {$letter ne "x"} {
             continue
         }
-        Instance $library $card "" {} {} result
+        Instance $library $card "" {} {} result instances
     }
     foreach card [dict get $library top] {
         lassign $card fields where
@@ -220,9 +230,9 @@ proc devices::flatten {library cards} {
         if {$letter ne "x"} {
             error "devices: $where: [lindex $fields 0] is not a known device type"
         }
-        Instance $library $card "" {} {} result
+        Instance $library $card "" {} {} result instances
     }
-    return $result
+    return [dict create devices $result instances $instances]
 }
 
 proc devices::Net {prefix map net} {
@@ -238,8 +248,9 @@ proc devices::Net {prefix map net} {
     return $prefix.$net
 }
 
-proc devices::Instance {library card prefix map parents resultName} {
+proc devices::Instance {library card prefix map parents resultName instancesName} {
     upvar 1 $resultName result
+    upvar 1 $instancesName instances
     variable kit
     lassign $card fields where
     set name [lindex $fields 0]
@@ -293,6 +304,7 @@ proc devices::Instance {library card prefix map parents resultName} {
     foreach port $ports net $nets {
         dict set inner $port $net
     }
+    lappend instances [dict create path $path model $model ports $inner parents $parents]
     foreach child $cards {
         lassign $child childFields childWhere
         set letter [string index [lindex $childFields 0] 0]
@@ -303,8 +315,60 @@ proc devices::Instance {library card prefix map parents resultName} {
             error "devices: $childWhere: [lindex $childFields 0] in $model\
                 is not a known device type"
         }
-        Instance $library $child $path $inner [concat $parents [list $model]] result
+        Instance $library $child $path $inner [concat $parents [list $model]] \
+            result instances
     }
+}
+
+# ==========================================================================
+#  Cross-coupled pair
+# ==========================================================================
+
+# Finds the npn13G2 devices of a cross-coupled pair inside the one instance
+# of subckt cell: collector on port p or port n, emitter on port vss. The
+# walk goes by connection, so a flat extracted cell and a schematic with a
+# pair subckt give the same devices. Both sides must have a device.
+proc devices::pair {library cards found cell {p p} {n n} {vss vss}} {
+    set hosts {}
+    foreach instance [instances $library $cards] {
+        if {[dict get $instance model] eq $cell} {
+            lappend hosts $instance
+        }
+    }
+    if {[llength $hosts] != 1} {
+        error "devices::pair: [llength $hosts] instances of $cell, expected one"
+    }
+    set host  [lindex $hosts 0]
+    set ports [dict get $host ports]
+    foreach port [list $p $n $vss] {
+        if {![dict exists $ports $port]} {
+            error "devices::pair: $cell has no port $port"
+        }
+    }
+    set sides [dict create [dict get $ports $p] {} [dict get $ports $n] {}]
+    set ground [dict get $ports $vss]
+    set prefix "[dict get $host path]."
+
+    foreach device $found {
+        if {[dict get $device class] ne "hbt"
+                || [string first $prefix [dict get $device path]] != 0} {
+            continue
+        }
+        lassign [dict get $device nodes] collector base emitter
+        if {$emitter eq $ground && [dict exists $sides $collector]} {
+            dict lappend sides $collector [dict get $device path]
+        }
+    }
+
+    set result {}
+    dict for {net paths} $sides {
+        if {[llength $paths] == 0} {
+            error "devices::pair: no npn13G2 in $cell with its collector on\
+                $net and its emitter on $ground"
+        }
+        lappend result {*}$paths
+    }
+    return $result
 }
 
 # ==========================================================================

@@ -40,15 +40,9 @@ set library [devices::read_netlists $files]
 set found   [devices::flatten $library [list [list $instance bench]]]
 set checks  [devices::checks $found $conducting]
 
-set pair {}
-foreach device $found {
-    if {[dict get $device class] eq "hbt" && "pair" in [dict get $device parents]} {
-        lappend pair [dict get $device path]
-    }
-}
-if {[llength $pair] == 0} {
-    error "stress: no npn13G2 found under the pair subckt"
-}
+# The pair is found by connection (collector on P or N, emitter on VSS),
+# since the extracted core is flat and has no pair subckt.
+set pair [devices::pair $library [list [list $instance bench]] $found core]
 
 set count [dict create]
 foreach device $found {

@@ -73,6 +73,45 @@ test walk-9 {a missing netlist fails} -body {
     devices::read_netlists [list [file join $cases no_such_netlist.sp]]
 } -returnCodes error -match glob -result {devices: no netlist*}
 
+test walk-10 {a subckt instance keeps its flattened port nets} -body {
+    set library [devices::read_netlists [list [file join $cases walk_top.sp]]]
+    set lines {}
+    foreach instance [devices::instances $library [list {{xtop in out 0 upper} bench}]] {
+        lappend lines [list [dict get $instance path] [dict get $instance model] \
+            [dict get $instance ports]]
+    }
+    set lines
+} -result [list \
+    {xtop upper {in in out out vss 0}} \
+    {xtop.x1 leaf {a in b out vss 0}} \
+    {xtop.x2 leaf {a out b in vss 0}}]
+
+# ==========================================================================
+#  Pair
+# ==========================================================================
+
+proc Pair {file {cell core}} {
+    set library [devices::read_netlists [list [file join $::cases $file]]]
+    set top [list [list {xtop p n ct 0 macro} bench]]
+    return [devices::pair $library $top [devices::flatten $library $top] $cell]
+}
+
+test pair-1 {flat core: found by connection, decoys left out} -body {
+    Pair walk_pair_flat.sp
+} -result {xtop.xcore.xpair_xq1 xtop.xcore.xpair_xq2}
+
+test pair-2 {core with a pair subckt gives the same devices} -body {
+    Pair walk_pair_nested.sp
+} -result {xtop.xcore.xpair.xq1 xtop.xcore.xpair.xq2}
+
+test pair-3 {a side with no HBT to VSS fails} -body {
+    Pair walk_pair_none.sp
+} -returnCodes error -result {devices::pair: no npn13G2 in core with its collector on n and its emitter on 0}
+
+test pair-4 {a cell that is not instantiated fails} -body {
+    Pair walk_pair_flat.sp nosuchcore
+} -returnCodes error -result {devices::pair: 0 instances of nosuchcore, expected one}
+
 # ==========================================================================
 #  Checks
 # ==========================================================================
