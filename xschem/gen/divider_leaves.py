@@ -33,7 +33,8 @@ def cml_div2():
             s.add("cpar", "CW%s" % node, dict(c0=node, c1="VSS"), C="2f")
     for side, node in (("P", "SP"), ("N", "SN")):
         s.add("npn", "QE%s" % side, dict(C="VDDT", B=node, E="Q" + side, S="VSS"), "output follower, one Vbe shift for the next clock pair")
-        s.add("npn", "QE%sS" % side, dict(C="Q" + side, B="VBN", E="VSS", S="VSS"), "follower sink 0.5 mA", Nx=P["EF_NX"])
+        s.add("rppd", "RE%sS" % side, dict(P="Q" + side, M="ES" + side), "1 kohm, holds the sink near 1.1 V Vce", w="1u", l="3.6u")
+        s.add("npn", "QE%sS" % side, dict(C="ES" + side, B="VBN", E="VSS", S="VSS"), "follower sink 0.5 mA", Nx=P["EF_NX"])
         s.add("cpar", "CWQ%s" % side, dict(c0="Q" + side, c1="VSS"), C="3f")
     return s
 
@@ -51,13 +52,15 @@ def div_input():
     s.add("rppd", "RPD", dict(P="REFC", M="VSS"), "about 0.5 Mohm, sinks MI2's leakage while the sink is off, so MHELP stays off hot (4 uA taken from 250)", w="0.5u", l="950u")
     s.add("rppd", "RHELP", dict(P="VBN", M="VSS"), "18 kohm, about 50 uA helper bias", w="0.5u", l="35u")
     s.add("rppd", "RREF", dict(P="VDDT", M="VREF"), "500 ohm, half the CML swing", w="1u", l="1.65u")
-    s.add("npn", "QREFS", dict(C="VREF", B="VBN", E="VSS", S="VSS"), "250 uA through RREF")
+    s.add("npn", "QREFS", dict(C="REFS", B="VBN", E="VSS", S="VSS"), "250 uA through RREF")
+    s.add("rppd", "RREFS", dict(P="VREF", M="REFS"), "5.6 kohm, holds QREFS near 1.1 V Vce", w="1u", l="21.5u")
     for side in ("P", "N"):
         s.add("cmim", "CC" + side, dict(c0="LO" + side, c1="B" + side), "38 fF coupler, bottom plate on LO side", w=P["CC"], l=P["CC"])
         s.add("cpar", "CWL" + side, dict(c0="LO" + side, c1="VSS"), C="1f")
         s.add("rppd", "RB" + side, dict(P="VREF", M="B" + side), "5 kohm base bias", w="0.5u", l="9.5u")
         s.add("npn", "QF" + side, dict(C="VDDT", B="B" + side, E="CK" + side, S="VSS"), "input follower, bootstraps Cbe", Nx=2)
-        s.add("npn", "QF%sS" % side, dict(C="CK" + side, B="VBN", E="VSS", S="VSS"), "follower sink 1 mA, gain 0.58 at 63 GHz slow_hot", Nx=4)
+        s.add("rppd", "RF%sS" % side, dict(P="CK" + side, M="FS" + side), "560 ohm, holds the sink near 1.1 V Vce", w="1u", l="2u")
+        s.add("npn", "QF%sS" % side, dict(C="FS" + side, B="VBN", E="VSS", S="VSS"), "follower sink 1 mA, gain 0.58 at 63 GHz slow_hot", Nx=4)
         s.add("cpar", "CWB" + side, dict(c0="B" + side, c1="VSS"), C="0.5f")
         s.add("cpar", "CWC" + side, dict(c0="CK" + side, c1="VSS"), C="3f")
     return s
@@ -75,6 +78,8 @@ def cml2cmos():
         s.add("phv", "MD" + side, dict(S="VDDT", G=col, D=col, B="VDDT"), "hv diode load", w=P.get("PW", "20u"), l="0.45u", ng=4)
         s.add("phv", "MM" + side, dict(S="VDDT", G=col, D=mir, B="VDDT"), w=P.get("PW", "20u"), l="0.45u", ng=4)
     s.add("nlv", "MNA", dict(D="NA", G="NA", S="VSS", B="VSS"), "lv diode clamps NA", w="4u", ng=2)
+    s.add("rppd", "RNA", dict(P="NA", M="VSS"), "200 kohm, keeps NA from going negative when VDDT falls", w="0.5u", l="385u")
+    s.add("rppd", "RNB", dict(P="NB", M="VSS"), w="0.5u", l="385u")
     s.add("nlv", "MNO", dict(D="OX", G="NA", S="VSS", B="VSS"), w="4u", ng=2)
     s.add("nlv", "MNB", dict(D="NB", G="NB", S="VSS", B="VSS"), w="4u", ng=2)
     s.add("nlv", "MNP", dict(D="PD", G="NB", S="VSS", B="VSS"), w="4u", ng=2)

@@ -77,6 +77,8 @@ def peak_detector():
         s.add("phv", "MD" + side, dict(S="VDDT", G=col, D=col, B="VDDT"), "hv diode load", w="10u", l="1u", ng=2)
         s.add("phv", "MM" + side, dict(S="VDDT", G=col, D=mir, B="VDDT"), w="10u", l="1u", ng=2)
     s.add("nlv", "MNA", dict(D="NA", G="NA", S="VSS", B="VSS"), "lv diodes clamp NA and NB", w="1u", l="0.5u")
+    s.add("rppd", "RNA", dict(P="NA", M="VSS"), "200 kohm, keeps NA from going negative when VDDT falls", w="0.5u", l="385u")
+    s.add("rppd", "RNB", dict(P="NB", M="VSS"), w="0.5u", l="385u")
     s.add("nlv", "MNO", dict(D="OX", G="NA", S="VSS", B="VSS"), w="1u", l="0.5u")
     s.add("nlv", "MNB", dict(D="NB", G="NB", S="VSS", B="VSS"), w="1u", l="0.5u")
     s.add("nlv", "MNP", dict(D="PD", G="NB", S="VSS", B="VSS"), w="1u", l="0.5u")
