@@ -9,16 +9,9 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist schematics logic layout extracted test signoff typical crossings clean
+.PHONY: all netlist logic layout extracted test signoff typical crossings clean
 
 all: netlist logic layout extracted
-
-# ----------------------------------------------------------------------------
-# Test-path leaf schematics, written from their generators; the core, bias
-# and LO buffer sheets are drawn and are their own sources
-# ----------------------------------------------------------------------------
-schematics:
-	cd xschem/gen && python3 divider_leaves.py && python3 peak_leaf.py
 
 # ----------------------------------------------------------------------------
 # Leaf netlists
