@@ -54,8 +54,8 @@ puts "devices: [dict get $count lv] sg13_lv MOS, [dict get $count hbt] npn13G2,\
 # --------------------------------------------------------------------------
 #  Deck
 # --------------------------------------------------------------------------
-# Every pin is driven through a resistor and every output carries its
-# datasheet load. VDDD follows VDD, and IREF and VTUNE ramp with it, as the
+# Every pin is driven through a resistor, IREF has the tester source's
+# 10 Mohm, and every output carries its datasheet load. VDDD follows VDD, and IREF and VTUNE ramp with it, as the
 # tester's sources would. VDDT comes through 0.1 ohm because an ideal 0 V
 # source fails the operating point at slow_cold.
 
@@ -72,6 +72,7 @@ Vddd   vddd   0 $vdd
 Vddt   vddt_source 0 $vddt
 Rddt   vddt_source vddt 0.1
 Iref   0      iref $iref
+Riref  iref   0 10meg
 Vtn    tdrive 0 $vtune
 Rtn    tdrive vtune 1k
 Ven    edrive 0 $en
