@@ -93,7 +93,15 @@ N 720 -80 720 0 {lab=B}
 N 720 0 720 70 {lab=B}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 100 0 0 {name=MNMA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 100 0 1 {name=l16 sig_type=std_logic lab=VSS}
-N 720 130 720 190 {lab=NM}
+N 720 130 720 160 {lab=NM}
+N 720 160 720 190 {lab=NM}
+N 720 160 790 160 {lab=NM}
+N 790 160 790 220 {lab=NM}
+C {sg13g2_pr/cap_cmim.sym} 790 250 0 0 {name=CNM model=cap_cmim w=2.4u l=2.4u m=1 spiceprefix=X}
+N 790 280 790 400 {lab=VSS}
+T {9 fF: holds NM above
+-0.12 V when ENT falls
+with MNMA off} 810 180 0 0 0.25 0.25 {}
 C {lab_wire.sym} 720 160 3 0 {name=l17 sig_type=std_logic lab=NM}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 220 0 0 {name=MNMB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 220 0 0 {name=l18 sig_type=std_logic lab=ENT}
@@ -176,7 +184,12 @@ N 1700 -80 1700 0 {lab=QB}
 N 1700 0 1700 70 {lab=QB}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 100 0 0 {name=MNSA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 100 0 1 {name=l36 sig_type=std_logic lab=VSS}
-N 1700 130 1700 190 {lab=NS}
+N 1700 130 1700 160 {lab=NS}
+N 1700 160 1700 190 {lab=NS}
+N 1700 160 1770 160 {lab=NS}
+N 1770 160 1770 220 {lab=NS}
+C {sg13g2_pr/cap_cmim.sym} 1770 250 0 0 {name=CNS model=cap_cmim w=2.4u l=2.4u m=1 spiceprefix=X}
+N 1770 280 1770 400 {lab=VSS}
 C {lab_wire.sym} 1700 160 3 0 {name=l37 sig_type=std_logic lab=NS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 220 0 0 {name=MNSB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1660 220 0 0 {name=l38 sig_type=std_logic lab=ENT}
