@@ -63,6 +63,29 @@ Each failure met in the VDDT domain is listed with its cause and fix.
 8. Reference HBT over 1.5 V.
    QREF saw 1.77 to 1.99 V collector to emitter. A 3 kohm rppd in its collector brings it to 0.99 to 1.13 V.
 
+9. Test-path devices over 1.5 V in steady states.
+   On the extracted core at tt the stress bench read 1.761 V on sg13_lv devices and 2.604 V on conducting npn13G2. The miss was split in scratch copies with the divider, the detector or both replaced by their input and bias loads, as the following table gives.
+
+   ===================  ===========  ============
+   Held ideal           lv (V)       HBT Vce (V)
+   ===================  ===========  ============
+   nothing              1.761        2.604
+   divider              1.671        2.601
+   detector             1.761        2.604
+   divider, detector    1.414        0.998
+   ===================  ===========  ============
+
+   The core, bias and LO buffer alone stay within 1.5 V. In test mode with VDDT at 2.6 V, QREFS sat at 2.47 V and the follower sinks at 1.62 to 1.64 V, because each took the whole level of its node. When VDDT fell in 1 us with VDD up, the hv mirror drains pulled NA and NB in the level converters to -0.64 V, which put 1.67 to 1.76 V from gate to drain across MNO and MNP. Rppd resistors in series with QREFS (5.6 kohm) and with the follower sinks (560 ohm at the input, 1 kohm in each stage) hold them near 1.1 V, and 200 kohm shunts keep NA and NB near VSS. The lv figure is then 1.414 V at tt and every operating point of the bench is clean.
+
+10. NAND stack node below VSS.
+    At fast_cold, ENT falling while MNMA was off pulled NM in the CMOS divider to -0.26 V through the gate capacitance of MNMB, so MNMA saw 1.52 V from drain to source. 9 fF on NM and on NS hold the nodes, and the worst lv reading at fast_cold is 1.477 V, on MNA of the bias block's ENT gate, a stack of the same form.
+
+11. Detector rectifiers across VDDT.
+    The rectifiers and their replicas had their collectors on VDDT while DET and REP were held at 0 V with ENT low. They took 2.6 V while they charged the hold capacitors after ENT rose, and in mission mode the LO at their bases drove more than 1 uA through their junction capacitance with 2.5 V across them. Their collectors now hang on VBT, the switched top of RVB, with 600 fF on it, so VBT rises with the hold capacitors and is at 0 V with ENT low. MVBOFF pulls VBT itself low and is 4 times wider, because IBPD keeps sinking for 0.45 ns and more after ENT falls at tt, and a VBT held only through RVB stayed at 1.57 V while DET was already at 0 V. With these changes no detector device reads above 1.5 V in the stress bench at tt.
+
+12. Divider turn-on and mission-mode stress.
+    The divider's HBTs still read up to 2.61 V at tt. Its reference needs more than 1.5 ns to come up after ENT rises (VBN at 0.48 V after 1.45 ns), and while VBN rises the sinks and tails carry 1 to 60 uA with their collectors still near VDDT, because the latches carry no current yet (CK nodes at 2.4 V, MT at 2.35 V). In mission mode the input follower sinks and the first stage's tails carry more than 1 uA of junction displacement current from the LO with 2.18 and 1.85 V across them. Series resistors cannot help here, since the current is small. The chain's nodes must follow its currents, for example through a switched VDDT rail for the CML stages driven from ENT through a level shifter, so that every node starts from 0 V with its current. Open (signoff/pending).
+
 3 Logic and benches
 -------------------
 
@@ -82,6 +105,12 @@ Each failure met in the self-test logic and the benches is listed with its cause
 
 5. d_cosim arguments.
    sim_args must name the compiled .vvp file with its extension, and ngspice lowercases a path written in the deck, so the benches name it through $ROOT.
+
+6. Stress bench on the flat core.
+   The bench looked for the pair's HBTs under a pair subckt, which the merged extraction does not have, so it stopped on the extracted core. It now finds them by connection (npn13G2 in the core with its collector on P or N and its emitter on VSS) and stops when either side has none.
+
+7. Stress bench operating point at slow_cold.
+   IREF came from an ideal current source, and the operating point with VDDT at 0 V reported a singular matrix at IREF at slow_cold. IREF now has the tester source's 10 Mohm, as in the other benches.
 
 4 Rebuilt core
 --------------

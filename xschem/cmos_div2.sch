@@ -99,8 +99,8 @@ N 720 160 790 160 {lab=NM}
 N 790 160 790 220 {lab=NM}
 C {sg13g2_pr/cap_cmim.sym} 790 250 0 0 {name=CNM model=cap_cmim w=2.4u l=2.4u m=1 spiceprefix=X}
 N 790 280 790 400 {lab=VSS}
-T {9 fF: holds NM above
--0.12 V when ENT falls
+T {9 fF: holds NM near
+VSS when ENT falls
 with MNMA off} 810 180 0 0 0.25 0.25 {}
 C {lab_wire.sym} 720 160 3 0 {name=l17 sig_type=std_logic lab=NM}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 220 0 0 {name=MNMB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -58,28 +58,40 @@ N 440 -500 440 -430 {lab=VDDT}
 C {lab_pin.sym} 440 -400 0 1 {name=l5 sig_type=std_logic lab=VDDT}
 T {test-rail switch, off
 while IBPD idles at VDDT} 470 -470 0 0 0.25 0.25 {}
-N 440 -370 440 -330 {lab=VBT}
-C {lab_wire.sym} 440 -350 3 0 {name=l6 sig_type=std_logic lab=VBT}
+N 440 -370 440 -350 {lab=VBT}
+N 440 -350 440 -330 {lab=VBT}
+N 440 -350 540 -350 {lab=VBT}
+N 540 -350 600 -350 {lab=VBT}
+N 600 -350 1840 -350 {lab=VBT}
+C {lab_wire.sym} 760 -350 0 0 {name=l6 sig_type=std_logic lab=VBT}
+N 600 -350 600 -330 {lab=VBT}
+C {sg13g2_pr/cap_cmim.sym} 600 -300 0 0 {name=CVBT model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+N 600 -270 600 500 {lab=VSS}
+T {600 fF: VBT rises with the
+hold capacitors, so the
+rectifiers never take VDDT
+across them} 620 -300 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 440 -300 0 0 {name=RVB w=0.5u l=11.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {6 kohm: VBIAS
 150 mV below VDDT} 470 -290 0 0 0.25 0.25 {}
 N 440 -270 440 -100 {lab=VBIAS}
-N 440 -100 540 -100 {lab=VBIAS}
-N 540 -100 660 -100 {lab=VBIAS}
+N 440 -100 660 -100 {lab=VBIAS}
 N 660 -100 960 -100 {lab=VBIAS}
 C {lab_wire.sym} 800 -100 0 0 {name=l7 sig_type=std_logic lab=VBIAS}
 N 960 -100 1160 -100 {lab=VBIAS}
 N 1160 -100 1560 -100 {lab=VBIAS}
 N 1560 -100 1760 -100 {lab=VBIAS}
-N 540 -100 540 -30 {lab=VBIAS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 0 0 0 {name=MVBOFF l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 540 -350 540 -30 {lab=VBT}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 0 0 0 {name=MVBOFF l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 0 0 0 {name=l8 sig_type=std_logic lab=ENTB}
 C {lab_pin.sym} 540 0 0 1 {name=l9 sig_type=std_logic lab=VSS}
 N 540 30 540 500 {lab=VSS}
-T {holds the rectifier
-bases low with ENT low;
-wide, so the couplers
-discharge in about 1 ns} 380 60 0 0 0.25 0.25 {}
+T {holds VBT and, through
+RVB, the rectifier bases
+low with ENT low; wide,
+since IBPD still flows
+for a while after ENT
+falls} 380 60 0 0 0.25 0.25 {}
 N 660 -100 660 -30 {lab=VBIAS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 640 0 0 0 {name=MSVB l=2u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 0 0 0 {name=l10 sig_type=std_logic lab=VBP}
@@ -107,8 +119,9 @@ T {5 kohm
 base bias} 860 10 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 1020 100 0 0 {name=QDP model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1040 100 0 1 {name=l13 sig_type=std_logic lab=VSS}
-N 1040 -500 1040 70 {lab=VDDT}
-T {rectifier} 1050 150 0 0 0.25 0.25 {}
+N 1040 -350 1040 70 {lab=VBT}
+T {rectifier, collector
+on VBT} 1050 150 0 0 0.25 0.25 {}
 N 1040 130 1040 200 {lab=DET}
 N 1160 -100 1160 -10 {lab=VBIAS}
 C {sg13g2_pr/rppd.sym} 1160 20 0 0 {name=RRP w=0.5u l=9.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -117,7 +130,7 @@ N 1160 100 1200 100 {lab=RP}
 C {lab_wire.sym} 1180 100 0 0 {name=l14 sig_type=std_logic lab=RP}
 C {sg13g2_pr/npn13G2.sym} 1220 100 0 0 {name=QRP model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1240 100 0 1 {name=l15 sig_type=std_logic lab=VSS}
-N 1240 -500 1240 70 {lab=VDDT}
+N 1240 -350 1240 70 {lab=VBT}
 T {replica, same
 bias, no LO} 1250 -60 0 0 0.25 0.25 {}
 N 1240 130 1240 260 {lab=REP}
@@ -135,7 +148,7 @@ C {sg13g2_pr/rppd.sym} 1560 20 0 0 {name=RDN w=0.5u l=9.5u model=rppd body=VSS s
 N 1560 50 1560 100 {lab=DN}
 C {sg13g2_pr/npn13G2.sym} 1620 100 0 0 {name=QDN model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1640 100 0 1 {name=l17 sig_type=std_logic lab=VSS}
-N 1640 -500 1640 70 {lab=VDDT}
+N 1640 -350 1640 70 {lab=VBT}
 N 1640 130 1640 200 {lab=DET}
 N 1760 -100 1760 -10 {lab=VBIAS}
 C {sg13g2_pr/rppd.sym} 1760 20 0 0 {name=RRN w=0.5u l=9.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -144,7 +157,7 @@ N 1760 100 1800 100 {lab=RN}
 C {lab_wire.sym} 1780 100 0 0 {name=l18 sig_type=std_logic lab=RN}
 C {sg13g2_pr/npn13G2.sym} 1820 100 0 0 {name=QRN model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1840 100 0 1 {name=l19 sig_type=std_logic lab=VSS}
-N 1840 -500 1840 70 {lab=VDDT}
+N 1840 -350 1840 70 {lab=VBT}
 N 1840 130 1840 260 {lab=REP}
 N 1040 200 1100 200 {lab=DET}
 N 1100 200 1300 200 {lab=DET}
