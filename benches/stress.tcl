@@ -352,7 +352,8 @@ $lines
 # Mission mode at trim code 0 and VTUNE 0.6 V, near mid-band, with VDDT at
 # its corner value as in the core benches. The internal base-collector
 # voltage is read over the last nanosecond, after the tank has grown, at
-# a 0.5 ps step.
+# a 0.5 ps step. Its operating point starts with gmin stepping, because
+# direct iteration failed on the whole macro at slow_cold.
 
 set read {1.5e-9 2.5e-9}
 set sources [dict create vdd {dc {vdd}} vddt {dc {vddt}} iref {dc 50u} \
@@ -367,6 +368,7 @@ foreach path $pair {
     incr k
 }
 set found [spice::run stress_mission "[macro $sources]
+.option noopiter
 Bdiff  d 0 V=v(xmacro.p)-v(xmacro.n)
 .tran $fine [lindex $read 1] 0 $fine
 .control
