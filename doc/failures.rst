@@ -81,10 +81,10 @@ Each failure met in the VDDT domain is listed with its cause and fix.
     At fast_cold, ENT falling while MNMA was off pulled NM in the CMOS divider to -0.26 V through the gate capacitance of MNMB, so MNMA saw 1.52 V from drain to source. 9 fF on NM and on NS hold the nodes, and the worst lv reading at fast_cold is 1.477 V, on MNA of the bias block's ENT gate, a stack of the same form.
 
 11. Detector rectifiers across VDDT.
-    The rectifiers and their replicas had their collectors on VDDT while DET and REP were held at 0 V with ENT low. They took 2.6 V while they charged the hold capacitors after ENT rose, and in mission mode the LO at their bases drove more than 1 uA through their junction capacitance with 2.5 V across them. Their collectors now hang on VBT, the switched top of RVB, with 600 fF on it, so VBT rises with the hold capacitors and is at 0 V with ENT low. MVBOFF pulls VBT itself low and is 4 times wider, because IBPD keeps sinking for 0.45 ns and more after ENT falls at tt, and a VBT held only through RVB stayed at 1.57 V while DET was already at 0 V. With these changes no detector device reads above 1.5 V in the stress bench at tt.
+    The rectifiers and their replicas had their collectors on VDDT while DET and REP were held at 0 V with ENT low. They took 2.6 V while they charged the hold capacitors after ENT rose, and in mission mode the LO at their bases drove more than 1 uA through their junction capacitance with 2.5 V across them. Their collectors now hang on VBT, the switched top of RVB, with 600 fF on it, so VBT rises with the hold capacitors and is at 0 V with ENT low. MVBOFF pulls VBT itself low and is 4 times wider, because IBPD keeps sinking for 0.45 ns and more after ENT falls at tt, and a VBT held only through RVB stayed at 1.57 V while DET was already at 0 V. With these changes no detector device reads above 1.5 V in the stress bench at tt, slow_cold and slow_hot. At fast_cold MVBS, still driven by IBPD after ENT falls, holds VBT near 2.4 V against MVBOFF while MDOFF has already taken DET to 0 V, and the rectifiers read 2.40 V. A scratch copy with MDOFF and MROFF at 0.5 by 8 um read the same, so the fix must stop IBPD with ENT. Open (signoff/pending).
 
 12. Divider turn-on and mission-mode stress.
-    The divider's HBTs still read up to 2.61 V at tt. Its reference needs more than 1.5 ns to come up after ENT rises (VBN at 0.48 V after 1.45 ns), and while VBN rises the sinks and tails carry 1 to 60 uA with their collectors still near VDDT, because the latches carry no current yet (CK nodes at 2.4 V, MT at 2.35 V). In mission mode the input follower sinks and the first stage's tails carry more than 1 uA of junction displacement current from the LO with 2.18 and 1.85 V across them. Series resistors cannot help here, since the current is small. The chain's nodes must follow its currents, for example through a switched VDDT rail for the CML stages driven from ENT through a level shifter, so that every node starts from 0 V with its current. Open (signoff/pending).
+    The divider's HBTs still read 1.95 to 2.61 V over the four corners (2.61 V at tt). Its reference needs more than 1.5 ns to come up after ENT rises (VBN at 0.48 V after 1.45 ns), and while VBN rises the sinks and tails carry 1 to 60 uA with their collectors still near VDDT, because the latches carry no current yet (CK nodes at 2.4 V, MT at 2.35 V). In mission mode the input follower sinks and the first stage's tails carry more than 1 uA of junction displacement current from the LO with 2.18 and 1.85 V across them. Series resistors cannot help here, since the current is small. The chain's nodes must follow its currents, for example through a switched VDDT rail for the CML stages driven from ENT through a level shifter, so that every node starts from 0 V with its current. Open (signoff/pending).
 
 3 Logic and benches
 -------------------
