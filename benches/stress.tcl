@@ -40,15 +40,9 @@ set library [devices::read_netlists $files]
 set found   [devices::flatten $library [list [list $instance bench]]]
 set checks  [devices::checks $found $conducting]
 
-set pair {}
-foreach device $found {
-    if {[dict get $device class] eq "hbt" && "pair" in [dict get $device parents]} {
-        lappend pair [dict get $device path]
-    }
-}
-if {[llength $pair] == 0} {
-    error "stress: no npn13G2 found under the pair subckt"
-}
+# The pair is found by connection (collector on P or N, emitter on VSS),
+# since the extracted core is flat and has no pair subckt.
+set pair [devices::pair $library [list [list $instance bench]] $found core]
 
 set count [dict create]
 foreach device $found {
@@ -60,8 +54,8 @@ puts "devices: [dict get $count lv] sg13_lv MOS, [dict get $count hbt] npn13G2,\
 # --------------------------------------------------------------------------
 #  Deck
 # --------------------------------------------------------------------------
-# Every pin is driven through a resistor and every output carries its
-# datasheet load. VDDD follows VDD, and IREF and VTUNE ramp with it, as the
+# Every pin is driven through a resistor, IREF has the tester source's
+# 10 Mohm, and every output carries its datasheet load. VDDD follows VDD, and IREF and VTUNE ramp with it, as the
 # tester's sources would. VDDT comes through 0.1 ohm because an ideal 0 V
 # source fails the operating point at slow_cold.
 
@@ -78,6 +72,7 @@ Vddd   vddd   0 $vdd
 Vddt   vddt_source 0 $vddt
 Rddt   vddt_source vddt 0.1
 Iref   0      iref $iref
+Riref  iref   0 10meg
 Vtn    tdrive 0 $vtune
 Rtn    tdrive vtune 1k
 Ven    edrive 0 $en
@@ -357,7 +352,8 @@ $lines
 # Mission mode at trim code 0 and VTUNE 0.6 V, near mid-band, with VDDT at
 # its corner value as in the core benches. The internal base-collector
 # voltage is read over the last nanosecond, after the tank has grown, at
-# a 0.5 ps step.
+# a 0.5 ps step. Its operating point starts with gmin stepping, because
+# direct iteration failed on the whole macro at slow_cold.
 
 set read {1.5e-9 2.5e-9}
 set sources [dict create vdd {dc {vdd}} vddt {dc {vddt}} iref {dc 50u} \
@@ -372,6 +368,7 @@ foreach path $pair {
     incr k
 }
 set found [spice::run stress_mission "[macro $sources]
+.option noopiter
 Bdiff  d 0 V=v(xmacro.p)-v(xmacro.n)
 .tran $fine [lindex $read 1] 0 $fine
 .control
