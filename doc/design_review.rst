@@ -193,9 +193,9 @@ The first circuit was read at review together with its clean-clone CI run and a 
    * - C9
      - The leaf sheets were written by generators as rows of unwired devices.
      - minor
-     - The core, bias and LO buffer sheets are drawn as wired circuits; the generator of those sheets and its size table are removed.
+     - Every leaf sheet is drawn as a wired circuit with the reason for each size beside its device; the generators and their size tables are removed.
      - reading at review
-     - core, bias and LO buffer drawn; divider and detector sheets still generated (signoff/pending)
+     - closed: the divider and detector sheets' netlists matched the generated ones device for device before their stress changes
    * - C10
      - VDDT drew 81 to 156 uA in mission mode and 2.7 to 31 uA with EN low; VSNK moved 21 to 146 mV/V.
      - risks the test-rail rows, pushing
