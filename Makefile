@@ -9,7 +9,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist logic layout extracted test signoff typical crossings clean
+.PHONY: all netlist logic layout extracted test signoff crossings clean
 
 all: netlist logic layout extracted
 

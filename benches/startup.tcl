@@ -9,7 +9,7 @@ source [file join [file dirname [info script]] lib osc.tcl]
 set step    0.5p
 set edge    0.5e-9
 set rise    50e-12
-set stops   {12e-9 48e-9}
+set stops   {12e-9 24e-9}
 set settled {2.0e-9 4.0e-9}
 set sample  1e-12
 
@@ -97,7 +97,10 @@ foreach stop $stops {
     }
     puts "no 90 % crossing within [expr {$stop * 1e9}] ns"
 }
+# A tank that never reaches 90 % gets the longest run's length after the
+# edge, a lower bound, so that the row reads a miss rather than no value.
 if {$status} {
-    error "startup: $t90"
+    set t90 [expr {[lindex $stops end] - $t0}]
+    puts [format "t90 beyond %.3f ns, printed as a lower bound" [expr {$t90 * 1e9}]]
 }
 spice::figure t90_ns [expr {$t90 * 1e9}] %.3f

@@ -5,7 +5,7 @@
 
 drumlo is a 60 GHz LC voltage-controlled oscillator macro on IHP SG13G2. It is the local oscillator of a short-range die-to-die link placed beside switching compute logic, so its main figure is supply pushing, held below 400 MHz/V at mid-band (61 GHz). A test path on a separate 2.5 V rail divides the LO by 256, reports its amplitude and counts the divided clock against a 50 MHz reference, so that a production tester can screen the macro without a millimetre-wave probe.
 
-The oscillator is a cross-coupled npn13G2 pair on a lumped centre-tapped inductor with a Q of 12. A top-fed pMOS tail mirror feeds the centre tap from VDD and the pair's emitters go to VSS, so the tank's common mode sits at the pair's Vbe and does not follow VDD. The tail's reference sees the output's own source-drain voltage, because a matched pMOS pair copies the centre tap's filtered level onto the reference's drain. It is tuned by complementary varactors. Pair A has its source-drain on its coupler side and its gate at VTUNE. Pair B has its gate on its coupler side and its source-drain at VFIX. Each pair has its own cap_cmim couplers and rppd bias, so the tank's DC level never reaches them and the tank-side common mode moves their capacitances in opposite directions. A 2-bit switched cap_cmim bank sets the band, and push-pull emitter followers drive the mixer's LO port.
+The oscillator is a cross-coupled npn13G2 pair on a lumped centre-tapped inductor with a Q of 12. A top-fed pMOS tail mirror feeds the centre tap from VDD and the pair's emitters go to VSS, so the tank's common mode sits at the pair's Vbe and does not follow VDD. The tail's reference sees the output's own source-drain voltage, because a matched pMOS pair copies the centre tap's filtered level onto the reference's drain. It is tuned by complementary varactors. Pair A has its source-drain on its coupler side and its gate at VTUNE. Pair B has its gate on its coupler side and its source-drain at VFIX. Each pair has its own cap_cmim couplers and rppd bias, so the tank's DC level never reaches them and the tank-side common mode moves their capacitances in opposite directions. A 2-bit switched cap_cmim bank sets the band. Each bank bit also adds a share of the reference to the tail, because a closed switch adds loss, so the tank keeps about the same amplitude on every code. Push-pull emitter followers drive the mixer's LO port.
 
 ## 1 Block diagram
 
@@ -31,13 +31,13 @@ The blocks are listed in the following table. Leaf cells are xschem schematics, 
 
 | Block         | File                      | Content |
 |---------------|---------------------------|---------|
-| inductor      | spice/inductor.sp         | two coupled 22.2 pH halves, Q of 12 at 61 GHz, centre tap |
+| inductor      | spice/inductor.sp         | two coupled 21.0 pH halves, Q of 12 at 61 GHz, centre tap |
 | pair          | xschem/pair.sch           | npn13G2 at Nx 4, cross-coupled through cap_cmim, bases biased from the centre tap |
 | varactors     | xschem/varactors.sch      | pairs A and B with their own couplers and bias |
 | band_bank     | xschem/band_bank.sch      | 2-bit switched cap_cmim bank |
-| tail          | xschem/tail.sch           | top-fed pMOS mirror into the centre tap, RC-filtered gate, enable switch in the source, charge dummy |
+| tail          | xschem/tail.sch           | top-fed pMOS mirror into the centre tap, RC-filtered gate, enable switch in the source, charge dummy; the band trim's sinks join its reference at NX |
 | core          | spice/core.sp, layout/core.tcl | pair, varactors, band_bank and tail; drawn in Magic and extracted |
-| bias          | xschem/bias.sch           | VCMA, VCMB and VFIX (VCMB - VFIX from a replica of pair B), sink gate line, test-path bias |
+| bias          | xschem/bias.sch           | VCMA, VCMB and VFIX (VCMB - VFIX from a replica of pair B), sink gate line, test-path bias, band trim sinks |
 | lo_buffer     | xschem/lo_buffer.sch      | push-pull emitter followers |
 | divider       | spice/divider.sp          | input stage, six CML /2 stages, CML-to-CMOS, two CMOS /2 stages |
 | peak_detector | xschem/peak_detector.sch  | HBT peak detector, replica, AMPOK comparator |
