@@ -67,6 +67,9 @@ proc macro {sources} {
     global leaves levels instance
     dict with sources {}
     return "[spice::includes $leaves $levels]
+* Every node gets 10 Gohm to ground (at most 0.3 nA a node), because the
+* whole macro's operating point fails at slow_cold without it.
+.option rshunt=1e10
 Vdd    vdd    0 $vdd
 Vddd   vddd   0 $vdd
 Vddt   vddt_source 0 $vddt

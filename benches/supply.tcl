@@ -22,6 +22,9 @@ set rail_windows {3e-9 4e-9 5e-9}
 proc macro {enable test} {
     set leaves {bias lo_buffer div_input cml_div2 cml2cmos cmos_div2 peak_detector}
     return "[spice::includes $leaves {inductor divider drumlo}]
+* Every node gets 10 Gohm to ground (at most 0.3 nA a node), because the
+* whole macro's operating point fails at slow_cold without it.
+.option rshunt=1e10
 Vdd    vdd    0 {vdd}
 Vddt   vddt   0 {vddt}
 Vddd   vddd   0 {vdd}

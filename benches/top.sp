@@ -92,12 +92,14 @@ Ikick 0 xdut.p PWL(0 0 1n 0 1.001n 100u 1.01n 0)
 * The run measures edges and a count, not spectral purity, so it takes
 * 1 ps steps (about 16 a period), reltol 2e-3 and KLU. In a 5 ns run at tt,
 * 1 ps steps read the LO 0.23 % below 0.4 ps steps at a third of the time.
+* KLU fails the operating point at slow_cold (NaN on an HBT's thermal node)
+* unless every node has 10 Gohm to ground, which draws at most 0.3 nA a node.
 *
 * Reference edges rise at 0.5, 20.5, 40.5 ns and so on. VALID rises on the
 * sixth after ENABLE (120.5 ns) and PASS on the seventh (140.5 ns), so the
 * outputs are read at 141.5 ns.
 .tran 1p 142n 0 1p
-.options reltol=2e-3 klu
+.options reltol=2e-3 klu rshunt=1e10
 .control
 save v(lo) v(divout) v(ampok) v(count_a) v(valid_a) v(pass_a)
 run

@@ -147,7 +147,7 @@ The first circuit was read at review together with its clean-clone CI run and a 
      - blocks pushing
      - Top-fed pMOS tail whose reference MR sees the output's own source-drain voltage, because MC and MG copy the centre tap's filtered level onto R.
      - pushing bench, rows pushing and tail_slope
-     - open: pushing 91.1 MHz/V at tt and 191 to 423 MHz/V at the other corners, tail 0.14 %/V at tt and 39 %/V at slow_cold (extracted core)
+     - open: pushing 250 to 735 MHz/V, tail 3.5 %/V at tt and 106 %/V at slow_cold (extracted core, sign-off run of this release); 91 to 423 MHz/V before the band-trim tail
    * - C2
      - 20 mV, 1 GHz tone. The centre tap at VDD put the tone on the tank's common mode, and the couplers passed it to the varactors (5.4 to 7.5 GHz/V).
      - blocks supply_ripple
@@ -163,9 +163,9 @@ The first circuit was read at review together with its clean-clone CI run and a 
    * - C4
      - The Nx = 1 pair peaked at 3.53 mA against 2.36 mA at peak fT, and its internal base-collector junction reached +0.86 V.
      - risks pushing
-     - Pair at Nx = 4 with capacitive cross-coupling (bases at about 0.7 of the tank swing), the swing set by the tail current.
+     - Pair at Nx = 4 with 6 um cap_cmim cross-coupling, the swing set by the tail current, which each bank bit raises for its switch's loss.
      - stress bench, row stress_pair_vbc
-     - open: internal vbc 0.44 to 0.56 V (stress bench, schematic core before extraction)
+     - met: within 0.5 V at every corner, 0.446 V at slow_cold (stress bench, extracted core, sign-off run of this release and a slow_cold rerun)
    * - C5
      - Top run at tt. Amplitude and frequency drifted for about 40 ns, while the pushing runs were read 1 to 2 ns after their kick.
      - risks pushing
@@ -223,7 +223,7 @@ The revised plan was read once more before the core was rebuilt. The findings ar
      - blocks tuning
      - Pair A widened to 28.8 um behind a 21 um coupler and the bank steps chosen so that every corner has a covering code, judged on the extracted core.
      - tuning bench, rows tuning_low and tuning_high; core configuration
-     - met: a covering code at every corner, tuning_low 57.6 to 58.2 GHz and tuning_high 63.7 to 64.9 GHz (extracted core)
+     - met: a covering code at every corner with at least 0.56 GHz at each end (extracted core, tuning bench of this release)
    * - V2
      - The output's drain capacitance to its well moves the tail current at 1 GHz, so the tail and centre-tap lines of the ripple budget must come from the drawn output.
      - blocks supply_ripple
@@ -247,4 +247,4 @@ The revised plan was read once more before the core was rebuilt. The findings ar
      - risks lo_swing
      - Followers at Nx = 4, base bias under 10 mV of drop, the sink's trough voltage printed.
      - lo bench, rows lo_swing and sink_trough
-     - open: lo_swing 266 mV at 59 GHz at tt and lower at slow_hot; trough 114 to 304 mV (extracted core)
+     - met: lo_swing 431 to 669 mV, trough 103 to 217 mV (extracted core, sign-off run of this release)
