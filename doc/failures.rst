@@ -180,3 +180,6 @@ Each failure met while the core was rebuilt around the top-fed tail is listed wi
 
 12. Start-up at the slow corners after the tail grew.
     With the charge dummy at half of MT (32 units), GT settled 30 mV high at slow_cold after EN rose and recovered only at the reference's current, so the tank reached 80 % of its final amplitude after 22 ns. The dummy's charge leaves while ENB falls through its top 0.25 V, before MS conducts, and MT's arrives as TS rises, so the two match only at tt. At 40 units the slow corners started in 5 ns, but tt and fast_cold overshot to 1.3 and 1.7 V p-p against about 0.9 V and took over 20 ns to come back. At 36 units t90 is 1.8 to 4.6 ns at every corner (startup bench). Without a dummy and at l = 0.5 um, GT rose 0.28 V and the tank did not start within 22 ns.
+
+13. Whole-macro operating point at slow_cold after the band-trim tail.
+    The top, supply and stress decks stopped at slow_cold with NaN on an HBT's thermal node and "timestep too small", with KLU and with the default solver, and with the bias block's trim sinks disconnected too. Gmin stepping alone did not help. With 10 Gohm from every node to ground (rshunt, at most 0.3 nA a node) each deck solved, and the rows read at slow_cold were met except stress_hbt (top, supply and stress benches).
