@@ -147,25 +147,25 @@ The first circuit was read at review together with its clean-clone CI run and a 
      - blocks pushing
      - Top-fed pMOS tail whose reference MR sees the output's own source-drain voltage, because MC and MG copy the centre tap's filtered level onto R.
      - pushing bench, rows pushing and tail_slope
-     - open: pushing 250 to 735 MHz/V, tail 3.5 %/V at tt and 106 %/V at slow_cold (extracted core, sign-off run of this release); 91 to 423 MHz/V before the band-trim tail
+     - open: pushing 250 to 735 MHz/V, tail 3.5 %/V at tt and 106 %/V at slow_cold (extracted core, clean-clone run at commit 9934543); 91 to 423 MHz/V before the band-trim tail
    * - C2
      - 20 mV, 1 GHz tone. The centre tap at VDD put the tone on the tank's common mode, and the couplers passed it to the varactors (5.4 to 7.5 GHz/V).
      - blocks supply_ripple
      - Centre tap fed from the tail, pair emitters on VSS, so the tank's common mode sits at Vbe.
      - ripple bench, rows supply_ripple and centre_tap_ripple
-     - open: 933 to 1484 MHz/V, centre tap 40 to 95 mV/V (extracted core)
+     - open: 843 to 1782 MHz/V, centre tap 37 to 65 mV/V (extracted core, clean-clone run at commit 9934543)
    * - C3
      - Tail current moved alone. 200 fF of tail drain on the emitter node turned amplitude into frequency at 6.8 GHz/V.
      - blocks amplitude_to_fm
      - No emitter node: the emitters go to VSS.
      - amfm bench, row amplitude_to_fm
-     - open: 70.7 to 770 MHz/V against 62 (extracted core)
+     - open: 99 to 801 MHz/V against 62 (extracted core, clean-clone run at commit 9934543)
    * - C4
      - The Nx = 1 pair peaked at 3.53 mA against 2.36 mA at peak fT, and its internal base-collector junction reached +0.86 V.
      - risks pushing
      - Pair at Nx = 4 with 6 um cap_cmim cross-coupling, the swing set by the tail current, which each bank bit raises for its switch's loss.
      - stress bench, row stress_pair_vbc
-     - met: within 0.5 V at every corner, 0.446 V at slow_cold (stress bench, extracted core, sign-off run of this release and a slow_cold rerun)
+     - met: internal vbc 0.345 to 0.447 V (stress bench, extracted core, clean-clone run at commit 9934543)
    * - C5
      - Top run at tt. Amplitude and frequency drifted for about 40 ns, while the pushing runs were read 1 to 2 ns after their kick.
      - risks pushing
@@ -183,7 +183,7 @@ The first circuit was read at review together with its clean-clone CI run and a 
      - risks the CI aim
      - Whole-macro rows locked first; the core benches simulate the extracted core with its parallel fingers merged.
      - CI wall time in the README
-     - not measured on a clean clone after the rebuild
+     - open: 50 min 35 s on a clean clone at commit 9934543 (signoff/pending)
    * - C8
      - The LO buffer's sinks were driven from the opposite tank node, so each tank side carried 27 fF of buffer, part of it a gate whose capacitance moved with VDD.
      - risks tuning, pushing
@@ -223,19 +223,19 @@ The revised plan was read once more before the core was rebuilt. The findings ar
      - blocks tuning
      - Pair A widened to 28.8 um behind a 21 um coupler and the bank steps chosen so that every corner has a covering code, judged on the extracted core.
      - tuning bench, rows tuning_low and tuning_high; core configuration
-     - met: a covering code at every corner with at least 0.56 GHz at each end (extracted core, tuning bench of this release)
+     - met: a covering code at every corner with at least 0.56 GHz at each end (extracted core, clean-clone run at commit 9934543)
    * - V2
      - The output's drain capacitance to its well moves the tail current at 1 GHz, so the tail and centre-tap lines of the ripple budget must come from the drawn output.
      - blocks supply_ripple
      - Tail current ripple and centre-tap ripple printed per volt of the tone.
      - ripple bench, rows tail_ripple and centre_tap_ripple (recorded)
-     - recorded: tail 86 to 150 %/V, centre tap 40 to 95 mV/V (extracted core)
+     - recorded: tail 104 to 160 %/V, centre tap 37 to 65 mV/V (extracted core, clean-clone run at commit 9934543)
    * - V3
      - Settled pushing and ripple runs cost about 310 CPU minutes in the plan's form.
      - risks the CI aim
      - Two settled supply runs per corner and sample, read over the last 3 ns of 14 ns; one settled tone run.
      - CI wall time in the README
-     - not measured on a clean clone after the rebuild
+     - open: the 8-sample settled pushing and ripple runs took 76 CPU minutes in the clean-clone run at commit 9934543
    * - V4
      - The core benches loaded LOP/LON with the mixer only, while the test path taps them in every mode.
      - risks tuning_high
@@ -247,4 +247,4 @@ The revised plan was read once more before the core was rebuilt. The findings ar
      - risks lo_swing
      - Followers at Nx = 4, base bias under 10 mV of drop, the sink's trough voltage printed.
      - lo bench, rows lo_swing and sink_trough
-     - met: lo_swing 431 to 669 mV, trough 103 to 217 mV (extracted core, sign-off run of this release)
+     - met: lo_swing 431 to 669 mV, trough 103 to 217 mV (extracted core, clean-clone run at commit 9934543)

@@ -74,45 +74,45 @@ The pins of the analog macro and of the self-test logic are listed in the follow
 
 ## 3 Results
 
-The figures below come from one `signoff run signoff/drumlo.toml` in the working tree at commit 8551c6c, with the core simulated from its extracted layout (parallel fingers merged) and every other block from its schematic. It ended SIGNOFF FAIL only because four rows (lo_swing, amplitude_drop, tail_slope and the slow_cold point of pushing) regressed with the rebuilt core and were not yet on the pending list, and test_rail_off was refused as printed; they are now listed in signoff/pending or mended. .ci/run was not run on a clean clone of this release. `signoff run signoff/core.toml` on the drawn core ended SIGNOFF PASS: zero DRC errors, an LVS match, tuning_high met on the extracted core and the open-finger fault caught.
+The figures below come from the clean-clone run of .ci/run at commit 9934543, with the core simulated from its extracted layout (parallel fingers merged) and every other block from its schematic. `signoff run signoff/drumlo.toml` ended SIGNOFF OPEN: every row that is not met stands in signoff/pending with its reason. `signoff run signoff/core.toml` on the drawn core ended SIGNOFF PASS, with zero DRC errors, an LVS match, tuning_high met on the extracted core and the open-finger fault caught.
 
 | Row | Figures | State |
 |-----|---------|-------|
-| macro_typical | 61.7936 (at least 59, at most 63) at tt | met |
-| macro_corners | 0.655 (at most 1) at tt; 4 values from 0.163 to 0.655 | met |
-| tuning_low | 58.211 GHz (at most 59) at fast_cold; 4 values from 57.613 to 58.211 | met |
-| tuning_high | 63.695 GHz (at least 63) at slow_hot; 4 values from 63.695 to 64.895 | met |
-| pushing | 423 MHz/V (at most 400) at slow_cold; 4 values from 91.1 to 423, 1 outside | open |
-| pushing_mismatch | 290.3 MHz/V (at most 400) at tt sample 5; 8 values from 8.8 to 290.3 | met |
-| startup | 2 of 4 runs gave no value: at slow_cold, the command of bench startup exited with 1: "error "startup: $t90""; see build/signoff/drumlo/spec/startup/sl | error |
+| macro_typical | 62.096 (at least 59, at most 63) at tt | met |
+| macro_corners | 0.432 (at most 1) at slow_hot; 4 values from 0.084 to 0.432 | met |
+| tuning_low | 58.399 GHz (at most 59) at tt; 4 values from 57.781 to 58.399 | met |
+| tuning_high | 63.562 GHz (at least 63) at slow_hot; 4 values from 63.562 to 64.618 | met |
+| pushing | 735.2 MHz/V (at most 400) at tt; 4 values from 250 to 735.2, 3 outside | open |
+| pushing_mismatch | 1056.2 MHz/V (at most 400) at tt sample 1; 8 values from 512.6 to 1056.2, 8 outside | open |
+| startup | 4.563 ns (at most 20) at slow_hot; 4 values from 1.847 to 4.563 | met |
 | model_agreement | there is no [[bench]] named model yet | open |
-| lo_swing | 3.4 mV (at least 400) at slow_hot fosc=59000000000.0; 12 values from 3.4 to 587, 4 outside | fail |
-| divider | 255.96 (at least 255.9, at most 256.1) at tt fosc=63000000000.0; 12 values from 255.96 to 256.02 | met |
-| amplitude_drop | 42.43 mV (at least 50) at slow_hot; 4 values from 42.43 to 96.89, 1 outside | fail |
-| supply_current | 9.52 mA (at most 16) at tt | met |
+| lo_swing | 431 mV (at least 400) at slow_hot fosc=59000000000.0; 12 values from 431 to 669.2 | met |
+| divider | 255.987 (at least 255.9, at most 256.1) at slow_cold fosc=59000000000.0; 12 values from 255.99 to 256.01 | met |
+| amplitude_drop | 56.06 mV (at least 50) at slow_hot; 4 values from 56.06 to 85.46 | met |
+| supply_current | 9.727 mA (at most 16) at tt | met |
 | loop_stability | 73.74 deg (at least 45) at fast_cold; 4 values from 73.74 to 75.67 | met |
-| bias_powerup | 0.001 % (at most 2) at slow_hot; 4 values from 0 to 0.001 | met |
+| bias_powerup | 0.001 % (at most 2) at slow_cold; 4 values from 0 to 0.001 | met |
 | logic_bench | there is no [[bench]] named logic yet | open |
 | logic_reset | there is no [[bench]] named logic yet | open |
 | flow_setup | there is no [[bench]] named flow yet | open |
 | flow_hold | there is no [[bench]] named flow yet | open |
 | flow_violations | there is no [[bench]] named flow yet | open |
-| test_toggle_step | 0.0354 % (at most 0.1) at fast_cold; 4 values from 0.0113 to 0.0354 | met |
-| vddt_off_step | 0.0067 % (at most 0.1) at slow_hot; 4 values from 0.0012 to 0.0067 | met |
+| test_toggle_step | 0.034 % (at most 0.1) at fast_cold; 4 values from 0.0036 to 0.034 | met |
+| vddt_off_step | 0.0032 % (at most 0.1) at slow_cold; 4 values from 0.0016 to 0.0032 | met |
 | varactor_bias_slope | 0.8087 mV/V (at most 4.6) at slow_cold; 4 values from 0.3754 to 0.8087 | met |
-| tail_slope | 39.37 %/V (at most 5) at slow_cold; 4 values from 0.14 to 39.37, 2 outside | fail |
-| supply_ripple | 1483.9 MHz/V (at most 400) at slow_cold; 4 values from 932.9 to 1483.9, 4 outside | open |
-| supply_ripple_mismatch | 1846 MHz/V (at most 400) at tt sample 5; 8 values from 813.1 to 1846, 8 outside | open |
-| amplitude_to_fm | 932.8 MHz/V (at most 62) at fast_cold; 4 values from 70.7 to 932.8, 4 outside | open |
+| tail_slope | 105.99 %/V (at most 5) at slow_cold; 4 values from 3.52 to 105.99, 2 outside | open |
+| supply_ripple | 1781.9 MHz/V (at most 400) at slow_cold; 4 values from 842.8 to 1781.9, 4 outside | open |
+| supply_ripple_mismatch | 1145 MHz/V (at most 400) at tt sample 1; 8 values from 790.1 to 1145, 8 outside | open |
+| amplitude_to_fm | 800.8 MHz/V (at most 62) at fast_cold; 4 values from 99.2 to 800.8, 4 outside | open |
 | off_current | 0.346 mA (at most 0.5) at fast_cold; 4 values from 0.339 to 0.346 | met |
-| test_rail_mission | 0.413 uA (at most 10) at fast_cold; 4 values from 0.056 to 0.413 | met |
-| test_rail_off | 0.000 to 0.001 uA at every corner (own run of the supply bench at tt after the figure was marked as printed in uA: 0 uA) | met |
-| ampok_threshold_low | 450.656 mV (at least 400) at slow_hot; 4 values from 450.66 to 481.87 | met |
-| ampok_threshold_high | 535.085 mV (at most 600) at fast_cold; 4 values from 500.48 to 535.09 | met |
+| test_rail_mission | 0.396 uA (at most 10) at slow_cold; 4 values from 0.224 to 0.396 | met |
+| test_rail_off | 0.335 uA (at most 10) at fast_cold; 4 values from 0.232 to 0.335 | met |
+| ampok_threshold_low | 453.733 mV (at least 400) at slow_hot; 4 values from 453.73 to 481.46 | met |
+| ampok_threshold_high | 534.987 mV (at most 600) at fast_cold; 4 values from 503.88 to 534.99 | met |
 | weak_core_ampok | 0 (at most 0) at tt; 4 values from 0 to 0 | met |
-| stress_lv | 4 of 4 runs gave no value: at tt, the command of bench stress exited with 1: "error "stress: no npn13G2 found under the pair subckt""; see build/signo | error |
-| stress_hbt | 4 of 4 runs gave no value: at tt, the command of bench stress exited with 1: "error "stress: no npn13G2 found under the pair subckt""; see build/signo | error |
-| stress_pair_vbc | 4 of 4 runs gave no value: at tt, the command of bench stress exited with 1: "error "stress: no npn13G2 found under the pair subckt""; see build/signo | error |
+| stress_lv | 1.4774 V (at most 1.5) at fast_cold; 4 values from 1.3485 to 1.4774 | met |
+| stress_hbt | 2.6112 V (at most 1.5) at tt; 4 values from 1.8269 to 2.6112, 4 outside | open |
+| stress_pair_vbc | 0.4471 V (at most 0.5) at fast_cold; 4 values from 0.3454 to 0.4471 | met |
 
 Rows from varactor_bias_slope on, and the tail, taps, stress and sink rows, are the project's own. Rows marked open stand in signoff/pending with their reasons.
 
@@ -135,27 +135,27 @@ The benches and their run times are listed in the following table. Times are the
 
 | Bench     | Runs per corner | tt | slow_cold | slow_hot | fast_cold |
 |-----------|-----------------|----|-----------|----------|-----------|
-| top | one, 142 ns, with the logic by d_cosim | 918 s | 1017 s | 710 s | 1147 s |
-| tuning | 4 codes at both ends of VTUNE | 148 s | 136 s | 123 s | 151 s |
-| pushing | trim search, two settled runs at VDD plus and minus 20 mV | 357 s | 347 s | 379 s | 356 s |
-| pushing | 8 mismatch samples at tt | 3016 s |  |  |  |
-| ripple | trim search, settled run with 20 mV at 1 GHz on VDD | 278 s | 286 s | 309 s | 293 s |
-| ripple | 8 mismatch samples at tt | 2195 s |  |  |  |
-| amfm | two settled runs, tail current alone moved | 404 s | 431 s | 427 s | 409 s |
-| varactors | bias slopes, C-V table | 113 s | 153 s | 144 s | 147 s |
-| startup | settled run and EN step (a longer run where 12 ns holds no crossing) | 190 s | 704 s | 735 s | 197 s |
-| lo | trim search at 59, 61 and 63 GHz | 274 s | 279 s | 291 s | 261 s |
-| taps | trim search, TEST and VDDT steps | 155 s | 161 s | 166 s | 158 s |
-| divider | 59, 61 and 63 GHz | 486 s | 514 s | 450 s | 638 s |
-| divfree | no input | 14 s | 13 s | 12 s | 14 s |
-| ampdet | IREF 50 and 25 uA | 179 s | 185 s | 162 s | 243 s |
-| ampok | swing steps and weak core | 91 s | 101 s | 98 s | 101 s |
-| supply | mission and off | 52 s | 67 s | 53 s | 62 s |
+| top | one, 142 ns, with the logic by d_cosim | 892 s | 934 s | 764 s | 1200 s |
+| tuning | 4 codes at both ends of VTUNE | 150 s | 143 s | 145 s | 152 s |
+| pushing | trim search, two settled runs at VDD plus and minus 20 mV | 331 s | 344 s | 356 s | 372 s |
+| pushing | 8 mismatch samples at tt | 2675 s |  |  |  |
+| ripple | trim search, settled run with 20 mV at 1 GHz on VDD | 235 s | 249 s | 252 s | 268 s |
+| ripple | 8 mismatch samples at tt | 1882 s |  |  |  |
+| amfm | two settled runs, tail current alone moved | 357 s | 371 s | 380 s | 402 s |
+| varactors | bias slopes, C-V table | 89 s | 100 s | 107 s | 111 s |
+| startup | settled run and EN step (a 24 ns run where 12 ns holds no crossing) | 169 s | 161 s | 167 s | 179 s |
+| lo | trim search at 59, 61 and 63 GHz | 234 s | 243 s | 262 s | 255 s |
+| taps | trim search, TEST and VDDT steps | 125 s | 135 s | 139 s | 146 s |
+| divider | 59, 61 and 63 GHz | 427 s | 494 s | 471 s | 583 s |
+| divfree | no input | 13 s | 13 s | 13 s | 14 s |
+| ampdet | IREF 50 and 25 uA | 190 s | 214 s | 163 s | 219 s |
+| ampok | swing steps and weak core | 79 s | 88 s | 87 s | 91 s |
+| supply | mission and off | 53 s | 59 s | 53 s | 54 s |
 | loops | bias loops broken at their amplifiers | 1 s | 1 s | 1 s | 1 s |
-| powerup | 1 us VDD ramp | 8 s | 8 s | 8 s | 6 s |
-| stress | every mode and rail order (stopped on the extracted core) | 0 s | 0 s | 0 s | 0 s |
+| powerup | 1 us VDD ramp | 8 s | 8 s | 9 s | 8 s |
+| stress | every mode and rail order | 95 s | 86 s | 93 s | 114 s |
 
-That sign-off run took 45 minutes 42 seconds of wall time on eight cores and 355 CPU minutes, over the aim of 30 minutes. The extracted core and the settled pushing, ripple and amfm runs raised the CPU time from 177 minutes, and the 8-sample pushing and ripple runs alone take 87 CPU minutes.
+The whole of .ci/run on the clean clone took 50 minutes 35 seconds of wall time on eight cores, over the aim of 30 minutes. Its drumlo benches took 321 CPU minutes, its spec check 41 minutes of wall time and the planted fault's start-up runs another 7 minutes. The top run at fast_cold (20 minutes) starts first and sets the floor, and the 8-sample settled pushing and ripple runs take 76 CPU minutes.
 
 ## 6 Tools
 
