@@ -176,10 +176,10 @@ Each failure met while the core was rebuilt around the top-fed tail is listed wi
     pair            -7.13 mS    -5.39 mS
     ==============  ==========  ==========
 
-    The pair's negative conductance barely exceeded the loss at the lossier codes, so the amplitude followed the bank's loss and not the tail current (plus and minus 10 % of tail current moved it 40 %). In scratch runs on the extracted core the couplers gave the most negative conductance for their cost (-4.0, -5.6, -6.8 and -8.2 mS at 4, 5, 6 and 8 um at slow_hot), more tail units gave less (-5.6 to -7.1 mS from 64 to 100 units), and Nx 2 against Nx 4 changed little. The couplers are now 6 um, the bank switches 46 and 90 um, MT 64 units, and TRIM0 and TRIM1 add 3/16 and 3/8 of the reference through two switched sinks in the bias block at NX, so the lossier codes get more tail current. The inductor went to 21.0 pH to keep the band. The tank now gives 0.67 to 1.03 V p-p and the port 432 to 670 mV at 59, 61 and 63 GHz at every corner (lo bench), and every corner keeps at least 0.56 GHz at each end of its covering code (tuning bench).
+    The pair's negative conductance barely exceeded the loss at the lossier codes, so the amplitude followed the bank's loss and not the tail current (plus and minus 10 % of tail current moved it 40 %). In scratch runs on the extracted core the couplers gave the most negative conductance for their cost (-4.0, -5.6, -6.8 and -8.2 mS at 4, 5, 6 and 8 um at slow_hot), more tail units gave less (-5.6 to -7.1 mS from 64 to 100 units), and Nx 2 against Nx 4 changed little. The couplers are now 6 um, the bank switches 46 and 90 um, MT 64 units, and TRIM0 and TRIM1 add 3/16 and 3/8 of the reference through two switched sinks in the bias block at NX, so the lossier codes get more tail current. The inductor went to 21.0 pH to keep the band. The tank now gives 0.67 to 1.03 V p-p (lo bench at commit 095240b), and in the clean-clone run at commit 9934543 the port carried 431 to 669 mV at 59, 61 and 63 GHz at every corner and every corner kept at least 0.56 GHz at each end of its covering code.
 
 12. Start-up at the slow corners after the tail grew.
-    With the charge dummy at half of MT (32 units), GT settled 30 mV high at slow_cold after EN rose and recovered only at the reference's current, so the tank reached 80 % of its final amplitude after 22 ns. The dummy's charge leaves while ENB falls through its top 0.25 V, before MS conducts, and MT's arrives as TS rises, so the two match only at tt. At 40 units the slow corners started in 5 ns, but tt and fast_cold overshot to 1.3 and 1.7 V p-p against about 0.9 V and took over 20 ns to come back. At 36 units t90 is 1.8 to 4.6 ns at every corner (startup bench). Without a dummy and at l = 0.5 um, GT rose 0.28 V and the tank did not start within 22 ns.
+    With the charge dummy at half of MT (32 units), GT settled 30 mV high at slow_cold after EN rose and recovered only at the reference's current, so the tank reached 80 % of its final amplitude after 22 ns. The dummy's charge leaves while ENB falls through its top 0.25 V, before MS conducts, and MT's arrives as TS rises, so the two match only at tt. At 40 units the slow corners started in 5 ns, but tt and fast_cold overshot to 1.3 and 1.7 V p-p against about 0.9 V and took over 20 ns to come back. At 36 units t90 is 1.8 to 4.6 ns at every corner (startup bench, clean-clone run at commit 9934543). Without a dummy and at l = 0.5 um, GT rose 0.28 V and the tank did not start within 22 ns.
 
 13. Whole-macro operating point at slow_cold after the band-trim tail.
-    The top, supply and stress decks stopped at slow_cold with NaN on an HBT's thermal node and "timestep too small", with KLU and with the default solver, and with the bias block's trim sinks disconnected too. Gmin stepping alone did not help. With 10 Gohm from every node to ground (rshunt, at most 0.3 nA a node) each deck solved, and the rows read at slow_cold were met except stress_hbt (top, supply and stress benches).
+    The top, supply and stress decks stopped at slow_cold with NaN on an HBT's thermal node and "timestep too small", with KLU and with the default solver, and with the bias block's trim sinks disconnected too. Gmin stepping alone did not help. With 10 Gohm from every node to ground (rshunt, at most 0.3 nA a node) each deck solved, and the rows read at slow_cold were met except stress_hbt (top, supply and stress benches, and the clean-clone run at commit 9934543).
