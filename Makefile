@@ -9,7 +9,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist logic layout extracted test signoff crossings clean
+.PHONY: all netlist logic layout extracted test signoff params crossings clean
 
 all: netlist logic layout extracted
 
@@ -56,6 +56,19 @@ build/selftest.vvp: rtl/selftest.sv
 build/selftest_tb.vvp: rtl/selftest.sv tests/selftest_tb.sv
 	@mkdir -p build
 	iverilog -g2012 -Wall -o $@ $^
+
+# ----------------------------------------------------------------------------
+# Model parameters at the typical corner, read by the logic bench
+# ----------------------------------------------------------------------------
+# The model bench writes them from its block runs; this target keeps the
+# typical corner's set in rtl/, where the logic bench finds it.
+
+MODEL_RUN := build/signoff/drumlo.sim.model/spec/model/tt
+
+params: all
+	signoff sim signoff/drumlo.toml model --corner tt
+	{ echo "# copied from the model bench's run folder by make params"; \
+	  cat $(MODEL_RUN)/drumlo_model.params; } > rtl/drumlo_model_tt.params
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -7,7 +7,7 @@ package require Tcl 8.6
 
 namespace eval measure {
     namespace export read_record crossings frequency amplitude t90 \
-        pushing tone_deviation worst
+        pushing tone_deviation fundamental worst
 }
 
 # ==========================================================================
@@ -309,6 +309,51 @@ proc measure::tone_deviation {record fm {from ""} {to ""}} {
 
     lassign [Solve tone_deviation $matrix $vector] offset period a b
     return [expr {$omega / $period * sqrt($a * $a + $b * $b)}]
+}
+
+# Sine and cosine coefficients {s c} of a record at frequency f, so that
+# the record's fundamental is s sin(2 pi f t) + c cos(2 pi f t). The window
+# is cut to whole periods from its start, and each sample interval is
+# integrated by the trapezoid rule.
+proc measure::fundamental {record f {from ""} {to ""}} {
+    lassign [CheckRecord fundamental $record] times values
+    set f [Number fundamental f $f]
+    if {$f <= 0} {
+        error "measure::fundamental: frequency $f must be positive"
+    }
+    lassign [Window fundamental $times $from $to] from to
+    if {$from < [lindex $times 0] || $to > [lindex $times end]} {
+        error "measure::fundamental: window $from to $to is outside the record"
+    }
+    set periods [expr {int(floor(($to - $from) * $f + 1e-9))}]
+    if {$periods < 1} {
+        error "measure::fundamental: the window holds no whole period of $f Hz"
+    }
+    set to [expr {$from + $periods / $f}]
+
+    set omega [expr {2.0 * acos(-1) * $f}]
+    set s 0.0
+    set c 0.0
+    set t_last ""
+    foreach time $times value $values {
+        if {$time < $from || $time > $to} {
+            continue
+        }
+        if {$t_last ne ""} {
+            set dt [expr {$time - $t_last}]
+            set s [expr {$s + 0.5 * $dt * ($y_last * sin($omega * $t_last)
+                                         + $value * sin($omega * $time))}]
+            set c [expr {$c + 0.5 * $dt * ($y_last * cos($omega * $t_last)
+                                         + $value * cos($omega * $time))}]
+        }
+        set t_last $time
+        set y_last $value
+    }
+    if {$t_last eq ""} {
+        error "measure::fundamental: no sample inside the window"
+    }
+    set span [expr {$periods / $f}]
+    return [list [expr {2.0 * $s / $span}] [expr {2.0 * $c / $span}]]
 }
 
 # Gaussian elimination with partial pivoting

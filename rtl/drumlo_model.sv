@@ -277,15 +277,16 @@ module drumlo_model (
     endfunction
 
     // Amplitude by bisection on the net conductance over the drive range,
-    // with frequency found again at each step. Zero when the pair cannot
-    // overcome the loss at the smallest driven amplitude.
+    // with frequency found again at each step. Zero when the tank has no
+    // resonance (an open inductor) or the pair cannot overcome the loss at
+    // the smallest driven amplitude.
     task automatic balance(output real f, output real a);
         real lo_a = amp_grid[0];
         real hi_a = amp_grid[NAMP - 1];
         real w;
         i_now = i_tail[trim] + di_tail_dvdd * (vdd - vdd0);
         w = resonance(capacitance(lo_a));
-        if (net_g(lo_a, w) >= 0.0) begin
+        if (w <= 0.0 || net_g(lo_a, w) >= 0.0) begin
             f = 0.0;
             a = 0.0;
             return;

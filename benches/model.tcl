@@ -1,0 +1,588 @@
+# ==========================================================================
+#  model.tcl
+#  Model parameters from block runs, model against the core
+# ==========================================================================
+
+package require Tcl 8.6
+source [file join [file dirname [info script]] lib osc.tcl]
+
+set target   61.0e9
+set dvdd     0.02
+set dtemp    10.0
+set amps     {0.5 0.75 1.0 1.25}
+set tunes    {0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1}
+set drive_cm 0.5
+set omega    [expr {2.0 * acos(-1) * $target}]
+set dir      [spice::env SIGNOFF_DIR]
+set vdd      [spice::env SIGNOFF_VDD]
+set temp     [spice::env SIGNOFF_TEMP]
+
+# --------------------------------------------------------------------------
+#  Mid-band setting
+# --------------------------------------------------------------------------
+
+lassign [osc::search $target {stop_time 1.5e-9} 5] code vtune f_search
+puts [format "mid-band: code %d, VTUNE %.4f V, %.4f GHz in the search" \
+    $code $vtune [expr {$f_search / 1e9}]]
+
+# --------------------------------------------------------------------------
+#  Driven runs
+# --------------------------------------------------------------------------
+# A block is driven differentially at 61 GHz between P and N with the
+# differential peak-to-peak amplitude A, around a common mode that the
+# caller sets. Each case writes the drive voltage and the current into P,
+# and the ratio of their fundamentals is the block's differential
+# admittance, the one that the inductor's differential impedance sees.
+
+proc drive {cm} {
+    global target
+    return "
+.param amp=1
+Vdp   p $cm SIN(0 {amp/4} $target)
+Vdn   n $cm SIN(0 {-amp/4} $target)
+Bdrv  vd 0 V=v(p)-v(n)
+Bip   ip 0 V=-i(vdp)"
+}
+
+# Cases are {name params}. Every case runs the same transient, and its
+# records go to NAME_v.txt and NAME_i.txt.
+proc driven {deck_name body cases stop} {
+    set control ""
+    foreach item $cases {
+        lassign $item name params
+        foreach {key value} $params {
+            append control "\nalterparam $key = $value"
+        }
+        append control "
+reset
+tran 0.25p $stop 0 0.25p
+wrdata ${name}_v.txt v(vd)
+wrdata ${name}_i.txt v(ip)"
+    }
+    spice::run $deck_name "$body
+.control
+set noaskquit
+$control
+.endc" {}
+}
+
+# Admittance {g c} between P and N over the last read time of a case
+proc admittance {name stop read} {
+    global dir target omega
+    set v [measure::read_record [file join $dir ${name}_v.txt]]
+    set i [measure::read_record [file join $dir ${name}_i.txt]]
+    set from [expr {$stop - $read}]
+    lassign [measure::fundamental $v $target $from $stop] vs vc
+    lassign [measure::fundamental $i $target $from $stop] is ic
+    set magnitude [expr {$vs * $vs + $vc * $vc}]
+    if {$magnitude <= 0} {
+        error "model: case $name has no drive at [expr {$target / 1e9}] GHz"
+    }
+
+    # phasors x = c - j s, and Y = I / V between P and N
+    set g [expr {($is * $vs + $ic * $vc) / $magnitude}]
+    set b [expr {($ic * $vs - $is * $vc) / $magnitude}]
+    return [list $g [expr {$b / $omega}]]
+}
+
+# --------------------------------------------------------------------------
+#  Operating point of the extracted core and the bias
+# --------------------------------------------------------------------------
+# The core at its balanced operating point gives the tail current per code
+# and the bias lines, at the corner's supply and 20 mV either side. The
+# operating point starts with gmin stepping, because at slow_cold Newton's
+# first attempt meets a singular matrix at the pair's collector.
+
+proc dc_deck {trim_code} {
+    set trim1 [expr {$trim_code & 2 ? "{vdd+dvdd}" : "0"}]
+    set trim0 [expr {$trim_code & 1 ? "{vdd+dvdd}" : "0"}]
+    return "[spice::includes {bias lo_buffer} {inductor}]
+.param dvdd=0
+Vdd   vdd   0 {vdd+dvdd}
+Vtune vtune 0 0.6
+Ven   en    0 {vdd+dvdd}
+Vtest test  0 0
+Vtr1  trim1 0 $trim1
+Vtr0  trim0 0 $trim0
+Iref  vdd   iref 50u
+Riref iref 0 10meg
+Xind  p n ctl inductor
+Vtail ct ctl 0
+Xcore p n ct vtune vcma vcmb vfix trim1 trim0 iref en nbias nx vdd 0 core
+Xbias vdd nbias en test trim1 trim0 nx vcma vcmb vfix vbank vsnk ibdiv ibpd ent 0 bias
+Xbuf  p n lop lon vsnk vdd 0 lo_buffer
+Cmx1  lop 0 25f
+Cmx2  lon 0 25f
+.options rshunt=1e10 noopiter"
+}
+
+set tails {}
+foreach trim_code {0 1 2 3} {
+    set control "
+set noaskquit
+op
+let tail = i(vtail)
+let vct = v(ct)
+let vcma = v(vcma)
+let vcmb = v(vcmb)
+let vfix = v(vfix)
+let vsnk = v(vsnk)
+print tail vct vcma vcmb vfix vsnk
+alterparam dvdd = -$dvdd
+reset
+op
+let tail_low = i(vtail)
+let vcma_low = v(vcma)
+let vcmb_low = v(vcmb)
+let vfix_low = v(vfix)
+print tail_low vcma_low vcmb_low vfix_low
+alterparam dvdd = $dvdd
+reset
+op
+let tail_high = i(vtail)
+let vcma_high = v(vcma)
+let vcmb_high = v(vcmb)
+let vfix_high = v(vfix)
+print tail_high vcma_high vcmb_high vfix_high"
+    set found [spice::run model_dc$trim_code "[dc_deck $trim_code]
+.control
+$control
+.endc" {tail vct vcma vcmb vfix vsnk tail_low tail_high vcma_low vcma_high
+         vcmb_low vcmb_high vfix_low vfix_high}]
+    lappend tails [dict get $found tail]
+    if {$trim_code == $code} {
+        set point $found
+    }
+}
+dict with point {}
+foreach name {tail vcma vcmb vfix} {
+    set slope($name) [expr {([set ${name}_high] - [set ${name}_low]) / (2.0 * $dvdd)}]
+}
+puts [format "operating point, code %d: tail %.4f mA (%+.2f %%/V), CT %.4f V,\
+    VCMA %.4f V, VCMB %.4f V, VFIX %.4f V, VSNK %.4f V" $code \
+    [expr {$tail * 1e3}] [expr {100.0 * $slope(tail) / $tail}] $vct $vcma $vcmb $vfix $vsnk]
+
+# --------------------------------------------------------------------------
+#  Inductor
+# --------------------------------------------------------------------------
+
+set found [spice::run model_inductor "[spice::includes {} {inductor}]
+Xind  p n ct inductor
+Vac   p n DC 0 AC 1
+Rct   ct 0 1e9
+.control
+set noaskquit
+ac lin 1 $target $target
+let z = -1/i(vac)
+let r_ind = real(z)
+let l_ind = imag(z)/(2*pi*$target)
+print r_ind l_ind
+.endc" {r_ind l_ind}]
+set r_ind [dict get $found r_ind]
+set l_ind [dict get $found l_ind]
+
+# --------------------------------------------------------------------------
+#  Pair
+# --------------------------------------------------------------------------
+# The tail current is fed into CT, which 10 pF holds low at 2f0. The drive
+# follows CT, so the pair sets its own common mode at its Vbe as in the
+# tank, where the inductor ties P and N to CT at DC.
+
+set pair_stop 1.2e-9
+set pair_read 0.5e-9
+set cases {}
+foreach a $amps {
+    foreach {label scale} {0 1.0 1 1.1} {
+        lappend cases [list pair_${label}_[string map {. p} $a] \
+            [list amp $a itail [expr {$scale * [lindex $tails $code]}]]]
+    }
+}
+set body "[spice::includes {pair} {}]
+.param itail=3m
+Itail 0 ct {itail}
+Cct   ct 0 10p
+Xpair p n ct 0 pair
+[drive ct]"
+driven model_pair $body $cases $pair_stop
+set body_pair $body
+
+set pair {}
+foreach a $amps {
+    set key [string map {. p} $a]
+    lassign [admittance pair_0_$key $pair_stop $pair_read] g0 c0
+    lassign [admittance pair_1_$key $pair_stop $pair_read] g1 c1
+    set di [expr {0.1 * [lindex $tails $code]}]
+    lappend pair [list $g0 $c0 [expr {($g1 - $g0) / $di}] [expr {($c1 - $c0) / $di}]]
+}
+
+# --------------------------------------------------------------------------
+#  Varactors
+# --------------------------------------------------------------------------
+# The bias lines come from the operating point. Pair B's share moves with
+# VCMB - VFIX, which VFIX steps either side of its level give.
+
+set var_stop 1.2e-9
+set var_read 0.4e-9
+set cases {}
+foreach a $amps {
+    foreach level $tunes {
+        lappend cases [list var_[string map {. p} $a]_[string map {. p} $level] \
+            [list amp $a vt $level]]
+    }
+}
+set middle [lindex $amps 2]
+lappend cases [list var_mid [list amp $middle vt $vtune]]
+foreach {label shift} {low -0.02 high 0.02} {
+    lappend cases [list varb_$label [list amp $middle vt $vtune vf [expr {$vfix + $shift}]]]
+}
+set body "[spice::includes {varactors} {}]
+.param vt=0.6 vf=$vfix
+Vtune vtune 0 {vt}
+Vcma  vcma  0 $vcma
+Vcmb  vcmb  0 $vcmb
+Vfix  vfix  0 {vf}
+Xvar  p n vtune vcma vcmb vfix 0 varactors
+[drive $drive_cm]"
+driven model_varactors $body $cases $var_stop
+set body_var $body
+
+set var {}
+foreach a $amps {
+    set row {}
+    foreach level $tunes {
+        lappend row [admittance var_[string map {. p} $a]_[string map {. p} $level] \
+            $var_stop $var_read]
+    }
+    lappend var $row
+}
+set c_b_low  [lindex [admittance varb_low  $var_stop $var_read] 1]
+set c_b_high [lindex [admittance varb_high $var_stop $var_read] 1]
+
+# VCMB - VFIX falls as VFIX rises
+set dc_var_dvb [expr {-($c_b_high - $c_b_low) / 0.04}]
+
+# --------------------------------------------------------------------------
+#  Band bank
+# --------------------------------------------------------------------------
+
+set cases {}
+foreach trim_code {0 1 2 3} {
+    lappend cases [list bank_$trim_code [list amp $middle \
+        t1 [expr {$trim_code & 2 ? $vdd : 0}] t0 [expr {$trim_code & 1 ? $vdd : 0}]]]
+}
+set body "[spice::includes {band_bank} {}]
+.param t1=0 t0=0
+Vtr1  trim1 0 {t1}
+Vtr0  trim0 0 {t0}
+Xbank p n trim1 trim0 0 band_bank
+[drive $drive_cm]"
+driven model_bank $body $cases $var_stop
+set body_bank $body
+
+set bank {}
+foreach trim_code {0 1 2 3} {
+    lappend bank [admittance bank_$trim_code $var_stop $var_read]
+}
+
+# --------------------------------------------------------------------------
+#  LO buffer
+# --------------------------------------------------------------------------
+# The buffer carries its loads as in the oscillator benches (the mixer's
+# 25 fF and the test taps, TEST low) and takes VSNK from the bias block,
+# so the supply steps reach it as in the macro. The bias block's NBIAS and
+# trim node come from a tail held at the operating point's CT level, which
+# is also the drive's common mode.
+
+set buf_stop 1.5e-9
+set buf_read 0.5e-9
+set cases {}
+foreach a $amps {
+    lappend cases [list buf_[string map {. p} $a] [list amp $a dvdd 0]]
+}
+lappend cases [list buf_low  [list amp $middle dvdd -$dvdd]]
+lappend cases [list buf_high [list amp $middle dvdd $dvdd]]
+set body "[spice::includes {bias lo_buffer div_input cml_div2 peak_detector} {}]
+.param dvdd=0
+Vdd   vdd   0 {vdd+dvdd}
+Ven   en    0 {vdd+dvdd}
+Vtest test  0 0
+Vtr1  trim1 0 0
+Vtr0  trim0 0 0
+Iref  vdd   iref 50u
+Riref iref 0 10meg
+Xbias vdd nbias en test trim1 trim0 nx vcma vcmb vfix vbank vsnk ibdiv ibpd ent 0 bias
+Xtail ctt iref en nbias nx vdd 0 tail
+Vctt  ctt 0 $vct
+Xbuf  p n lop lon vsnk vdd 0 lo_buffer
+Cmx1  lop 0 25f
+Cmx2  lon 0 25f
+Vddt  vddt_source 0 {vddt}
+Rddt  vddt_source vddt 0.1
+Vddd  vddd 0 {vdd}
+Xdin  lop lon ibdiv ck0p ck0n vbn vddt 0 div_input
+Xdc1  ck0p ck0n ck1p ck1n vbn vddt 0 cml_div2
+Xpd   lop lon ibpd ent amp ampref ampok vddt vddd 0 peak_detector
+Camp  amp    0 10p
+Ramp  amp    0 1meg
+Cref  ampref 0 10p
+Rref  ampref 0 1meg
+Cok   ampok  0 20f
+Blo   lo 0 V=v(lop)-v(lon)
+[drive $vct]
+.options rshunt=1e10"
+set control ""
+foreach item $cases {
+    lassign $item name params
+    foreach {key value} $params {
+        append control "\nalterparam $key = $value"
+    }
+    append control "
+reset
+tran 0.25p $buf_stop 0 0.25p
+wrdata ${name}_v.txt v(vd)
+wrdata ${name}_i.txt v(ip)
+wrdata ${name}_lo.txt v(lo)"
+}
+spice::run model_buffer "[spice::includes {tail} {}]
+$body
+.control
+set noaskquit
+$control
+.endc" {}
+
+set buf {}
+foreach a $amps {
+    lappend buf [admittance buf_[string map {. p} $a] $buf_stop $buf_read]
+}
+set c_buf_low  [lindex [admittance buf_low  $buf_stop $buf_read] 1]
+set c_buf_high [lindex [admittance buf_high $buf_stop $buf_read] 1]
+set dc_buf_dvdd [expr {($c_buf_high - $c_buf_low) / (2.0 * $dvdd)}]
+
+set key [string map {. p} $middle]
+set port [measure::read_record [file join $dir buf_${key}_lo.txt]]
+set buf_gain [expr {[measure::amplitude $port [expr {$buf_stop - $buf_read}] $buf_stop] / $middle}]
+
+# --------------------------------------------------------------------------
+#  Wiring
+# --------------------------------------------------------------------------
+# The extracted core against its schematic, both with EN low and the pair
+# below conduction, at the mid-band setting: the difference of their
+# differential capacitance is the drawn wiring and what extraction adds to
+# the devices.
+
+proc wiring_deck {netlist} {
+    global code vtune vcma vcmb vfix vdd target
+    set trim1 [expr {$code & 2 ? $vdd : 0}]
+    set trim0 [expr {$code & 1 ? $vdd : 0}]
+    return "$netlist
+Vdd   vdd   0 {vdd}
+Vtune vtune 0 $vtune
+Vcma  vcma  0 $vcma
+Vcmb  vcmb  0 $vcmb
+Vfix  vfix  0 $vfix
+Vtr1  trim1 0 $trim1
+Vtr0  trim0 0 $trim0
+Ven   en    0 0
+Iref  vdd   iref 50u
+Riref iref  0 10meg
+Vct   ct    0 0.5
+Vp    p     0 DC 0.5 AC 0.5
+Vn    n     0 DC 0.5 AC 0.5 180
+Xcore p n ct vtune vcma vcmb vfix trim1 trim0 iref en nbias nx vdd 0 core
+.control
+set noaskquit
+ac lin 1 $target $target
+let c_diff = imag(-i(vp))/(2*pi*$target)
+print c_diff
+.endc"
+}
+
+set extracted [dict get [spice::run model_wire_extracted [wiring_deck ""] {c_diff}] c_diff]
+
+# The schematic core runs in a deck of its own, with the corner's models
+# and no extracted netlist, since both define the core.
+set schematic_dir [file join $dir schematic]
+file mkdir $schematic_dir
+set deck [file join $schematic_dir model_wire_schematic.sp]
+set channel [open $deck w]
+puts $channel "model_wire_schematic
+.include [spice::env SIGNOFF_HEADER]
+.option num_threads=1
+[spice::includes {pair varactors band_bank tail} {core}]
+[wiring_deck {}]
+.end"
+close $channel
+file copy -force [file join $dir .spiceinit] [file join $schematic_dir .spiceinit]
+if {[catch {exec -ignorestderr sh -c "cd '$schematic_dir' && ngspice -b -o model_wire_schematic.log model_wire_schematic.sp" 2>@1} message]} {
+    error "model: schematic core run failed ($message)"
+}
+set schematic [dict get [spice::parse model_wire_schematic \
+    [file join $schematic_dir model_wire_schematic.log] {c_diff}] c_diff]
+
+set c_wire [expr {$extracted - $schematic}]
+
+# --------------------------------------------------------------------------
+#  Temperature
+# --------------------------------------------------------------------------
+# The pair, the varactors at mid-band and the closed bank again, 10 K
+# warmer, give the capacitance and the pair's conductance per kelvin.
+
+set warm ".temp [expr {$temp + $dtemp}]"
+set mid_amp [lindex $amps 2]
+driven model_pair_warm "$body_pair\n$warm" \
+    [list [list pair_warm [list amp $mid_amp itail [lindex $tails $code]]]] $pair_stop
+driven model_varactors_warm "$body_var\n$warm" \
+    [list [list var_warm [list amp $mid_amp vt $vtune]]] $var_stop
+driven model_bank_warm "$body_bank\n$warm" \
+    [list [list bank_warm [list amp $mid_amp t1 [expr {$code & 2 ? $vdd : 0}] \
+        t0 [expr {$code & 1 ? $vdd : 0}]]]] $var_stop
+lassign [admittance pair_warm $pair_stop $pair_read] g_pair_warm c_pair_warm
+set c_var_warm  [lindex [admittance var_warm  $var_stop $var_read] 1]
+set c_bank_warm [lindex [admittance bank_warm $var_stop $var_read] 1]
+lassign [admittance var_mid  $var_stop $var_read] g_var_mid c_var_mid
+lassign [lindex $pair 2] g_pair_mid c_pair_mid
+set c_bank_mid [lindex $bank $code 1]
+set dc_dtemp [expr {(($c_pair_warm - $c_pair_mid) + ($c_var_warm - $c_var_mid)
+                    + ($c_bank_warm - $c_bank_mid)) / $dtemp}]
+set dg_dtemp [expr {($g_pair_warm - $g_pair_mid) / $dtemp}]
+
+# --------------------------------------------------------------------------
+#  Parameter file
+# --------------------------------------------------------------------------
+# No block run here reaches the test path, so its figures are typed in:
+# the AMPOK threshold in the middle of its 0.4 to 0.6 V window, the
+# divider's minimum input of 0.4 V (below it the first stage is taken to
+# free-run at the 60.8 GHz that the divfree bench records at tt), the
+# detector's 0.9 coupling, and the slowest start-up of the four corners
+# (4.6 ns in the clean-clone run of commit 9934543).
+
+set params [file join $dir drumlo_model.params]
+set channel [open $params w]
+puts $channel "# drumlo_model parameters, written by benches/model.tcl at corner\
+    [spice::corner] (VDD $vdd V, $temp C); name i j value"
+proc param {name value {i 0} {j 0}} {
+    upvar channel channel
+    if {![string is double -strict $value] || $value != $value} {
+        error "model: parameter $name $i $j is not a number ($value)"
+    }
+    puts $channel [format "%-18s %2d %2d %.6e" $name $i $j $value]
+}
+param vdd0         $vdd
+param temp0        $temp
+param l_ind        $l_ind
+param r_ind        $r_ind
+param dc_var_dvb   $dc_var_dvb
+param vcma0        $vcma
+param vcmb0        $vcmb
+param vfix0        $vfix
+param dvcma_dvdd   $slope(vcma)
+param dvcmb_dvdd   $slope(vcmb)
+param dvfix_dvdd   $slope(vfix)
+param di_tail_dvdd $slope(tail)
+param dc_buf_dvdd  $dc_buf_dvdd
+param buf_gain     $buf_gain
+param c_wire       $c_wire
+param dc_dtemp     $dc_dtemp
+param dg_dtemp     $dg_dtemp
+param ampok_threshold   0.5
+param divider_min       0.4
+param f_free            60.8e9
+param detector_coupling 0.9
+param startup_ns        4.6
+set i 0
+foreach level $tunes {
+    param vtune_grid $level $i
+    incr i
+}
+set i 0
+foreach row $var {
+    set j 0
+    foreach point $row {
+        param c_var [lindex $point 1] $i $j
+        param g_var [lindex $point 0] $i $j
+        incr j
+    }
+    incr i
+}
+foreach point $bank current $tails i {0 1 2 3} {
+    param c_bank [lindex $point 1] $i
+    param g_bank [lindex $point 0] $i
+    param i_tail $current $i
+}
+set i -1
+foreach a $amps p $pair b $buf {
+    incr i
+    lassign $p g c dg dc
+    param amp_grid   $a  $i
+    param c_pair     $c  $i
+    param g_pair     $g  $i
+    param dg_pair_di $dg $i
+    param dc_pair_di $dc $i
+    param c_buf      [lindex $b 1] $i
+    param g_buf      [lindex $b 0] $i
+}
+close $channel
+
+puts [format "blocks at mid-band, A %.2f V p-p: varactors %.2f fF, bank %.2f fF,\
+    pair %.2f fF, buffer %.2f fF, wiring %.2f fF (differential)" $middle \
+    [expr {$c_var_mid * 1e15}] [expr {$c_bank_mid * 1e15}] [expr {$c_pair_mid * 1e15}] \
+    [expr {[lindex $buf 2 1] * 1e15}] [expr {$c_wire * 1e15}]]
+puts [format "inductor %.2f pH, %.3f ohm in series" [expr {$l_ind * 1e12}] $r_ind]
+
+# --------------------------------------------------------------------------
+#  Model run
+# --------------------------------------------------------------------------
+# The model runs at the mid-band setting at the corner's supply and 20 mV
+# either side.
+
+set root $spice::root
+set vvp [file join $dir model.vvp]
+if {[catch {exec iverilog -g2012 -o $vvp [file join $root rtl drumlo_model.sv] \
+        [file join $root benches model_tb.sv] 2>@1} message]} {
+    error "model: iverilog failed: $message"
+}
+proc model_run {level} {
+    global vvp params vtune code temp
+    set status [catch {exec vvp -n $vvp +drumlo_params=$params +vdd=$level \
+        +vtune=$vtune +trim=$code +temp=$temp} output]
+    if {$status} {
+        error "model: vvp failed: $output"
+    }
+    if {![regexp -line {^f_lo_hz = (\S+)$} $output -> f] ||
+        ![regexp -line {^a_tank_vpp = (\S+)$} $output -> a] ||
+        ![string is double -strict $f] || ![string is double -strict $a]} {
+        error "model: the model printed no frequency and amplitude:\n$output"
+    }
+    if {$f <= 0} {
+        error "model: the model does not oscillate at VDD $level V"
+    }
+    return [list $f $a]
+}
+
+lassign [model_run $vdd] f_model a_model
+lassign [model_run [expr {$vdd - $dvdd}]] f_model_low
+lassign [model_run [expr {$vdd + $dvdd}]] f_model_high
+
+# --------------------------------------------------------------------------
+#  Extracted core at the same setting
+# --------------------------------------------------------------------------
+# A settled run, read over its last 2 ns, as the model gives the settled
+# frequency.
+
+set stop 6e-9
+set read 2e-9
+spice::run model_core [osc::body $code $vtune [list stop_time $stop]] {}
+set record [measure::read_record [file join $dir tank.txt]]
+set f_core [measure::frequency $record [expr {$stop - $read}] $stop]
+set a_core [measure::amplitude $record [expr {$stop - $read}] $stop]
+
+puts [format "model: %.4f GHz, tank %.3f V p-p; extracted core: %.4f GHz, tank %.3f V p-p" \
+    [expr {$f_model / 1e9}] $a_model [expr {$f_core / 1e9}] $a_core]
+puts "figures: f_error_pct from the model against the extracted core,\
+    the others from the model alone"
+
+spice::figure f_error_pct [expr {100.0 * abs($f_model - $f_core) / $f_core}] %.3f
+spice::figure supply_coefficient_mhz_per_v \
+    [expr {abs($f_model_high - $f_model_low) / (2.0 * $dvdd) / 1e6}] %.1f
+spice::figure amplitude_vpp $a_model %.3f
+spice::figure core_amplitude_vpp $a_core %.3f
