@@ -95,15 +95,18 @@ Ikick 0 xdut.p PWL(0 0 1n 0 1.001n 100u 1.01n 0)
 * KLU fails the operating point at slow_cold (NaN on an HBT's thermal node)
 * unless every node has 10 Gohm to ground, which draws at most 0.3 nA a node.
 *
-* Reference edges rise at 0.5, 20.5, 40.5 ns and so on. VALID rises on the
-* sixth after ENABLE (120.5 ns) and PASS on the seventh (140.5 ns), so the
-* outputs are read at 141.5 ns.
+* Reference edges rise at 0.5, 20.5, 40.5 ns and so on. The first reported
+* window counts the divided edges from 40.5 to 80.5 ns, and VALID rises with
+* it on the seventh edge after ENABLE (140.5 ns), where the outputs are read
+* at 141.5 ns. PASS follows on the eighth edge, after the run's end, so the
+* run reads it but nothing judges it; the logic bench covers PASS.
 .tran 1p 142n 0 1p
 .options reltol=2e-3 klu rshunt=1e10
 .control
 save v(lo) v(divout) v(ampok) v(count_a) v(valid_a) v(pass_a)
 run
 wrdata lo.txt v(lo)
+wrdata divout.txt v(divout)
 meas tran count FIND v(count_a) AT=141.5n
 meas tran valid FIND v(valid_a) AT=141.5n
 meas tran pass  FIND v(pass_a)  AT=141.5n

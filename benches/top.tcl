@@ -24,7 +24,7 @@ foreach name {count valid pass} {
 
 # LO over the window that COUNT holds at the end
 set lo [measure::read_record [file join $dir lo.txt]]
-set f_lo [measure::frequency $lo 80.5e-9 120.5e-9]
+set f_lo [measure::frequency $lo 40.5e-9 80.5e-9]
 puts [format "f_lo_ghz = %.4f" [expr {$f_lo / 1e9}]]
 
 if {$figure(valid) < 0.5} {
