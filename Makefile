@@ -9,7 +9,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist logic layout extracted test signoff params crossings clean
+.PHONY: all netlist logic layout extracted flow test signoff params crossings clean
 
 all: netlist logic layout extracted
 
@@ -56,6 +56,13 @@ build/selftest.vvp: rtl/selftest.sv
 build/selftest_tb.vvp: rtl/selftest.sv tests/selftest_tb.sv
 	@mkdir -p build
 	iverilog -g2012 -Wall -o $@ $^
+
+# The stock flow, for work on the flow itself. Sign-off runs the same script
+# through the flow bench. The folder is cleared first, because the flow's own
+# make does not rebuild after a change of its settings.
+flow:
+	rm -rf build/flow
+	flow/run.sh build/flow
 
 # ----------------------------------------------------------------------------
 # Model parameters at the typical corner, read by the logic bench

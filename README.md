@@ -42,7 +42,8 @@ The blocks are listed in the following table. Leaf cells are xschem schematics, 
 | divider       | spice/divider.sp          | input stage, six CML /2 stages, CML-to-CMOS, two CMOS /2 stages |
 | peak_detector | xschem/peak_detector.sch  | HBT peak detector, replica, AMPOK comparator |
 | drumlo        | spice/drumlo.sp           | the analog macro |
-| selftest      | rtl/selftest.sv           | Gray-coded count, synchronisers, window and limit check |
+| selftest      | rtl/selftest.sv, flow/    | Gray-coded count, synchronisers, window and limit check; closed at 300 MHz through the kit's stock OpenROAD flow |
+| drumlo_model  | rtl/drumlo_model.sv       | real-number model: tank resonance over the blocks' capacitance, amplitude from the pair's describing function, DIVOUT, AMP and AMPOK |
 
 Every leaf sheet is drawn as a wired circuit and is its own source, with the reason for each size beside its device. The core is drawn by layout/core.tcl (`make layout`); `make extracted` extracts it through signoff and merges its parallel fingers (layout/merge.tcl) into the netlist that every core bench simulates, and layout/plot.py draws doc/core_layout.png.
 
@@ -157,6 +158,8 @@ The benches and their run times are listed in the following table. Times are the
 
 The whole of .ci/run on the clean clone took 50 minutes 35 seconds of wall time on eight cores, over the aim of 30 minutes. Its drumlo benches took 321 CPU minutes, its spec check 41 minutes of wall time and the planted fault's start-up runs another 7 minutes. The top run at fast_cold (20 minutes) starts first and sets the floor, and the 8-sample settled pushing and ripple runs take 76 CPU minutes.
 
+The model bench (benches/model.tcl) writes the model's parameters at each corner from block runs (the inductor, the pair, the varactors, the bank, the LO buffer with its loads, the operating point, the wiring of the extraction) and compares the model with the extracted core at mid-band. The phasenoise bench estimates the phase noise from `.noise` and Leeson's equation, since ngspice has no periodic noise analysis. The flow bench runs flow/run.sh, which takes the self-test logic through the kit's stock OpenROAD flow ($FLOW_HOME, platform ihp-sg13g2) to a routed block, and times the routed result with OpenSTA at the slow and fast corners with a 5 % derate at 300 MHz on both clocks. The datasheet is doc/datasheet.rst, and doc/plots.py makes its plots and its characteristics table from a sign-off run folder.
+
 ## 6 Tools
 
-The project needs `signoff`, the sign-off command, which judges every figure. It also needs ngspice 45 with XSPICE d_cosim, xschem, Icarus Verilog, tclsh 8.6 with tcltest, Python 3 (layout helpers), Magic and KLayout (core layout), GNU make and the IHP SG13G2 kit under $PDK_ROOT. .ci/run installs the Debian packages and checks that the rest is on the machine.
+The project needs `signoff`, the sign-off command, which judges every figure; only SIGNOFF PASS on its last line is signed off. It also needs ngspice 45 with XSPICE d_cosim, xschem, Icarus Verilog, tclsh 8.6 with tcltest, Python 3 (layout helpers), Magic and KLayout (core layout), OpenROAD, Yosys and the OpenROAD flow scripts in $FLOW_HOME (self-test logic), GNU time, GNU make and the IHP SG13G2 kit under $PDK_ROOT. .ci/run installs the Debian packages and checks that the rest is on the machine. The machine has neither gnuplot nor matplotlib, so doc/plots.py, which is not part of CI, needs `pip install matplotlib` first.
