@@ -183,3 +183,44 @@ Each failure met while the core was rebuilt around the top-fed tail is listed wi
 
 13. Whole-macro operating point at slow_cold after the band-trim tail.
     The top, supply and stress decks stopped at slow_cold with NaN on an HBT's thermal node and "timestep too small", with KLU and with the default solver, and with the bias block's trim sinks disconnected too. Gmin stepping alone did not help. With 10 Gohm from every node to ground (rshunt, at most 0.3 nA a node) each deck solved, and the rows read at slow_cold were met except stress_hbt (top, supply and stress benches, and the clean-clone run at commit 9934543).
+
+5 Model, logic and flow
+-----------------------
+
+Each failure met while the model, the self-test logic's benches and flow, and the phase-noise estimate were built is listed with its cause and fix.
+
+1. Operating point of the model bench at slow_cold.
+   The DC run of the extracted core with the bias block stopped at slow_cold on a singular matrix at the pair's collector in Newton's first attempt, which the bench reads as a failed run. Starting the operating point with gmin stepping (noopiter), as the stress bench does, solves it at every corner (model bench, four corners on commit 8a9ccaf).
+
+2. Inductor alone in the model bench.
+   The AC run of the inductor with its centre tap open had no DC path and failed its operating point. 1 Gohm from the centre tap to ground gives it one without touching the differential impedance.
+
+3. Open inductor in the model.
+   With a very large series resistance the resonance vanished but the amplitude balance still found a swing, so the model gave AMPOK high with no LO. The balance now reports a dead core (no frequency, no amplitude) when the tank has no resonance.
+
+4. Window that held a reference stop.
+   The count was the difference of two Gray samples, so a window that held a CLKREF stop reported every divided edge of the stop, modulo 16384. A 1 us stop reported 315 against 76, and a 68.8 us stop wrapped to 91 and raised PASS with limits 86 to 96 (logic bench). A toggle from CLKREF is now watched from CLKDIV. After 15 divided edges with no reference edge the counter holds, a stale flag crosses with the Gray word, and the reference side drops the window.
+
+5. CLKDIV reset released inside the reported window.
+   Releasing the divided side's reset takes two divided edges. With the first divided edge 36.6 ns after ENABLE (just after the first window at WIN 0, 61 GHz) the first report read 8 against 9.53. The release now crosses with the Gray word, and a window whose start and end samples differ in it is dropped.
+
+6. Gray decode and subtraction in one cycle.
+   The Gray decode, mapped as an XOR chain, and the 14-bit subtraction took 6.23 ns at the slow corner against 3.33 ns for 300 MHz (Yosys map and OpenSTA with ideal clocks). The decode is now registered, a third ENABLE synchroniser stage keeps the counted interval, and the window end is registered. The flow bench then reads 0.228 ns of setup slack and 0.107 ns of hold slack over both corners with the 5 % derate (flow bench on commit 18cb3ba, before the sign-off run).
+
+7. Count window of the top run.
+   The top bench read the LO over 80.5 to 120.5 ns, while the count it compares covers the divided edges from 40.5 to 80.5 ns. It now reads the LO over the counted window. The logic change above moved PASS to the eighth reference edge, after the top run's end, so the top run judges COUNT and VALID, and the logic bench judges PASS.
+
+8. Noise of a one-point .noise run.
+   A .noise run at a single frequency leaves its spectra as scalars, so indexing them stopped the phasenoise bench. The bench reads them without an index, and names the points per summary on the .noise line so that ngspice lists each device's noise.
+
+9. Clock tree root over the fanout limit.
+   With CTS_BUF_DISTANCE at 100 on a 176 um die the root buffer drove 16 branches against the Liberty fanout limit of 8. A distance of 60 keeps it within the limit (flow bench).
+
+10. Router held on one spacing error.
+    A Metal3 spacing error between the CLKDIV pin and VDD stayed from the router's third to its sixteenth iteration, about 100 CPU seconds. Pins on the left and right edges share the Metal3 tracks with the power ring's via stacks at every row. With those edges excluded from pin placement the router reaches zero violations in its fourth iteration and takes a third less CPU time.
+
+11. Whole-die density rules on a bare block.
+    KLayout's minimal deck flags 15 density and coverage rules on any bare block, which only the chip's fill can meet. The flow bench prints them on a line of their own and counts every other layout rule, the router's DRC entries and the antenna violations in flow.violations.
+
+12. Setup at 300 MHz before the decode was registered.
+    With the one-cycle Gray decode the flow missed setup by 9 to 30 ps at 35 % utilisation, and reached +22 ps only with synthesis mapped against the slow library at 50 % utilisation (-17 ps with wire RC raised by 11 %). Mapping against the typical library missed by 88 ps, 60 % utilisation by 58 ps, and hierarchical synthesis by 0.27 ns. With the decode registered (item 6) the slack is 0.228 ns, and 0.198 ns with wire RC raised by 11 %.
