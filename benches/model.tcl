@@ -45,8 +45,9 @@ Bip   ip 0 V=-i(vdp)"
 }
 
 # Cases are {name params}. Every case runs the same transient, and its
-# records go to NAME_v.txt and NAME_i.txt.
-proc driven {deck_name body cases stop} {
+# records go to NAME_v.txt and NAME_i.txt, and to NAME_SUFFIX.txt for each
+# further pair of suffix and vector.
+proc driven {deck_name body cases stop {records {}}} {
     set control ""
     foreach item $cases {
         lassign $item name params
@@ -58,6 +59,9 @@ reset
 tran 0.25p $stop 0 0.25p
 wrdata ${name}_v.txt v(vd)
 wrdata ${name}_i.txt v(ip)"
+        foreach {suffix vector} $records {
+            append control "\nwrdata ${name}_$suffix.txt $vector"
+        }
     }
     spice::run $deck_name "$body
 .control
@@ -330,25 +334,8 @@ Cok   ampok  0 20f
 Blo   lo 0 V=v(lop)-v(lon)
 [drive $vct]
 .options rshunt=1e10"
-set control ""
-foreach item $cases {
-    lassign $item name params
-    foreach {key value} $params {
-        append control "\nalterparam $key = $value"
-    }
-    append control "
-reset
-tran 0.25p $buf_stop 0 0.25p
-wrdata ${name}_v.txt v(vd)
-wrdata ${name}_i.txt v(ip)
-wrdata ${name}_lo.txt v(lo)"
-}
-spice::run model_buffer "[spice::includes {tail} {}]
-$body
-.control
-set noaskquit
-$control
-.endc" {}
+driven model_buffer "[spice::includes {tail} {}]
+$body" $cases $buf_stop {lo v(lo)}
 
 set buf {}
 foreach a $amps {
@@ -452,9 +439,10 @@ set dg_dtemp [expr {($g_pair_warm - $g_pair_mid) / $dtemp}]
 # No block run here reaches the test path, so its figures are typed in:
 # the AMPOK threshold in the middle of its 0.4 to 0.6 V window, the
 # divider's minimum input of 0.4 V (below it the first stage is taken to
-# free-run at the 60.8 GHz that the divfree bench records at tt), the
+# free-run at the 61.5 GHz that the divfree bench records at tt), the
 # detector's 0.9 coupling, and the slowest start-up of the four corners
-# (4.6 ns in the clean-clone run of commit 9934543).
+# (4.6 ns). Both recorded figures come from the clean-clone run of commit
+# 18cb3ba.
 
 set params [file join $dir drumlo_model.params]
 set channel [open $params w]
@@ -486,7 +474,7 @@ param dc_dtemp     $dc_dtemp
 param dg_dtemp     $dg_dtemp
 param ampok_threshold   0.5
 param divider_min       0.4
-param f_free            60.8e9
+param f_free            61.5e9
 param detector_coupling 0.9
 param startup_ns        4.6
 set i 0

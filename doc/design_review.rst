@@ -48,8 +48,8 @@ The plan was reviewed before design work began, by reviewers who had only the sp
      - Test mode with a dead core. A static CML first stage free-runs near 60 GHz with no input, so the count falls inside the limits and PASS is high.
      - blocks the screen
      - The peak detector gives AMPOK, and PASS requires VALID, AMPOK and a count within the limits.
-     - selftest testbench dead-core case; divider free-running figure; planted fault fault_pass_without_ampok
-     - AMPOK gates PASS; testbench cases pass; free-running rate 60.8 GHz at tt, recorded as a stretch row; planted fault not built yet
+     - logic bench dead-core and weak-core cases around the model; divider free-running figure; planted fault fault_pass_without_ampok
+     - met: PASS stays low with the model's divider free-running in band at WIN 2, 16 and 1024 and with a 0.25 V p-p core; logic_bench 0 failures; free-running rate 61.5 GHz at tt (stretch row); fault_pass_without_ampok caught by logic_bench (clean-clone run at commit 18cb3ba)
    * - R6
      - Divider at 63 GHz and 0.4 V input, ss with worst-case HBT at 85 C. Transit time is 26 % slower there than at tt, and the planned corners did not bound HBT speed.
      - risks divider, lo_swing, tuning
@@ -66,14 +66,14 @@ The plan was reviewed before design work began, by reviewers who had only the sp
      - Model at mid-band. The pair's capacitance is about 52 fF small-signal and 31 fF switching, so a model fed small-signal values is 9 % off.
      - risks model_agreement
      - The pair's parameter comes from a driven 61 GHz transient at the operating amplitude.
-     - model_agreement row
-     - not built yet
+     - model bench, pair from driven 61 GHz transients at four amplitudes and two tail currents; model_agreement row
+     - met: 0.14 to 0.70 % at the four corners (clean-clone run at commit 18cb3ba)
    * - R9
      - Top run with WIN 2. The first window holds start-up and runts, and a 100 ns run can end before VALID.
      - risks macro_corners
      - The logic discards the first window after ENABLE, and the top run lasts until PASS is registered.
-     - top bench; selftest testbench
-     - top run to 142 ns, VALID and PASS high at every corner
+     - top bench; selftest testbench; logic bench late-edge, runt, enable and reference-stop cases
+     - met: top run to 142 ns reads COUNT and VALID at every corner (count error at most 0.46); the logic drops a window that holds a late CLKDIV release or a reference stop, so PASS now registers one reference cycle after the top run's end and is judged by the logic bench (clean-clone run at commit 18cb3ba)
    * - R10
      - amplitude_drop hot. With a coupling of 0.8 the detector's drop at 85 C is 47 to 51 mV.
      - risks amplitude_drop
