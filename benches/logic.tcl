@@ -4,13 +4,10 @@
 # ==========================================================================
 
 package require Tcl 8.6
+source [file join [file dirname [info script]] lib spice.tcl]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-
-if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
-    error "logic: SIGNOFF_DIR is not set, so this bench must run under signoff"
-}
-set dir $::env(SIGNOFF_DIR)
+set dir  [spice::env SIGNOFF_DIR]
 
 set params  [file join $root rtl drumlo_model_tt.params]
 set sources {}

@@ -357,11 +357,11 @@ set buf_gain [expr {[measure::amplitude $port [expr {$buf_stop - $buf_read}] $bu
 # differential capacitance is the drawn wiring and what extraction adds to
 # the devices.
 
-proc wiring_deck {netlist} {
+proc wiring_deck {} {
     global code vtune vcma vcmb vfix vdd target
     set trim1 [expr {$code & 2 ? $vdd : 0}]
     set trim0 [expr {$code & 1 ? $vdd : 0}]
-    return "$netlist
+    return "
 Vdd   vdd   0 {vdd}
 Vtune vtune 0 $vtune
 Vcma  vcma  0 $vcma
@@ -384,27 +384,13 @@ print c_diff
 .endc"
 }
 
-set extracted [dict get [spice::run model_wire_extracted [wiring_deck ""] {c_diff}] c_diff]
+set extracted [dict get [spice::run model_wire_extracted [wiring_deck] {c_diff}] c_diff]
 
-# The schematic core runs in a deck of its own, with the corner's models
-# and no extracted netlist, since both define the core.
-set schematic_dir [file join $dir schematic]
-file mkdir $schematic_dir
-set deck [file join $schematic_dir model_wire_schematic.sp]
-set channel [open $deck w]
-puts $channel "model_wire_schematic
-.include [spice::env SIGNOFF_HEADER]
-.option num_threads=1
-[spice::includes {pair varactors band_bank tail} {core}]
-[wiring_deck {}]
-.end"
-close $channel
-file copy -force [file join $dir .spiceinit] [file join $schematic_dir .spiceinit]
-if {[catch {exec -ignorestderr sh -c "cd '$schematic_dir' && ngspice -b -o model_wire_schematic.log model_wire_schematic.sp" 2>@1} message]} {
-    error "model: schematic core run failed ($message)"
-}
-set schematic [dict get [spice::parse model_wire_schematic \
-    [file join $schematic_dir model_wire_schematic.log] {c_diff}] c_diff]
+# The schematic core's deck leaves out the extracted netlist, since both
+# define the core.
+set schematic [dict get [spice::run model_wire_schematic \
+    "[spice::includes {pair varactors band_bank tail} {core}]\n[wiring_deck]" \
+    {c_diff} 0] c_diff]
 
 set c_wire [expr {$extracted - $schematic}]
 

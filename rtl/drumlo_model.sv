@@ -233,7 +233,7 @@ module drumlo_model (
     //  Operating point
     // ======================================================================
 
-    real c_total, g_loss, i_now;
+    real c_total, i_now;
 
     // Pair conductance and capacitance at amplitude a and tail current i
     function automatic real pair_g(input real a, input real i);
@@ -303,7 +303,6 @@ module drumlo_model (
             end
         end
         c_total = capacitance(a);
-        g_loss  = loss(a);
         f = resonance(c_total) / (2.0 * PI);
     endtask
 

@@ -52,8 +52,10 @@ proc spice::includes {leaves levels} {
 
 # Writes NAME.sp in the run folder with the corner's header and netlist,
 # runs it, and returns every "name = number" that it printed. An ngspice
-# error, a failed measure or a missing figure ends the bench.
-proc spice::run {name body expect} {
+# error, a failed measure or a missing figure ends the bench. With netlist
+# 0 the deck leaves out signoff's netlist, for a deck that brings its own
+# copy of a cell.
+proc spice::run {name body expect {netlist 1}} {
     set dir [env SIGNOFF_DIR]
     set deck [file join $dir $name.sp]
     set log  [file join $dir $name.log]
@@ -64,7 +66,9 @@ proc spice::run {name body expect} {
     set channel [open $deck w]
     puts $channel "$name"
     puts $channel ".include [env SIGNOFF_HEADER]"
-    puts $channel ".include [env SIGNOFF_NETLIST]"
+    if {$netlist} {
+        puts $channel ".include [env SIGNOFF_NETLIST]"
+    }
     puts $channel ".option num_threads=1"
     puts $channel $body
     puts $channel ".end"
