@@ -262,11 +262,13 @@ proc measure::pushing {f_low f_high v_low v_high} {
     return [expr {abs(($f_high - $f_low) / ($v_high - $v_low)) / 1e6}]
 }
 
-# The crossing times t(k) are fitted to t0 + k/fc + a*sin(wm*t) + b*cos(wm*t)
-# in one least-squares solve. A carrier at fc + D*cos(wm*t) moves its
-# crossings by D/(wm*fc) in time, so D = wm*fc*sqrt(a^2 + b^2). Fitting the
-# line and the tone together keeps a window that holds no whole number of
-# tone periods from leaking the tone into the slope.
+# The crossing times t(k) are fitted to a cubic in k plus a*sin(wm*t) +
+# b*cos(wm*t) in one least-squares solve. A carrier at fc + D*cos(wm*t)
+# moves its crossings by D/(wm*fc) in time, so D = wm*fc*sqrt(a^2 + b^2).
+# The quadratic and cubic terms take up a carrier that is still settling,
+# which a straight line would hand to the tone. k is centred and scaled to
+# -1..1 to keep the normal equations well conditioned, and fc is the mean
+# rate over the crossings.
 proc measure::tone_deviation {record fm {from ""} {to ""}} {
     CheckRecord tone_deviation $record
     set fm [Number tone_deviation fm $fm]
@@ -289,17 +291,19 @@ proc measure::tone_deviation {record fm {from ""} {to ""}} {
     # normal equations
     set omega  [expr {2.0 * acos(-1) * $fm}]
     set middle [expr {0.5 * ($count - 1)}]
-    set matrix [lrepeat 4 [lrepeat 4 0.0]]
-    set vector [lrepeat 4 0.0]
+    set size   6
+    set matrix [lrepeat $size [lrepeat $size 0.0]]
+    set vector [lrepeat $size 0.0]
     set k 0
     foreach time $edges {
-        set row [list 1.0 [expr {$k - $middle}] \
+        set u [expr {($k - $middle) / $middle}]
+        set row [list 1.0 $u [expr {$u * $u}] [expr {$u * $u * $u}] \
             [expr {sin($omega * $time)}] [expr {cos($omega * $time)}]]
         set y [expr {$time - $origin}]
-        for {set i 0} {$i < 4} {incr i} {
+        for {set i 0} {$i < $size} {incr i} {
             set ri [lindex $row $i]
             lset vector $i [expr {[lindex $vector $i] + $ri * $y}]
-            for {set j 0} {$j < 4} {incr j} {
+            for {set j 0} {$j < $size} {incr j} {
                 lset matrix $i $j \
                     [expr {[lindex $matrix $i $j] + $ri * [lindex $row $j]}]
             }
@@ -307,8 +311,9 @@ proc measure::tone_deviation {record fm {from ""} {to ""}} {
         incr k
     }
 
-    lassign [Solve tone_deviation $matrix $vector] offset period a b
-    return [expr {$omega / $period * sqrt($a * $a + $b * $b)}]
+    lassign [Solve tone_deviation $matrix $vector] offset linear square cube a b
+    set fc [expr {($count - 1) / $span}]
+    return [expr {$omega * $fc * sqrt($a * $a + $b * $b)}]
 }
 
 # Sine and cosine coefficients {s c} of a record at frequency f, so that
