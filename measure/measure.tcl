@@ -7,7 +7,8 @@ package require Tcl 8.6
 
 namespace eval measure {
     namespace export read_record crossings frequency amplitude t90 \
-        pushing tone_deviation fundamental worst
+        pushing tone_deviation fundamental \
+        drifting_fundamental worst
 }
 
 # ==========================================================================
@@ -359,6 +360,71 @@ proc measure::fundamental {record f {from ""} {to ""}} {
     }
     set span [expr {$periods / $f}]
     return [list [expr {2.0 * $s / $span}] [expr {2.0 * $c / $span}]]
+}
+
+# The same coefficients {s c} for a record that also drifts, with the
+# drift's mean over the window as a third element. The samples are fitted
+# to a cubic in time plus s sin(2 pi f t) + c cos(2 pi f t), each weighted
+# by its share of the window, so uneven time steps do not bias the fit.
+# The cubic is written in Legendre polynomials of the window's time scaled
+# to -1..1, whose first term is the mean level.
+proc measure::drifting_fundamental {record f {from ""} {to ""}} {
+    lassign [CheckRecord drifting_fundamental $record] times values
+    set f [Number drifting_fundamental f $f]
+    if {$f <= 0} {
+        error "measure::drifting_fundamental: frequency $f must be positive"
+    }
+    lassign [Window drifting_fundamental $times $from $to] from to
+    if {$from < [lindex $times 0] || $to > [lindex $times end]} {
+        error "measure::drifting_fundamental: window $from to $to is outside\
+            the record"
+    }
+    if {($to - $from) * $f < 1.0} {
+        error "measure::drifting_fundamental: the window holds\
+            [expr {($to - $from) * $f}] periods of $f Hz, at least one is needed"
+    }
+
+    set inside {}
+    foreach time $times value $values {
+        if {$time >= $from && $time <= $to} {
+            lappend inside $time $value
+        }
+    }
+    set count [expr {[llength $inside] / 2}]
+    if {$count < 12} {
+        error "measure::drifting_fundamental: $count samples in the window,\
+            at least 12 are needed"
+    }
+
+    # weighted normal equations
+    set omega  [expr {2.0 * acos(-1) * $f}]
+    set centre [expr {0.5 * ($from + $to)}]
+    set half   [expr {0.5 * ($to - $from)}]
+    set size   6
+    set matrix [lrepeat $size [lrepeat $size 0.0]]
+    set vector [lrepeat $size 0.0]
+    for {set k 0} {$k < $count} {incr k} {
+        set time  [lindex $inside [expr {2 * $k}]]
+        set value [lindex $inside [expr {2 * $k + 1}]]
+        set before [expr {$k > 0 ? [lindex $inside [expr {2 * $k - 2}]] : $time}]
+        set after  [expr {$k < $count - 1 ? [lindex $inside [expr {2 * $k + 2}]] : $time}]
+        set weight [expr {0.5 * ($after - $before)}]
+        set u [expr {($time - $centre) / $half}]
+        set row [list 1.0 $u [expr {1.5 * $u * $u - 0.5}] \
+            [expr {(2.5 * $u * $u - 1.5) * $u}] \
+            [expr {sin($omega * $time)}] [expr {cos($omega * $time)}]]
+        for {set i 0} {$i < $size} {incr i} {
+            set ri [expr {$weight * [lindex $row $i]}]
+            lset vector $i [expr {[lindex $vector $i] + $ri * $value}]
+            for {set j 0} {$j < $size} {incr j} {
+                lset matrix $i $j \
+                    [expr {[lindex $matrix $i $j] + $ri * [lindex $row $j]}]
+            }
+        }
+    }
+
+    lassign [Solve drifting_fundamental $matrix $vector] level linear square cube s c
+    return [list $s $c $level]
 }
 
 # Gaussian elimination with partial pivoting
