@@ -9,7 +9,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist logic layout extracted flow test signoff params crossings clean
+.PHONY: all netlist logic layout extracted flow test signoff params crossings split clean
 
 all: netlist logic layout extracted
 
@@ -117,6 +117,27 @@ build/crossings/%.log: $(NETLISTS) $(CROSSING_CONFIG)
 	  rm -rf build/crossings/$*.$$corner; \
 	  cp -r build/signoff/crossings.sim.$*/spec build/crossings/$*.$$corner; \
 	done
+	@mv $@.part $@
+
+# ----------------------------------------------------------------------------
+# Pushing split by supply path, run outside CI and recorded in doc/split.rst
+# ----------------------------------------------------------------------------
+# Each corner has its own run folder, so make -j2 runs both side by side.
+# The table of each corner is cut from its log into build/split/CORNER.txt.
+
+SPLIT_CORNERS := tt slow_cold
+SPLIT_CONFIG  := signoff/split/split.toml
+
+split: $(SPLIT_CORNERS:%=build/split/%.txt)
+	@cat $^
+
+build/split/%.txt: all $(SPLIT_CONFIG) benches/split.tcl
+	@mkdir -p build/split
+	@rm -f $@ build/split/$*.log
+	signoff sim $(SPLIT_CONFIG) split --corner $* --out build/split/$* \
+	  > build/split/$*.log 2>&1 || { tail -20 build/split/$*.log; exit 1; }
+	@sed -n '/^Pushing split at/,/^static residue/p' build/split/$*.log > $@.part
+	@test -s $@.part || { echo "no split table in build/split/$*.log"; rm -f $@.part; exit 1; }
 	@mv $@.part $@
 
 clean:
