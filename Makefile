@@ -123,7 +123,8 @@ build/crossings/%.log: $(NETLISTS) $(CROSSING_CONFIG)
 # Pushing split by supply path, run outside CI and recorded in doc/split.rst
 # ----------------------------------------------------------------------------
 # Each corner has its own run folder, so make -j2 runs both side by side.
-# The table of each corner is cut from its log into build/split/CORNER.txt.
+# The table of each corner is cut from the bench's own log into
+# build/split/CORNER.txt, since signoff sim prints only the figures.
 
 SPLIT_CORNERS := tt slow_cold
 SPLIT_CONFIG  := signoff/split/split.toml
@@ -136,8 +137,9 @@ build/split/%.txt: all $(SPLIT_CONFIG) benches/split.tcl
 	@rm -f $@ build/split/$*.log
 	signoff sim $(SPLIT_CONFIG) split --corner $* --out build/split/$* \
 	  > build/split/$*.log 2>&1 || { tail -20 build/split/$*.log; exit 1; }
-	@sed -n '/^Pushing split at/,/^static residue/p' build/split/$*.log > $@.part
-	@test -s $@.part || { echo "no split table in build/split/$*.log"; rm -f $@.part; exit 1; }
+	@sed -n '/^Pushing split at/,/^static residue/p' \
+	  build/split/$*/spec/split/$*/command.log > $@.part
+	@test -s $@.part || { echo "no split table for $*"; rm -f $@.part; exit 1; }
 	@mv $@.part $@
 
 clean:

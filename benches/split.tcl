@@ -137,8 +137,8 @@ foreach {path lines} $cases {
     dict set static $path [dict create kvdd $kvdd settling $settling \
         tank [list [dict get $run_low tank] [dict get $run_high tank]] \
         tail [list [dict get $run_low tail] [dict get $run_high tail]]]
-    puts [format "static, %s held: %+.1f MHz/V, settling %+.1f MHz/V" \
-        $path $kvdd $settling]
+    puts [format "static, %s: %+.1f MHz/V, settling %+.1f MHz/V" \
+        [expr {$path eq "whole" ? "whole" : "$path held"}] $kvdd $settling]
 }
 
 # --------------------------------------------------------------------------
@@ -213,8 +213,12 @@ foreach {path lines} $cases {
     set phase [dict get $ac $path phase]
     lassign [dict get $static $path tank] tank_low tank_high
     lassign [dict get $static $path tail] tail_low tail_high
+    set shown -
+    if {$path ne "whole"} {
+        set shown [format %+.1f $held]
+    }
     puts [format "%-7s %10s %+10.1f %+9.1f %10.1f %+8.1f %5.3f/%5.3f/%5.3f %5.3f/%5.3f/%5.3f" \
-        $path [expr {$path eq "whole" ? "-" : [format %+.1f $held]}] $share \
+        $path $shown $share \
         [dict get $static $path settling] $size $phase \
         $tank_low $tank_high [dict get $ac $path tank] \
         [expr {$tail_low * 1e3}] [expr {$tail_high * 1e3}] \
