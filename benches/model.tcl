@@ -5,14 +5,15 @@
 
 package require Tcl 8.6
 source [file join [file dirname [info script]] lib osc.tcl]
+source [file join [file dirname [info script]] lib drive.tcl]
 
 set target   61.0e9
+set drive::frequency $target
 set dvdd     0.02
 set dtemp    10.0
 set amps     {0.5 0.75 1.0 1.25}
 set tunes    {0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1}
 set drive_cm 0.5
-set omega    [expr {2.0 * acos(-1) * $target}]
 set dir      [spice::env SIGNOFF_DIR]
 set vdd      [spice::env SIGNOFF_VDD]
 set temp     [spice::env SIGNOFF_TEMP]
@@ -24,70 +25,6 @@ set temp     [spice::env SIGNOFF_TEMP]
 lassign [osc::search $target {stop_time 1.5e-9} 5] code vtune f_search
 puts [format "mid-band: code %d, VTUNE %.4f V, %.4f GHz in the search" \
     $code $vtune [expr {$f_search / 1e9}]]
-
-# --------------------------------------------------------------------------
-#  Driven runs
-# --------------------------------------------------------------------------
-# A block is driven differentially at 61 GHz between P and N with the
-# differential peak-to-peak amplitude A, around a common mode that the
-# caller sets. Each case writes the drive voltage and the current into P,
-# and the ratio of their fundamentals is the block's differential
-# admittance, the one that the inductor's differential impedance sees.
-
-proc drive {cm} {
-    global target
-    return "
-.param amp=1
-Vdp   p $cm SIN(0 {amp/4} $target)
-Vdn   n $cm SIN(0 {-amp/4} $target)
-Bdrv  vd 0 V=v(p)-v(n)
-Bip   ip 0 V=-i(vdp)"
-}
-
-# Cases are {name params}. Every case runs the same transient, and its
-# records go to NAME_v.txt and NAME_i.txt, and to NAME_SUFFIX.txt for each
-# further pair of suffix and vector.
-proc driven {deck_name body cases stop {records {}}} {
-    set control ""
-    foreach item $cases {
-        lassign $item name params
-        foreach {key value} $params {
-            append control "\nalterparam $key = $value"
-        }
-        append control "
-reset
-tran 0.25p $stop 0 0.25p
-wrdata ${name}_v.txt v(vd)
-wrdata ${name}_i.txt v(ip)"
-        foreach {suffix vector} $records {
-            append control "\nwrdata ${name}_$suffix.txt $vector"
-        }
-    }
-    spice::run $deck_name "$body
-.control
-set noaskquit
-$control
-.endc" {}
-}
-
-# Admittance {g c} between P and N over the last read time of a case
-proc admittance {name stop read} {
-    global dir target omega
-    set v [measure::read_record [file join $dir ${name}_v.txt]]
-    set i [measure::read_record [file join $dir ${name}_i.txt]]
-    set from [expr {$stop - $read}]
-    lassign [measure::fundamental $v $target $from $stop] vs vc
-    lassign [measure::fundamental $i $target $from $stop] is ic
-    set magnitude [expr {$vs * $vs + $vc * $vc}]
-    if {$magnitude <= 0} {
-        error "model: case $name has no drive at [expr {$target / 1e9}] GHz"
-    }
-
-    # phasors x = c - j s, and Y = I / V between P and N
-    set g [expr {($is * $vs + $ic * $vc) / $magnitude}]
-    set b [expr {($ic * $vs - $is * $vc) / $magnitude}]
-    return [list $g [expr {$b / $omega}]]
-}
 
 # --------------------------------------------------------------------------
 #  Operating point of the extracted core and the bias
@@ -170,20 +107,7 @@ puts [format "operating point, code %d: tail %.4f mA (%+.2f %%/V), CT %.4f V,\
 #  Inductor
 # --------------------------------------------------------------------------
 
-set found [spice::run model_inductor "[spice::includes {} {inductor}]
-Xind  p n ct inductor
-Vac   p n DC 0 AC 1
-Rct   ct 0 1e9
-.control
-set noaskquit
-ac lin 1 $target $target
-let z = -1/i(vac)
-let r_ind = real(z)
-let l_ind = imag(z)/(2*pi*$target)
-print r_ind l_ind
-.endc" {r_ind l_ind}]
-set r_ind [dict get $found r_ind]
-set l_ind [dict get $found l_ind]
+lassign [drive::inductor model_inductor] r_ind l_ind
 
 # --------------------------------------------------------------------------
 #  Pair
@@ -206,15 +130,15 @@ set body "[spice::includes {pair} {}]
 Itail 0 ct {itail}
 Cct   ct 0 10p
 Xpair p n ct 0 pair
-[drive ct]"
-driven model_pair $body $cases $pair_stop
+[drive::sources ct]"
+drive::run model_pair $body $cases $pair_stop
 set body_pair $body
 
 set pair {}
 foreach a $amps {
     set key [string map {. p} $a]
-    lassign [admittance pair_0_$key $pair_stop $pair_read] g0 c0
-    lassign [admittance pair_1_$key $pair_stop $pair_read] g1 c1
+    lassign [drive::admittance pair_0_$key $pair_stop $pair_read] g0 c0
+    lassign [drive::admittance pair_1_$key $pair_stop $pair_read] g1 c1
     set di [expr {0.1 * [lindex $tails $code]}]
     lappend pair [list $g0 $c0 [expr {($g1 - $g0) / $di}] [expr {($c1 - $c0) / $di}]]
 }
@@ -246,21 +170,21 @@ Vcma  vcma  0 $vcma
 Vcmb  vcmb  0 $vcmb
 Vfix  vfix  0 {vf}
 Xvar  p n vtune vcma vcmb vfix 0 varactors
-[drive $drive_cm]"
-driven model_varactors $body $cases $var_stop
+[drive::sources $drive_cm]"
+drive::run model_varactors $body $cases $var_stop
 set body_var $body
 
 set var {}
 foreach a $amps {
     set row {}
     foreach level $tunes {
-        lappend row [admittance var_[string map {. p} $a]_[string map {. p} $level] \
+        lappend row [drive::admittance var_[string map {. p} $a]_[string map {. p} $level] \
             $var_stop $var_read]
     }
     lappend var $row
 }
-set c_b_low  [lindex [admittance varb_low  $var_stop $var_read] 1]
-set c_b_high [lindex [admittance varb_high $var_stop $var_read] 1]
+set c_b_low  [lindex [drive::admittance varb_low  $var_stop $var_read] 1]
+set c_b_high [lindex [drive::admittance varb_high $var_stop $var_read] 1]
 
 # VCMB - VFIX falls as VFIX rises
 set dc_var_dvb [expr {-($c_b_high - $c_b_low) / 0.04}]
@@ -279,23 +203,19 @@ set body "[spice::includes {band_bank} {}]
 Vtr1  trim1 0 {t1}
 Vtr0  trim0 0 {t0}
 Xbank p n trim1 trim0 0 band_bank
-[drive $drive_cm]"
-driven model_bank $body $cases $var_stop
+[drive::sources $drive_cm]"
+drive::run model_bank $body $cases $var_stop
 set body_bank $body
 
 set bank {}
 foreach trim_code {0 1 2 3} {
-    lappend bank [admittance bank_$trim_code $var_stop $var_read]
+    lappend bank [drive::admittance bank_$trim_code $var_stop $var_read]
 }
 
 # --------------------------------------------------------------------------
 #  LO buffer
 # --------------------------------------------------------------------------
-# The buffer carries its loads as in the oscillator benches (the mixer's
-# 25 fF and the test taps, TEST low) and takes VSNK from the bias block,
-# so the supply steps reach it as in the macro. The bias block's NBIAS and
-# trim node come from a tail held at the operating point's CT level, which
-# is also the drive's common mode.
+# The tail under the bias block is held at the operating point's CT level.
 
 set buf_stop 1.5e-9
 set buf_read 0.5e-9
@@ -305,44 +225,14 @@ foreach a $amps {
 }
 lappend cases [list buf_low  [list amp $middle dvdd -$dvdd]]
 lappend cases [list buf_high [list amp $middle dvdd $dvdd]]
-set body "[spice::includes {bias lo_buffer div_input cml_div2 peak_detector} {}]
-.param dvdd=0
-Vdd   vdd   0 {vdd+dvdd}
-Ven   en    0 {vdd+dvdd}
-Vtest test  0 0
-Vtr1  trim1 0 0
-Vtr0  trim0 0 0
-Iref  vdd   iref 50u
-Riref iref 0 10meg
-Xbias vdd nbias en test trim1 trim0 nx vcma vcmb vfix vbank vsnk ibdiv ibpd ent 0 bias
-Xtail ctt iref en nbias nx vdd 0 tail
-Vctt  ctt 0 $vct
-Xbuf  p n lop lon vsnk vdd 0 lo_buffer
-Cmx1  lop 0 25f
-Cmx2  lon 0 25f
-Vddt  vddt_source 0 {vddt}
-Rddt  vddt_source vddt 0.1
-Vddd  vddd 0 {vdd}
-Xdin  lop lon ibdiv ck0p ck0n vbn vddt 0 div_input
-Xdc1  ck0p ck0n ck1p ck1n vbn vddt 0 cml_div2
-Xpd   lop lon ibpd ent amp ampref ampok vddt vddd 0 peak_detector
-Camp  amp    0 10p
-Ramp  amp    0 1meg
-Cref  ampref 0 10p
-Rref  ampref 0 1meg
-Cok   ampok  0 20f
-Blo   lo 0 V=v(lop)-v(lon)
-[drive $vct]
-.options rshunt=1e10"
-driven model_buffer "[spice::includes {tail} {}]
-$body" $cases $buf_stop {lo v(lo)}
+drive::run model_buffer [drive::buffer $vct] $cases $buf_stop {lo v(lo)}
 
 set buf {}
 foreach a $amps {
-    lappend buf [admittance buf_[string map {. p} $a] $buf_stop $buf_read]
+    lappend buf [drive::admittance buf_[string map {. p} $a] $buf_stop $buf_read]
 }
-set c_buf_low  [lindex [admittance buf_low  $buf_stop $buf_read] 1]
-set c_buf_high [lindex [admittance buf_high $buf_stop $buf_read] 1]
+set c_buf_low  [lindex [drive::admittance buf_low  $buf_stop $buf_read] 1]
+set c_buf_high [lindex [drive::admittance buf_high $buf_stop $buf_read] 1]
 set dc_buf_dvdd [expr {($c_buf_high - $c_buf_low) / (2.0 * $dvdd)}]
 
 set key [string map {. p} $middle]
@@ -402,17 +292,17 @@ set c_wire [expr {$extracted - $schematic}]
 
 set warm ".temp [expr {$temp + $dtemp}]"
 set mid_amp [lindex $amps 2]
-driven model_pair_warm "$body_pair\n$warm" \
+drive::run model_pair_warm "$body_pair\n$warm" \
     [list [list pair_warm [list amp $mid_amp itail [lindex $tails $code]]]] $pair_stop
-driven model_varactors_warm "$body_var\n$warm" \
+drive::run model_varactors_warm "$body_var\n$warm" \
     [list [list var_warm [list amp $mid_amp vt $vtune]]] $var_stop
-driven model_bank_warm "$body_bank\n$warm" \
+drive::run model_bank_warm "$body_bank\n$warm" \
     [list [list bank_warm [list amp $mid_amp t1 [expr {$code & 2 ? $vdd : 0}] \
         t0 [expr {$code & 1 ? $vdd : 0}]]]] $var_stop
-lassign [admittance pair_warm $pair_stop $pair_read] g_pair_warm c_pair_warm
-set c_var_warm  [lindex [admittance var_warm  $var_stop $var_read] 1]
-set c_bank_warm [lindex [admittance bank_warm $var_stop $var_read] 1]
-lassign [admittance var_mid  $var_stop $var_read] g_var_mid c_var_mid
+lassign [drive::admittance pair_warm $pair_stop $pair_read] g_pair_warm c_pair_warm
+set c_var_warm  [lindex [drive::admittance var_warm  $var_stop $var_read] 1]
+set c_bank_warm [lindex [drive::admittance bank_warm $var_stop $var_read] 1]
+lassign [drive::admittance var_mid  $var_stop $var_read] g_var_mid c_var_mid
 lassign [lindex $pair 2] g_pair_mid c_pair_mid
 set c_bank_mid [lindex $bank $code 1]
 set dc_dtemp [expr {(($c_pair_warm - $c_pair_mid) + ($c_var_warm - $c_var_mid)
