@@ -6,7 +6,6 @@
 package require Tcl 8.6
 source [file join [file dirname [info script]] lib osc.tcl]
 
-set target 61.0e9
 set iref   50e-6
 set spread 0.1
 set stop   14e-9
@@ -16,9 +15,7 @@ set window 3e-9
 #  Mid-band setting
 # --------------------------------------------------------------------------
 
-# shorter search runs, VTUNE within 16 mV (about 0.1 GHz)
-lassign [osc::search $target {stop_time 1.5e-9} 5] code vtune f_mid
-puts [format "mid-band: code %d, VTUNE %.4f V, %.4f GHz" $code $vtune [expr {$f_mid / 1e9}]]
+lassign [osc::midband] code vtune
 
 # --------------------------------------------------------------------------
 #  Tail current steps
@@ -54,6 +51,7 @@ lassign [tank amfm_low  [expr {$iref * (1 - $spread)}]] f_low a_low
 lassign [tank amfm_high [expr {$iref * (1 + $spread)}]] f_high a_high
 puts [format "IREF -10 %%: %.4f GHz, %.4f V p-p; IREF +10 %%: %.4f GHz, %.4f V p-p" \
     [expr {$f_low / 1e9}] $a_low [expr {$f_high / 1e9}] $a_high]
+osc::confirm_midband [expr {0.5 * ($f_low + $f_high)}]
 
 if {abs($a_high - $a_low) < 1e-3} {
     error "amfm: the tank amplitude moved [expr {$a_high - $a_low}] V, too little to read a slope"

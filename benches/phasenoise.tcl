@@ -6,9 +6,8 @@
 package require Tcl 8.6
 source [file join [file dirname [info script]] lib osc.tcl]
 
-set target    61.0e9
-set stop      14e-9
-set window    3e-9
+set stop      $osc::settled_stop
+set window    $osc::settled_window
 set offset    1e6
 set tolerance 0.03
 set boltzmann 1.380649e-23
@@ -76,8 +75,7 @@ foreach {kind size} $resistors {
 #  Mid-band setting
 # --------------------------------------------------------------------------
 
-lassign [osc::search $target {stop_time 1.5e-9} 5] code vtune f_mid
-puts [format "mid-band: code %d, VTUNE %.4f V, %.4f GHz" $code $vtune [expr {$f_mid / 1e9}]]
+lassign [osc::midband] code vtune
 
 # --------------------------------------------------------------------------
 #  Settled run
@@ -127,6 +125,7 @@ set swing [measure::amplitude $tank $from $stop]
 set vrms [expr {[fundamental $tank $from $stop] / sqrt(2.0)}]
 puts [format "settled: %.4f GHz, tank %.4f V p-p, fundamental %.4f V rms" \
     [expr {$f0 / 1e9}] $swing $vrms]
+osc::confirm_midband $f0
 
 # --------------------------------------------------------------------------
 #  Inductor at f0

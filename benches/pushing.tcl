@@ -6,19 +6,15 @@
 package require Tcl 8.6
 source [file join [file dirname [info script]] lib osc.tcl]
 
-set target 61.0e9
 set step   0.02
-set stop   14e-9
-set window 3e-9
+set stop   $osc::settled_stop
+set window $osc::settled_window
 
 # --------------------------------------------------------------------------
 #  Mid-band setting
 # --------------------------------------------------------------------------
-# The search runs stop at 1.5 ns, and five secant steps place VTUNE within
-# about 0.1 GHz of the target.
 
-lassign [osc::search $target {stop_time 1.5e-9} 5] code vtune f_mid
-puts [format "mid-band: code %d, VTUNE %.4f V, %.4f GHz" $code $vtune [expr {$f_mid / 1e9}]]
+lassign [osc::midband] code vtune
 
 # --------------------------------------------------------------------------
 #  Supply runs
@@ -29,9 +25,13 @@ puts [format "mid-band: code %d, VTUNE %.4f V, %.4f GHz" $code $vtune [expr {$f_
 # supply plateaus, and they leave out the tail gate's lag behind a supply
 # step (about a tenth of the step for a few nanoseconds), which belongs to
 # the supply ripple figure. EN and the trim lines follow VDD.
+#
+# Each run's frequency drift is the second half of the window against the
+# first. What the two runs drift apart, per volt, is the part of the
+# pushing figure that is still settling.
 
-set vdd  [spice::env SIGNOFF_VDD]
-set from [expr {$stop - $window}]
+set vdd    [spice::env SIGNOFF_VDD]
+set from   [expr {$stop - $window}]
 set middle [expr {$stop - 0.5 * $window}]
 set control "meas tran tail avg i(vtail) from=$from to=$stop"
 
@@ -42,17 +42,26 @@ proc supply_run {name level} {
     set tank [measure::read_record [file join [spice::env SIGNOFF_DIR] tank.txt]]
     set a0 [measure::amplitude $tank $from $middle]
     set a1 [measure::amplitude $tank $middle $stop]
+    set f0 [measure::frequency $tank $from $middle]
+    set f1 [measure::frequency $tank $middle $stop]
     set f  [measure::frequency $tank $from $stop]
-    puts [format "VDD %.3f V: %.4f GHz, tank %.4f V p-p, drift %+.2f %% across the window,\
-        tail %.4f mA" $level [expr {$f / 1e9}] [expr {0.5 * ($a0 + $a1)}] \
-        [expr {100.0 * ($a1 - $a0) / $a0}] [expr {[dict get $found tail] * 1e3}]]
-    return [list $f [dict get $found tail]]
+    set tail [dict get $found tail]
+    puts [format "VDD %.3f V: %.4f GHz, drift %+.2f MHz; tank %.4f V p-p, drift %+.2f %%;\
+        tail %.4f mA" $level [expr {$f / 1e9}] [expr {($f1 - $f0) / 1e6}] \
+        [expr {0.5 * ($a0 + $a1)}] [expr {100.0 * ($a1 - $a0) / $a0}] [expr {$tail * 1e3}]]
+    return [list $f [expr {$f1 - $f0}] $tail]
 }
 
 set low  [expr {$vdd - $step}]
 set high [expr {$vdd + $step}]
-lassign [supply_run pushing_low  $low]  f_low  tail_low
-lassign [supply_run pushing_high $high] f_high tail_high
+lassign [supply_run pushing_low  $low]  f_low  drift_low  tail_low
+lassign [supply_run pushing_high $high] f_high drift_high tail_high
+
+osc::confirm_midband [expr {0.5 * ($f_low + $f_high)}]
+
+# --------------------------------------------------------------------------
+#  Figures
+# --------------------------------------------------------------------------
 
 set tail_mean [expr {0.5 * ($tail_high + $tail_low)}]
 if {$tail_mean <= 0} {
@@ -60,5 +69,7 @@ if {$tail_mean <= 0} {
 }
 
 spice::figure kvdd_mhz_per_v [measure::pushing $f_low $f_high $low $high] %.1f
+spice::figure settling_mhz_per_v \
+    [expr {abs($drift_high - $drift_low) / ($high - $low) / 1e6}] %.1f
 spice::figure tail_slope_pct_per_v \
     [expr {abs(100.0 * ($tail_high - $tail_low) / $tail_mean / ($high - $low))}] %.2f

@@ -10,6 +10,16 @@ source [file join [file dirname [info script]] .. .. measure measure.tcl]
 namespace eval osc {
     variable stop   2.0e-9
     variable settle 1.0e-9
+    variable table  [file normalize [file join [file dirname [info script]] .. midband.table]]
+
+    # settled runs, as the pushing bench reads them
+    variable settled_stop   14e-9
+    variable settled_window 3e-9
+
+    # mid-band check on settled runs
+    variable midband_target       61.0e9
+    variable midband_tolerance    0.2e9
+    variable midband_sample_range 0.5e9
 }
 
 # ==========================================================================
@@ -164,4 +174,59 @@ proc osc::search {target {options {}} {steps 8} {tolerance 10e6}} {
     }
     error "osc::search: code $code did not reach [format %.3f [expr {$target/1e9}]]\
         GHz inside 0.1 to 1.1 V (last [format %.3f [expr {$f_b/1e9}]] GHz at $v_b V)"
+}
+
+# ==========================================================================
+#  Mid-band setting
+# ==========================================================================
+
+proc osc::sample_run {} {
+    return [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""}]
+}
+
+# The corner's {code vtune} from the table that make midband writes. A
+# mismatch sample takes its corner's entry.
+proc osc::midband {} {
+    variable table
+    set corner [spice::corner]
+    if {![file isfile $table]} {
+        error "osc::midband: no table $table, run make midband"
+    }
+    set channel [open $table r]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0 || [string index [lindex $fields 0] 0] eq "#"} {
+            continue
+        }
+        if {[lindex $fields 0] ne $corner} {
+            continue
+        }
+        lassign $fields name code vtune
+        if {![string is integer -strict $code] || ![string is double -strict $vtune]} {
+            error "osc::midband: unreadable entry for $corner in $table: $line"
+        }
+        puts [format "mid-band table: code %d, VTUNE %.4f V at %s" $code $vtune $corner]
+        return [list $code $vtune]
+    }
+    error "osc::midband: no entry for corner $corner in $table, run make midband"
+}
+
+# A settled frequency more than the tolerance from the target means the
+# table no longer fits the core. Mismatch moves the frequency by itself, so
+# a sample is held to a wider range.
+proc osc::confirm_midband {frequency} {
+    variable midband_target
+    variable midband_tolerance
+    variable midband_sample_range
+    set range [expr {[sample_run] ? $midband_sample_range : $midband_tolerance}]
+    set offset [expr {$frequency - $midband_target}]
+    puts [format "settled at mid-band: %.4f GHz, %+.1f MHz from the target" \
+        [expr {$frequency / 1e9}] [expr {$offset / 1e6}]]
+    if {abs($offset) > $range} {
+        error [format "mid-band setting off by %+.3f GHz (allowed %.2f GHz) at %s;\
+            the table is stale, run make midband" [expr {$offset / 1e9}] \
+            [expr {$range / 1e9}] [spice::corner]]
+    }
 }
