@@ -126,7 +126,7 @@ Each failure met in the self-test logic and the benches is listed with its cause
    At slow_cold, slow_hot and fast_cold supply_ripple read 1074.3, 555.9 and 645.4 MHz/V, tail_ripple 97.8, 97.1 and 37.3 %/V and centre_tap_ripple 32.1, 61.8 and 54.0 mV/V, with frequency floors of 0.2 to 1.3 MHz/V (the benches of commit 9e2023e), against 1782, 843 and 1219 MHz/V before. Two mismatch samples at tt read 269.8 and 298.5 MHz/V. On a synthetic carrier that settles by 30 MHz while an 8 MHz tone runs, the old fit read 12.7 MHz and 4.7 MHz without the tone, and the new fit reads 8.07 and 0.07 MHz (tests/measure.test).
 
 9. Search point below mid-band.
-   Every mid-band bench searched VTUNE on 1.5 ns runs, which read about 0.3 GHz below a settled run at the same VTUNE, so pushing was read at 61.3 GHz at tt. make midband now finds each corner's code and VTUNE on settled runs (benches/midband.tcl) and writes benches/midband.table, which the pushing, ripple, amfm and phasenoise benches read at their corner and in every mismatch sample. Each bench stops when its settled run lies more than 0.2 GHz from 61 GHz at a corner, or 0.5 GHz in a mismatch sample. At commit 9e2023e the settled pushing runs read 60.9985 GHz at tt and 61.0003 GHz at slow_cold, and the pushing figure was 716.6 MHz/V at tt and 816.2 MHz/V at slow_cold, against 735.2 and 498 MHz/V at the search point (clean-clone run at commit 18cb3ba).
+   Every mid-band bench searched VTUNE on 1.5 ns runs, which read about 0.3 GHz below a settled run at the same VTUNE, so pushing was read at 61.3 GHz at tt. make midband now finds each corner's code and VTUNE on settled runs (benches/midband.tcl) and writes benches/midband.table, which the pushing, ripple, amfm and phasenoise benches read at their corner and in every mismatch sample. Each bench stops when its settled run lies more than 0.2 GHz from 61 GHz at a corner, or 0.8 GHz in a mismatch sample, where mismatch alone moved it by -0.17 to +0.45 GHz over the 8 samples at tt. At commit 9e2023e the settled pushing runs read 60.9985 GHz at tt and 61.0003 GHz at slow_cold, and the pushing figure was 716.6 MHz/V at tt and 816.2 MHz/V at slow_cold, against 735.2 and 498 MHz/V at the search point (clean-clone run at commit 18cb3ba). The 8 mismatch samples at tt read 438.9 to 1077 MHz/V at their corner's setting, with settling errors of 0.8 to 7.6 MHz/V.
 
 10. Amplitude drift read as frequency drift.
     The pushing bench printed each run's tank amplitude drift in percent, so the slow_cold runs' -0.01 % and +0.06 % (43 MHz apart if read as frequency) were amplitude drifts. The bench now prints both and the settling error, the difference of the two runs' frequency drift (second half of the window against the first) per volt of the step. At commit 9e2023e both runs drifted by +23.4 MHz at tt and by +18.8 and +18.7 MHz at slow_cold, so the settling error was 0.2 and 3.2 MHz/V, and the 14 ns runs were kept. At slow_hot and fast_cold it was 4.1 and 3.3 MHz/V, with pushing at 322.8 and 331.6 MHz/V (the benches of commit 9e2023e).

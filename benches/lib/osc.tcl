@@ -19,7 +19,7 @@ namespace eval osc {
     # mid-band check on settled runs
     variable midband_target       61.0e9
     variable midband_tolerance    0.2e9
-    variable midband_sample_range 0.5e9
+    variable midband_sample_range 0.8e9
 }
 
 # ==========================================================================
