@@ -76,7 +76,7 @@ set mip_fingers     2
 set min_w           4.0
 set min_l           0.13
 set mcd_units       36          ;# units of MT's finger
-set ctap_side       50.0        ;# one of two, on the pair
+set ctap_side       20.0        ;# one of two, on the pair
 set rrail_w         40.0
 set rrail_l         0.5
 set mrail_w         10.0        ;# one finger of MRAIL
@@ -667,12 +667,16 @@ set ctap_low [expr {3.4 + 1.6}]
 foreach side {-1 1} {
     set xc [expr {$side * (2.0 + $ctap_side / 2.0)}]
     lassign [capacitor ctap $xc [expr {$ctap_low + 0.6 + $ctap_side / 2.0}]] bottom top
+    set reach [expr {max(abs([lindex $bottom 0]), abs([lindex $bottom 2])) - 1.0}]
     foreach k {0 2} {
         set xs [expr {$side * ($q_first + ($k + 0.5) * $q_pitch)}]
+        if {abs($xs) > $reach} continue
         drop $xs 0 3 5 1.0
         wire metal5 2.0 $xs 0 $xs [expr {[lindex $bottom 1] + 1.0}]
     }
-    wire metal5 2.0 [expr {$side * $vss_x}] 0.0 [expr {$side * $vss_x}] [expr {[lindex $bottom 1] + 1.0}]
+    if {$vss_x < $reach} {
+        wire metal5 2.0 [expr {$side * $vss_x}] 0.0 [expr {$side * $vss_x}] [expr {[lindex $bottom 1] + 1.0}]
+    }
 }
 set ctap_join [expr {$ctap_low + 1.5}]
 rect metal6 -3.0 $ctap_join 3.0 [expr {$ctap_join + 3.0}]

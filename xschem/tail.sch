@@ -57,10 +57,10 @@ returns the charge that
 MT draws from GT when
 EN closes MS; sized to
 reach t90 at slow_cold} 1640 440 0 0 0.2 0.2 {}
-T {CTAP  cmim 50u x 50u m 2
-7.5 pF, ten times MT's drain,
-holds CT at 2f0; drawn
-beside the pair's emitters} 1700 740 0 0 0.2 0.2 {}
+T {CTAP  cmim 20u x 20u m 2
+1.2 pF on CT at the pair;
+2.7 pF and more squegs
+with the tail at tt} 1700 740 0 0 0.2 0.2 {}
 T {RRAIL  rppd 40u x 0.5u
 5 ohm: 17 mV at 3.3 mA} 130 -90 0 0 0.2 0.2 {}
 T {MRAIL  10u/2u ng 1008
@@ -97,7 +97,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1900 260 0 1 {name=MIN l=0.13u w=4u ng=1 m=1 mode
 C {sg13g2_pr/sg13_lv_pmos.sym} 1760 380 0 0 {name=MCD l=1u w=16u ng=1 m=36 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/rppd.sym} 190 0 3 0 {name=RRAIL w=40e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 60 0 0 {name=MRAIL l=2u w=10080u ng=1008 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
-C {sg13g2_pr/cap_cmim.sym} 1660 790 0 0 {name=CTAP model=cap_cmim w=50e-6 l=50e-6 m=2 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 1660 790 0 0 {name=CTAP model=cap_cmim w=20e-6 l=20e-6 m=2 spiceprefix=X hide_texts=true}
 C {lab_pin.sym} 340 90 0 1 {name=l14 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 560 0 0 0 {name=l15 sig_type=std_logic lab=VDDF}
 C {lab_wire.sym} 1160 0 0 0 {name=l16 sig_type=std_logic lab=VDDF}
