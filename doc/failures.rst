@@ -184,6 +184,36 @@ Each failure met while the core was rebuilt around the top-fed tail is listed wi
 13. Whole-macro operating point at slow_cold after the band-trim tail.
     The top, supply and stress decks stopped at slow_cold with NaN on an HBT's thermal node and "timestep too small", with KLU and with the default solver, and with the bias block's trim sinks disconnected too. Gmin stepping alone did not help. With 10 Gohm from every node to ground (rshunt, at most 0.3 nA a node) each deck solved, and the rows read at slow_cold were met except stress_hbt (top, supply and stress benches, and the clean-clone run at commit 9934543).
 
+14. Tail's share of static pushing and of the supply tone.
+    The tail's output (1024 um of pMOS drain facing its well on TS) sits on the centre tap, which carries the pair's second harmonic as common mode, so its junction capacitance moved with VDD and turned into frequency. With the tail's VDD pin held at 1.2 V the static figure at tt moved from -735 to +652 MHz/V, a share of -1387 MHz/V (drumlo design review, Review of the rebuilt core, D1). At 1 GHz the output's drain current through its well and gate, both at VDD for the tone, moved the tail current (W1 of the same review).
+
+    The tail now runs from a rail of its own, VDDF, fed from VDD through a 5 ohm rppd (RRAIL) and held by 250 pF of nMOS capacitance to VSS (MRAIL, 1008 fingers of 10/2 um). MS, MSR, the EN inverter and CFT's plate take VDDF, and MT's well follows through MS. A cap_cmim from the centre tap to VSS (CTAP, two 20 um units) stands on the pair, with its bottom plates dropped onto the emitter bar between the collector stacks.
+
+    CTAP was first drawn at 7.5 pF (two 50 um units), several times the tail's drain, and the tank then squegged. At tt its amplitude swung between 0.08 and 1.9 V p-p about once a nanosecond and never settled, because the pair's rectified current discharges CTAP faster than the tail recharges it. Scratch runs at tt (code 1, VTUNE 0.6 V, 6 ns) with CTAP scaled gave the results in the following table.
+
+    =========  =============================================
+    CTAP       Tank after 2 ns
+    =========  =============================================
+    none       0.86 V p-p, steady
+    1.2 pF     0.98 V p-p, steady
+    2.7 pF     0.96 to 1.00 V p-p, rippling at 2 GHz
+    4.8 pF     0.38 to 1.47 V p-p, squegging
+    =========  =============================================
+
+    CTAP is therefore 1.2 pF, under twice the tail's drain, and the rest of the tail's share is held by the rail alone. The pushing bench at tt (code 1, 61.0 GHz) and a scratch copy of it with the core's VDD pin held at the corner's VDD gave the split in the following table, before the change at commit ba88d06 and after it at commit db58a1a.
+
+    ==============================  ===============  ===============
+    Figure at tt                    ba88d06          db58a1a
+    ==============================  ===============  ===============
+    static pushing                  -735 MHz/V       +391 MHz/V
+    the same, tail's VDD held       +652 MHz/V       +354 MHz/V
+    tail's share                    -1387 MHz/V      +37 MHz/V
+    tail current slope              3.5 %/V          10.4 %/V
+    tank                            0.86 V p-p       0.99 V p-p
+    ==============================  ===============  ===============
+
+    The whole static figure now stands on the remaining paths (LO buffer, bias, trim lines), and the tail current's slope rose above its 5 %/V limit. The ripple bench at tt read 1230 MHz/V, a tail ripple of 78 %/V and a centre-tap ripple of 85.6 mV/V. A fit of the same run's crossing times with drift terms gives 503 MHz/V, against 258 MHz/V before, since the tail's 1 GHz path (864 MHz/V) had nearly cancelled the LO buffer's (917 MHz/V in opposite phase). The core grew from 291 x 190 um (55,400 um2) to 291 x 363 um (105,900 um2), of which MRAIL's block is 222 x 149 um (33,000 um2). Open.
+
 5 Model, logic and flow
 -----------------------
 
