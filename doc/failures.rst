@@ -200,7 +200,7 @@ Each failure met while the core was rebuilt around the top-fed tail is listed wi
     4.8 pF     0.38 to 1.47 V p-p, squegging
     =========  =============================================
 
-    CTAP is therefore 1.2 pF, under twice the tail's drain, and the rest of the tail's share is held by the rail alone. The pushing bench at tt (code 1, 61.0 GHz) and a scratch copy of it with the core's VDD pin held at the corner's VDD gave the split in the following table, before the change at commit ba88d06 and after it at commit db58a1a.
+    CTAP is therefore 1.2 pF, under twice the tail's drain. The pushing bench at tt (code 1, 61.0 GHz) and a scratch copy of it with the core's VDD pin held at the corner's VDD gave the split in the following table, before the change at commit ba88d06 and after it at commit db58a1a.
 
     ==============================  ===============  ===============
     Figure at tt                    ba88d06          db58a1a
@@ -212,7 +212,21 @@ Each failure met while the core was rebuilt around the top-fed tail is listed wi
     tank                            0.86 V p-p       0.99 V p-p
     ==============================  ===============  ===============
 
-    The whole static figure now stands on the remaining paths (LO buffer, bias, trim lines), and the tail current's slope rose above its 5 %/V limit. The ripple bench at tt read 1230 MHz/V, a tail ripple of 78 %/V and a centre-tap ripple of 85.6 mV/V. A fit of the same run's crossing times with drift terms gives 503 MHz/V, against 258 MHz/V before, since the tail's 1 GHz path (864 MHz/V) had nearly cancelled the LO buffer's (917 MHz/V in opposite phase). The core grew from 291 x 190 um (55,400 um2) to 291 x 363 um (105,900 um2), of which MRAIL's block is 222 x 149 um (33,000 um2). Open.
+    The whole static figure now stands on the remaining paths (LO buffer, bias, trim lines), and the tail current's slope rose above its 5 %/V limit. The ripple bench at tt read 1230 MHz/V, a tail ripple of 78 %/V and a centre-tap ripple of 85.6 mV/V. A fit of the same run's cycle periods with and without quadratic and cubic drift terms gives 503 MHz/V both ways, against 258 MHz/V before. The tail's 1 GHz path (864 MHz/V before) likely cancelled part of the LO buffer's (917 MHz/V in opposite phase), and the tone on the tail's rail alone was not run. The core grew from 291 x 190 um (55,400 um2) to 291 x 363 um (105,900 um2), of which MRAIL's block is 222 x 149 um (33,000 um2).
+
+    The other benches on the same circuit gave the results in the following table.
+
+    =========================  ==========  ==============================
+    Bench                      Corner      Result
+    =========================  ==========  ==============================
+    startup                    slow_hot    t90 5.17 ns, tank 0.75 V p-p
+    startup                    fast_cold   t90 2.29 ns, tank 0.99 V p-p
+    lo                         slow_hot    488 to 501 mV p-p
+    stress (pair_vbc)          fast_cold   0.650 V, at 1.84 ns
+    startup, enable fault      tt          no t90 within 23.5 ns
+    =========================  ==========  ==============================
+
+    The tank still spreads over the corners, and the pair's forward base-collector voltage at fast_cold stays over its 0.5 V limit. A lower tail current would cut start-up gain and port swing at slow_hot as much as stress at fast_cold, so MT keeps 64 units and the amplitude is not levelled. Open.
 
 5 Model, logic and flow
 -----------------------
