@@ -212,7 +212,7 @@ Each failure met while the core was rebuilt around the top-fed tail is listed wi
     tank                            0.86 V p-p       0.99 V p-p
     ==============================  ===============  ===============
 
-    The whole static figure now stands on the remaining paths (LO buffer, bias, trim lines), and the tail current's slope rose above its 5 %/V limit. The ripple bench at tt read 1230 MHz/V, a tail ripple of 78 %/V and a centre-tap ripple of 85.6 mV/V. A fit of the same run's cycle periods with and without quadratic and cubic drift terms gives 503 MHz/V both ways, against 258 MHz/V before. The tail's 1 GHz path (864 MHz/V before) likely cancelled part of the LO buffer's (917 MHz/V in opposite phase), and the tone on the tail's rail alone was not run. The core grew from 291 x 190 um (55,400 um2) to 291 x 363 um (105,900 um2), of which MRAIL's block is 222 x 149 um (33,000 um2).
+    The whole static figure now stands on the remaining paths (LO buffer, bias, trim lines), and the tail current's slope rose above its 5 %/V limit. The ripple bench at tt read 1230 MHz/V, a tail ripple of 78 %/V and a centre-tap ripple of 85.6 mV/V. A fit of the same run's cycle periods with and without quadratic and cubic drift terms gives 503 MHz/V both ways, against 258 MHz/V before. A scratch copy with the tone on the core's VDD pin alone (the tail's path) read 11 MHz/V by the same fit, against 864 MHz/V before, with a centre-tap ripple of 4.9 mV/V and a tail ripple of 52.6 %/V, which is mostly the bench's no-tone floor. The tail's 1 GHz path had cancelled part of the LO buffer's (917 MHz/V in opposite phase), so the whole tone figure rose once it was removed. MRAIL's 250 pF was kept, and no smaller value was tried. The core grew from 291 x 190 um (55,400 um2) to 291 x 363 um (105,900 um2), of which MRAIL's block is 222 x 149 um (33,000 um2).
 
     At slow_cold (code 1, 61.0 GHz) the pushing bench read +1805 MHz/V, and -97 MHz/V with the core's VDD pin held. The tail current fell from 3.48 to 3.25 mA between 1.12 and 1.16 V (173 %/V, against 106 %/V in the review) and took the tank from 1.00 to 0.95 V p-p, so the tail's share there comes through its current. The output's headroom at slow_cold, less RRAIL's drop, leaves the mirror's ratio to the reference's matching (D4 of the same review).
 
