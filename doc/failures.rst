@@ -203,10 +203,10 @@ Each failure met while the core was rebuilt around the top-fed tail is listed wi
 13. Whole-macro operating point at slow_cold after the band-trim tail.
     The top, supply and stress decks stopped at slow_cold with NaN on an HBT's thermal node and "timestep too small", with KLU and with the default solver, and with the bias block's trim sinks disconnected too. Gmin stepping alone did not help. With 10 Gohm from every node to ground (rshunt, at most 0.3 nA a node) each deck solved, and the rows read at slow_cold were met except stress_hbt (top, supply and stress benches, and the clean-clone run at commit 9934543).
 
-14. Tail's share of static pushing and of the supply tone.
+14. Tail's share of static pushing and of the supply tone (first attempt on the tail, not kept).
     The tail's output (1024 um of pMOS drain facing its well on TS) sits on the centre tap, which carries the pair's second harmonic as common mode, so its junction capacitance moved with VDD and turned into frequency. With the tail's VDD pin held at 1.2 V the static figure at tt moved from -735 to +652 MHz/V, a share of -1387 MHz/V (drumlo design review, Review of the rebuilt core, D1). At 1 GHz the output's drain current through its well and gate, both at VDD for the tone, moved the tail current (W1 of the same review).
 
-    The tail now runs from a rail of its own, VDDF, fed from VDD through a 5 ohm rppd (RRAIL) and held by 250 pF of nMOS capacitance to VSS (MRAIL, 1008 fingers of 10/2 um). MS, MSR, the EN inverter and CFT's plate take VDDF, and MT's well follows through MS. A cap_cmim from the centre tap to VSS (CTAP, two 20 um units) stands on the pair, with its bottom plates dropped onto the emitter bar between the collector stacks.
+    The attempt ran the tail from a rail of its own, VDDF, fed from VDD through a 5 ohm rppd (RRAIL) and held by 250 pF of nMOS capacitance to VSS (MRAIL, 1008 fingers of 10/2 um). MS, MSR, the EN inverter and CFT's plate take VDDF, and MT's well follows through MS. A cap_cmim from the centre tap to VSS (CTAP, two 20 um units) stands on the pair, with its bottom plates dropped onto the emitter bar between the collector stacks.
 
     CTAP was first drawn at 7.5 pF (two 50 um units), several times the tail's drain, and the tank then squegged. At tt its amplitude swung between 0.08 and 1.9 V p-p about once a nanosecond and never settled, because the pair's rectified current discharges CTAP faster than the tail recharges it. Scratch runs at tt (code 1, VTUNE 0.6 V, 6 ns) with CTAP scaled gave the results in the following table.
 
@@ -247,7 +247,9 @@ Each failure met while the core was rebuilt around the top-fed tail is listed wi
     startup, enable fault      tt          no t90 within 23.5 ns
     =========================  ==========  ==============================
 
-    The tank still spreads over the corners, and the pair's forward base-collector voltage at fast_cold stays over its 0.5 V limit. A lower tail current would cut start-up gain and port swing at slow_hot as much as stress at fast_cold, so MT keeps 64 units and the amplitude is not levelled. Open.
+    The tank still spreads over the corners, and the pair's forward base-collector voltage at fast_cold stays over its 0.5 V limit. A lower tail current would cut start-up gain and port swing at slow_hot as much as stress at fast_cold, so MT kept 64 units and the amplitude was not levelled.
+
+    The attempt was taken back out of the core after commit db58a1a, because it lifts static pushing at slow_cold from -498 to +1805 MHz/V through the tail current's slope and takes stress_pair_vbc at fast_cold over its limit, and because the tone figure at tt rose once the tail's 1 GHz path no longer cancelled part of the LO buffer's. The core and its faults are those of commit ba88d06 again. The next attempt holds the reference's drain at the filtered centre tap first (D4 of the same review), so that the rail's drop no longer moves the mirror's ratio, and then puts the rail back. Open.
 
 5 Model, logic and flow
 -----------------------

@@ -76,14 +76,6 @@ set mip_fingers     2
 set min_w           4.0
 set min_l           0.13
 set mcd_units       36          ;# units of MT's finger
-set ctap_side       20.0        ;# one of two, on the pair
-set rrail_w         40.0
-set rrail_l         0.5
-set mrail_w         10.0        ;# one finger of MRAIL
-set mrail_l         2.0
-set mrail_fingers   14          ;# fingers a device
-set mrail_columns   6
-set mrail_rows      12
 
 # Every rppd
 set res_w           0.5
@@ -205,7 +197,6 @@ mos_cell mnc     nmos  $mnc_w $mnc_l 1
 mos_cell mng     nmos  $mng_w $mng_l 1
 mos_cell md      nmos  $md_w $md_l 1
 mos_cell min     nmos  $min_w $min_l 1
-mos_cell mrail   nmos  [expr {$mrail_w * $mrail_fingers}] $mrail_l $mrail_fingers
 
 cap_cell cc      $cc_side
 cap_cell ca      $ca_side
@@ -218,7 +209,6 @@ cap_cell cf      $cf_side
 cap_cell ccomp   $ccomp_side
 cap_cell cct     $cct_side
 cap_cell cft     $cft_side
-cap_cell ctap    $ctap_side
 
 res_cell rb      $rb_length
 res_cell rv      $rv_length
@@ -228,7 +218,6 @@ res_cell rf      $rf_length
 res_cell rc      $rc_length
 res_cell rct     $rct_length
 res_cell rft     $rft_length
-cell rrail rppd w=${rrail_w}u l=${rrail_l}u b=0
 
 cell well_tap      ntap1 w=1u l=1u
 cell substrate_tap ptap1 w=1u l=1u
@@ -655,33 +644,6 @@ drop 0 $rb_low 1 2
 wire metal2 1.0 0 $rb_low 0 $ct_y
 drop 0 $ct_y 2 7
 
-# ----------------------------------------------------------------------------
-# Centre-tap capacitor
-# ----------------------------------------------------------------------------
-# CTAP stands on the pair, one capacitor each side of the axis. The top
-# plates meet under CT on the axis, and each bottom plate drops onto the
-# emitter bar between the collector stacks and joins the VSS column, so the
-# tap's 2f0 current returns to the emitters within a few um.
-
-set ctap_low [expr {3.4 + 1.6}]
-foreach side {-1 1} {
-    set xc [expr {$side * (2.0 + $ctap_side / 2.0)}]
-    lassign [capacitor ctap $xc [expr {$ctap_low + 0.6 + $ctap_side / 2.0}]] bottom top
-    set reach [expr {max(abs([lindex $bottom 0]), abs([lindex $bottom 2])) - 1.0}]
-    foreach k {0 2} {
-        set xs [expr {$side * ($q_first + ($k + 0.5) * $q_pitch)}]
-        if {abs($xs) > $reach} continue
-        drop $xs 0 3 5 1.0
-        wire metal5 2.0 $xs 0 $xs [expr {[lindex $bottom 1] + 1.0}]
-    }
-    if {$vss_x < $reach} {
-        wire metal5 2.0 [expr {$side * $vss_x}] 0.0 [expr {$side * $vss_x}] [expr {[lindex $bottom 1] + 1.0}]
-    }
-}
-set ctap_join [expr {$ctap_low + 1.5}]
-rect metal6 -3.0 $ctap_join 3.0 [expr {$ctap_join + 3.0}]
-stack -1.5 $ctap_join 1.5 [expr {$ctap_join + 3.0}] 6 7
-
 # ============================================================================
 # Varactors and band bank
 # ============================================================================
@@ -1024,6 +986,7 @@ drop [expr {[lindex $in_source 0] + 0.25}] $ny 1 4
 wire metal4 0.5 [expr {[lindex $in_source 0] + 0.25}] $ny -$vss_x $ny
 drop -$vss_x $ny 4 5
 lappend vss_ends $ny
+pin VDD metal1 [expr {$ms_right + 1.0}] [expr {$ms_top - 0.15}]
 
 # ----------------------------------------------------------------------------
 # Tail mirror
@@ -1090,7 +1053,7 @@ set ct_x [lsort -real $ct_x]
 rect metal3 [lindex $ct_x 0] $ct_bottom [lindex $ct_x end] $ct_top
 stack -5.5 [expr {$ct_top - 3.0}] -2.5 $ct_top 3 7
 rect metal7 -5.5 [expr {$ct_top - 3.0}] 1.5 $ct_top
-rect metal7 -1.5 [expr {$ct_top - 3.0}] 1.5 [expr {$ctap_join + 3.0}]
+rect metal7 -1.5 [expr {$ct_top - 3.0}] 1.5 8.0
 
 # Enable switch drains to the mirror sources. The two TS wells are joined
 # on metal3 across the SR well.
@@ -1107,8 +1070,8 @@ rect via1 [expr {$sr_wire - 0.1}] [expr {$mt_top - 0.25}] [expr {$sr_wire + 0.1}
 # ----------------------------------------------------------------------------
 # Charge dummy
 # ----------------------------------------------------------------------------
-# MCD stands beside the two halves of MT, the left part taking any odd unit,
-# each part between unit dummies in its own well on ENB. The drain
+# MCD stands beside the two halves of MT, one unit more on the left than on
+# the right, each part between unit dummies in its own well on ENB. The drain
 # bus rises to ENB in c1 through the source bus; the gates take GT in c2.
 
 set mcd_start [expr {$ts_inner + 1.6 + $mt_width + $group_gap + 1.6}]
@@ -1280,7 +1243,6 @@ set nbias_y [lindex [dict get $tracks c4 NBIAS] 0]
 lassign [cap_at_track cf $xl c4 NBIAS [expr {$nbias_y + $cf_side / 2.0 - 3.0}]] bottom top ty xc
 wire metal6 2.4 $xl $ty [lindex $top 2] $ty
 set cf_top [lindex $bottom 3]
-set cf_low [lindex $bottom 1]
 set yb [expr {($cf_top + [lindex $bottom 1]) / 2.0}]
 wire metal5 1.0 [lindex $bottom 2] $yb -$vss_x $yb
 lappend vss_ends $yb
@@ -1299,108 +1261,12 @@ wire metal6 2.4 $xr $ty [lindex $top 0] $ty
 top_bus $ms_right $xc $ms_top
 drop $xc [expr {$ms_top - 0.15}] 1 5 0.8
 wire metal5 0.8 $xc [expr {$ms_top - 0.15}] $xc [lindex $bottom 3]
-set cft_plate $bottom
 
 lassign [cap_at_track ccomp $xr c4 VCN [lindex [dict get $tracks c4 VCN] 0]] bottom top ty xc
 wire metal6 2.4 $xr $ty [lindex $top 0] $ty
 set yb [expr {[lindex $bottom 1] + 0.5}]
 wire metal5 1.0 [lindex $bottom 0] $yb $vss_x $yb
 lappend vss_ends $yb
-set ccomp_low [lindex $bottom 1]
-
-# ----------------------------------------------------------------------------
-# Rail resistor
-# ----------------------------------------------------------------------------
-# The tail's rail (VDDF) is the source bus of the switch row and its run to
-# CFT. RRAIL lies over that run, its near head strapped down to it, and its
-# far head takes the VDD pin.
-
-set rrail_x [expr {$ms_right + 6.0}]
-lassign [resistor rrail $rrail_x [expr {$ms_top + 1.0}]] low high
-rect metal1 [lindex $low 0] [expr {$ms_top - 0.30}] [lindex $low 2] [lindex $low 3]
-rect metal1 {*}$high
-lassign [centre $high] hx hy
-pin VDD metal1 $hx $hy
-
-# ----------------------------------------------------------------------------
-# Rail capacitor
-# ----------------------------------------------------------------------------
-# MRAIL stands in rows under the tail, with substrate taps between its
-# devices. In each row the gates share a metal3 strap (VDDF) and the sources
-# and drains another (VSS). Metal4 spines in the gaps join the rows, and
-# metal5 bars over the top row take them to CFT's plate and the VSS columns.
-
-set mrail_gap    4.0
-set mrail_h      [height mrail]
-set mrail_pitch  [expr {$mrail_h + 2.6}]
-set mrail_top    [expr {min($r_top - 0.43 - max($rd_length, $rf_length, $rc_length), $cf_low, $ccomp_low) - 5.0}]
-set mrail_x      [row mrail $mrail_columns $mrail_gap]
-set mrail_left   [expr {[lindex $mrail_x 0] - $mrail_gap / 2.0}]
-set mrail_right  [expr {[lindex $mrail_x end] + [width mrail] + $mrail_gap / 2.0}]
-set rail_bar     [expr {$mrail_top + 2.0}]
-set gaps         {}
-foreach x $mrail_x {
-    lappend gaps [expr {$x - $mrail_gap / 2.0}]
-}
-lappend gaps $mrail_right
-
-set straps {}
-for {set r 0} {$r < $mrail_rows} {incr r} {
-    set y   [expr {$mrail_top - 0.75 - $mrail_h - $r * $mrail_pitch}]
-    set top [expr {$y + $mrail_h + 0.75}]
-    foreach x $mrail_x {
-        lassign [mos mrail $x $y] gate source drain
-        set index 0
-        foreach column $shape(mrail,m1) {
-            set xc [expr {$x + ([lindex $column 0] + [lindex $column 2]) / 2.0}]
-            set inside [expr {$xc > [lindex $drain 0] + 0.2 && $xc < [lindex $drain 2] - 0.2}]
-            if {$index % 2 == 0 && $inside} {
-                set yv [expr {[lindex $drain 1] + 1.0}]
-                rect metal1 [expr {$xc - 0.13}] [expr {$yv - 0.15}] [expr {$xc + 0.13}] [expr {$yv + 0.15}]
-                rect via1 [expr {$xc - 0.10}] [expr {$yv - 0.10}] [expr {$xc + 0.10}] [expr {$yv + 0.10}]
-            }
-            if {$index % 2 == 0} {
-                set yd [expr {$top - 0.2}]
-                stack [expr {$xc - 0.25}] [expr {$yd - 0.17}] [expr {$xc + 0.25}] [expr {$yd + 0.17}] 1 3
-            }
-            incr index
-        }
-        foreach gate_x $shape(mrail,poly) {
-            set xd [expr {$x + ([lindex $gate_x 0] + [lindex $gate_x 2]) / 2.0}]
-            stack [expr {$xd - 0.25}] [expr {$y - 0.60}] [expr {$xd + 0.25}] [expr {$y - 0.26}] 1 3
-        }
-    }
-    foreach g $gaps {
-        ptap [expr {$g - 0.5}] [expr {$y + $mrail_h / 2.0 - 0.5}]
-    }
-    rect metal1 [lindex $mrail_x 0] [expr {$y - 0.60}] [expr {[lindex $mrail_x end] + [width mrail]}] [expr {$y - 0.26}]
-    rect metal1 [lindex $mrail_x 0] [expr {$top - 0.30}] [expr {[lindex $mrail_x end] + [width mrail]}] $top
-    wire metal3 1.0 [expr {$mrail_left - 1.5}] [expr {$y - 0.43}] [expr {$mrail_right + 1.5}] [expr {$y - 0.43}]
-    wire metal3 1.0 [expr {$mrail_left - 1.5}] [expr {$top - 0.2}] [expr {$mrail_right + 1.5}] [expr {$top - 0.2}]
-    lappend straps [list [expr {$y - 0.43}] [expr {$top - 0.2}]]
-}
-set mrail_bottom [expr {[lindex $straps end 0] - 1.0}]
-
-foreach g $gaps {
-    foreach net {VDDF VSS} xs [list [expr {$g - 0.9}] [expr {$g + 0.9}]] which {0 1} {
-        wire metal4 1.0 $xs $rail_bar $xs $mrail_bottom
-        foreach pair $straps {
-            drop $xs [lindex $pair $which] 3 4 0.8
-        }
-        if {$net eq "VDDF" && $xs > $vss_x + 2.0} {
-            drop $xs $rail_bar 4 5 1.0
-        }
-        if {$net eq "VSS" && abs($xs) < $vss_x - 2.0} {
-            drop $xs $rail_bar 4 5 1.0
-        }
-    }
-}
-lassign $cft_plate p0 p1 p2 p3
-set rail_x [expr {($p0 + $p2) / 2.0 + 3.0}]
-wire metal5 2.0 [expr {$vss_x + 2.0}] $rail_bar [expr {$rail_x + 6.0}] $rail_bar
-wire metal5 12.0 $rail_x [expr {$rail_bar - 1.0}] $rail_x [expr {$p1 + 1.0}]
-wire metal5 2.0 [expr {-$vss_x}] $rail_bar $vss_x $rail_bar
-lappend vss_ends $rail_bar
 
 # ----------------------------------------------------------------------------
 # VSS columns

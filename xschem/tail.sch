@@ -45,7 +45,7 @@ CFT  cmim 30u x 30u
 MT gate filter,
 referenced to VDD} 1320 240 0 0 0.2 0.2 {}
 T {MT  16u/1u m 64
-64 units from VDDF
+64 units from VDD
 through MS into CT} 1645 225 0 0 0.2 0.2 {}
 T {MS  512u/0.13u ng 64
 enable switch} 1610 25 0 0 0.2 0.2 {}
@@ -57,15 +57,6 @@ returns the charge that
 MT draws from GT when
 EN closes MS; sized to
 reach t90 at slow_cold} 1640 440 0 0 0.2 0.2 {}
-T {CTAP  cmim 20u x 20u m 2
-1.2 pF on CT at the pair;
-2.7 pF and more squegs
-with the tail at tt} 1700 740 0 0 0.2 0.2 {}
-T {RRAIL  rppd 40u x 0.5u
-5 ohm: 17 mV at 3.3 mA} 130 -90 0 0 0.2 0.2 {}
-T {MRAIL  10u/2u ng 1008
-250 pF to VSS: 8x rejection
-of a 1 GHz tone on VDDF} 360 20 0 0 0.2 0.2 {}
 C {iopin.sym} 1580 820 1 1 {name=p1 lab=CT}
 C {iopin.sym} 100 160 0 1 {name=p2 lab=IREF}
 C {iopin.sym} 2000 200 0 0 {name=p3 lab=EN}
@@ -95,12 +86,6 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1600 100 0 1 {name=MS l=0.13u w=512u ng=64 m=1 mo
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 140 0 1 {name=MIP l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 260 0 1 {name=MIN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1760 380 0 0 {name=MCD l=1u w=16u ng=1 m=36 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
-C {sg13g2_pr/rppd.sym} 190 0 3 0 {name=RRAIL w=40e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 60 0 0 {name=MRAIL l=2u w=10080u ng=1008 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
-C {sg13g2_pr/cap_cmim.sym} 1660 790 0 0 {name=CTAP model=cap_cmim w=20e-6 l=20e-6 m=2 spiceprefix=X hide_texts=true}
-C {lab_pin.sym} 340 90 0 1 {name=l14 sig_type=std_logic lab=VSS}
-C {lab_wire.sym} 560 0 0 0 {name=l15 sig_type=std_logic lab=VDDF}
-C {lab_wire.sym} 1160 0 0 0 {name=l16 sig_type=std_logic lab=VDDF}
 C {lab_wire.sym} 240 300 0 0 {name=l1 sig_type=std_logic lab=ND}
 C {lab_wire.sym} 620 440 0 0 {name=l2 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 720 80 0 0 {name=l3 sig_type=std_logic lab=VSS}
@@ -247,14 +232,7 @@ N 1820 350 1820 380 {lab=}
 N 1780 380 1820 380 {lab=}
 N 1820 380 1820 410 {lab=}
 N 1820 410 1780 410 {lab=}
-N 100 0 160 0 {lab=}
-N 220 0 240 0 {lab=}
-N 240 0 780 0 {lab=}
-N 240 0 240 60 {lab=}
-N 240 60 280 60 {lab=}
-N 320 30 320 60 {lab=}
-N 320 60 320 90 {lab=}
-N 320 90 340 90 {lab=}
+N 100 0 780 0 {lab=}
 N 780 0 1300 0 {lab=}
 N 1300 0 1580 0 {lab=}
 N 1580 0 1880 0 {lab=}
@@ -264,7 +242,4 @@ N 440 900 520 900 {lab=}
 N 520 900 780 900 {lab=}
 N 780 900 1020 900 {lab=}
 N 1020 900 1080 900 {lab=}
-N 1080 900 1660 900 {lab=}
-N 1660 900 1880 900 {lab=}
-N 1580 760 1660 760 {lab=}
-N 1660 820 1660 900 {lab=}
+N 1080 900 1880 900 {lab=}
