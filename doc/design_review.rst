@@ -248,3 +248,127 @@ The revised plan was read once more before the core was rebuilt. The findings ar
      - Followers at Nx = 4, base bias under 10 mV of drop, the sink's trough voltage printed.
      - lo bench, rows lo_swing and sink_trough
      - met: lo_swing 431 to 669 mV, trough 103 to 217 mV (extracted core, clean-clone run at commit 9934543)
+
+5 Review of the rebuilt core
+----------------------------
+
+The rebuilt core was read at review together with its clean-clone CI run and a split of its static pushing by supply path at tt. A reviewer who had no part in the plan's revision then read the revision, and a last check of the ripple bench's records followed. The findings of all three are listed in the following table. W1, W2, W3 and W5 replace the fixes of D1's 1 GHz part, D2, D3 and D7, and W4 replaces the budgets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 14 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - D1
+     - Static pushing at tt with the tail current and amplitude flat. The tail's VDD alone carries -1387 MHz/V, because the output's drain faces its well at VDD on the centre tap, which carries the pair's second harmonic as common mode.
+     - blocks pushing
+     - The centre tap held low-impedance at 2f0 by capacitance to the pair's emitter ground, and the tail current set again so that the tank stays near 0.9 V p-p at every corner.
+     - make split (doc/split.rst), pushing, stress_pair_vbc
+     - open: split recorded; one attempt (1.2 pF with the tail's rail, commit db58a1a) took the tail's share at tt to +37 MHz/V but was taken back out, since 2.7 pF and more squegged and stress_pair_vbc reached 0.650 V at fast_cold
+   * - D2
+     - LO buffer at tt. The port sits at VDD - Vbe, the push-pull sinks run in triode, and the buffer's input capacitance moves with VDD.
+     - blocks pushing
+     - Replaced by W2.
+     - buffer bench, rows lo_buffer_cin_slope and lo_buffer_pushing; make split
+     - open: input-capacitance slope 2.57 to 4.33 fF/V a side at the four corners against 0.6 (buffer bench)
+   * - D3
+     - 1 GHz tone. The charge dummy holds about 4 pF from the tail's filtered gate to VSS.
+     - blocks supply_ripple
+     - Replaced by W3, and judged by the split after W1.
+     - tail_ripple, supply_ripple, startup, fault_enable_in_gate_line
+     - open: not built; the split shows the dummy's capacitance to VSS partly cancels the output drain's current
+   * - D4
+     - Tail at slow_cold. The output is in triode, and the reference's drain sits 33 mV above the filtered centre tap, so the tail moves 106 %/V.
+     - blocks tail_slope
+     - The reference's drain held at the filtered centre tap within 2 mV over VDD at every corner.
+     - tail_slope, loop_stability
+     - open: not built; tail_slope 103 %/V at slow_cold (pushing bench, commit 9e2023e), and 173 %/V with the tail's rail of attempt db58a1a
+   * - D5
+     - Amplitude null at mid-band. Pair B's bias replica gives VCMB - VFIX = 0.346 V at tt against a null near 0.26 V.
+     - blocks amplitude_to_fm
+     - B's bias replica tracks pair A's threshold at mid-band, placed by the measured null at each corner.
+     - amfm bench, row amplitude_to_fm
+     - open: not built; 645.5 MHz/V at tt (amfm bench, commit 9e2023e)
+   * - D6
+     - Divider while ENT rises, and the input stages in mission mode, at 1.83 to 2.61 V collector to emitter.
+     - blocks stress_hbt
+     - The divider's reference settles before any tail conducts, or the CML chain's rail is switched.
+     - stress bench, row stress_hbt
+     - open: not built (signoff/pending)
+   * - D7
+     - CI on a clean clone took 48 min 28 s.
+     - risks the 30-minute aim
+     - Replaced by W5.
+     - ci_time (signoff/pending)
+     - open: see W5
+   * - D8
+     - The trim search reads short unsettled runs, so pushing was read about 0.3 GHz above mid-band.
+     - minor
+     - The mid-band point is read on settled runs.
+     - make midband (benches/midband.table); pushing, ripple, amfm and phasenoise check their settled frequency
+     - fixed: settled within 0.2 GHz of 61 GHz at every corner, or the bench stops
+   * - D9
+     - The crossings were recorded before the test-rail fixes and the band-trim tail, and start-up at ss with best-case passives never reached 90 %.
+     - risks startup off the CI corners
+     - Crossings run again on the final core and the start-up miss traced.
+     - make crossings, doc/crossings.rst
+     - open: not rerun, since the core is not final
+   * - D10
+     - The followers' 480 ohm base bias resistors lie across the tank, and their thermal noise reaches it.
+     - minor
+     - Counted in the phase-noise estimate; a larger resistor once D2 makes the base current's drop harmless.
+     - phasenoise bench
+     - counted: the bench's .noise run holds the LO buffer with its resistors; the resistor is not raised yet
+   * - D11
+     - The ripple bench with no tone read 795 MHz/V at tt, because its line-plus-tone fit read the oscillator's settling as the tone.
+     - blocks supply_ripple
+     - The tone fit carries quadratic and cubic drift terms, the bench prints a no-tone floor, and the tests hold a settling carrier with a known tone.
+     - ripple bench, rows supply_ripple and supply_ripple_floor; measure tests
+     - fixed: floors 0.2 to 1.3 MHz/V at the four corners (ripple bench, commit 9e2023e)
+   * - D12
+     - tail_ripple read 83 uA with no tone.
+     - blocks tail_ripple as a gate
+     - The tail current's 1 GHz component fitted with drift, with its floor printed.
+     - ripple bench, rows tail_ripple and tail_ripple_floor
+     - fixed: floors at most 0.1 %/V; tail_ripple 37.3 to 97.8 %/V (commit 9e2023e)
+   * - D13
+     - Static pushing at slow_cold appeared uncertain by its own order.
+     - risks pushing
+     - Each pushing run prints its settling error.
+     - pushing bench, row pushing_settling
+     - fixed: 0.2 to 4.1 MHz/V at the four corners (commit 9e2023e); the quoted drifts were the amplitude's, and the frequency drift is common to both runs
+   * - W1
+     - 1 GHz tone at tt with the filtered gate on VDD. The output's drain injects about 150 %/V of the tail current into the centre tap.
+     - blocks supply_ripple
+     - The whole tail on its own RC-filtered rail.
+     - tail_ripple, supply_ripple, make split
+     - open: attempt db58a1a (5 ohm, 250 pF) cut the tail's 1 GHz path at tt from 864 to 11 MHz/V but was taken back out with D1's
+   * - W2
+     - LO buffer with a replica that holds the sink's current steepens the input-capacitance slope.
+     - blocks pushing, supply_ripple
+     - The port's conductance and input capacitance against VDD measured first, and the means chosen from that.
+     - buffer bench, rows lo_buffer_cin_slope and lo_buffer_pushing
+     - measured: port at 0.24 to 0.42 V, sink drain conductance 16 to 19 % lower at VDD + 20 mV than at VDD - 20 mV, slope 2.57 to 4.33 fF/V (buffer bench); the means is not chosen yet
+   * - W3
+     - Start-up with the filter resistor bypassed returns the charge in 28 to 44 ns.
+     - blocks startup
+     - The charge dummy kept and disconnected from GT by a series switch a few ns after EN.
+     - startup, tail_ripple
+     - open: not built
+   * - W4
+     - The pushing budget left 40 MHz/V for corners, mismatch and extraction.
+     - blocks pushing_mismatch
+     - Each line budgeted at its worst corner, 270 MHz/V in all.
+     - make split, pushing, pushing_mismatch
+     - split recorded at tt and slow_cold; at slow_cold TRIM (-249) and bias (+109 MHz/V) are over their lines as well
+   * - W5
+     - One stepped run per figure would cost 100 to 250 ns.
+     - risks the 30-minute aim
+     - Two settled runs per figure; the mismatch samples reuse the corner's mid-band setting.
+     - ci_time (signoff/pending)
+     - built: the benches read the settled mid-band table and the samples skip the search and the no-tone run; CI time in the README

@@ -124,19 +124,7 @@ Xbias vdd nbias en test trim1 trim0 nx vcma vcmb vfix vbank vsnk ibdiv ibpd ent 
 Xtail ctt iref en nbias nx vdd 0 tail
 Vctt  ctt 0 $vct
 Xbuf  p n lop lon vsnk vdd 0 lo_buffer
-Cmx1  lop 0 25f
-Cmx2  lon 0 25f
-Vddt  vddt_source 0 {vddt}
-Rddt  vddt_source vddt 0.1
-Vddd  vddd 0 {vdd}
-Xdin  lop lon ibdiv ck0p ck0n vbn vddt 0 div_input
-Xdc1  ck0p ck0n ck1p ck1n vbn vddt 0 cml_div2
-Xpd   lop lon ibpd ent amp ampref ampok vddt vddd 0 peak_detector
-Camp  amp    0 10p
-Ramp  amp    0 1meg
-Cref  ampref 0 10p
-Rref  ampref 0 1meg
-Cok   ampok  0 20f
+[spice::lo_port]
 Blo   lo 0 V=v(lop)-v(lon)
 [sources $vct]
 .options rshunt=1e10"

@@ -41,19 +41,7 @@ Vtail ct ctl 0
 Xcore p n ct vtune vcma vcmb vfix trim1 trim0 iref en nbias nx vdd 0 core
 Xbias vdd nbias en test trim1 trim0 nx vcma vcmb vfix vbank vsnk ibdiv ibpd ent 0 bias
 Xbuf  p n lop lon vsnk vdd 0 lo_buffer
-Cmx1  lop 0 25f
-Cmx2  lon 0 25f
-Vddt  vddt_source 0 $vddt_level
-Rddt  vddt_source vddt 0.1
-Vddd  vddd 0 {vdd}
-Xdin  lop lon ibdiv ck0p ck0n vbn vddt 0 div_input
-Xdc1  ck0p ck0n ck1p ck1n vbn vddt 0 cml_div2
-Xpd   lop lon ibpd ent amp ampref ampok vddt vddd 0 peak_detector
-Camp  amp    0 10p
-Ramp  amp    0 1meg
-Cref  ampref 0 10p
-Rref  ampref 0 1meg
-Cok   ampok  0 20f"
+[spice::lo_port $vddt_level]"
 }
 
 # The oscillator as the LO port sees it: tank, core, bias and buffers with

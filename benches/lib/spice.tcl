@@ -46,6 +46,25 @@ proc spice::includes {leaves levels} {
     return [join $lines \n]
 }
 
+# The LO port's loads: the mixer's 25 fF a side, the divider's input stage
+# with its first CML stage, and the peak detector with its pins, on VDDT
+# (vddt_level, through 0.1 ohm) and VDDD
+proc spice::lo_port {{vddt_level {{vddt}}}} {
+    return "Cmx1  lop 0 25f
+Cmx2  lon 0 25f
+Vddt  vddt_source 0 $vddt_level
+Rddt  vddt_source vddt 0.1
+Vddd  vddd 0 {vdd}
+Xdin  lop lon ibdiv ck0p ck0n vbn vddt 0 div_input
+Xdc1  ck0p ck0n ck1p ck1n vbn vddt 0 cml_div2
+Xpd   lop lon ibpd ent amp ampref ampok vddt vddd 0 peak_detector
+Camp  amp    0 10p
+Ramp  amp    0 1meg
+Cref  ampref 0 10p
+Rref  ampref 0 1meg
+Cok   ampok  0 20f"
+}
+
 # ==========================================================================
 #  Runs
 # ==========================================================================

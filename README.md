@@ -135,7 +135,7 @@ make test
 
 ## 5 Verification
 
-Every bench is a plain ngspice deck or a Tcl command bench (benches/), run by signoff at every corner. The command benches share benches/lib/spice.tcl, which writes each deck with the corner's models and the netlist that signoff supplies, and benches/lib/osc.tcl, which holds the oscillator deck and the trim search for a target frequency. The mid-band setting of each corner (trim code and VTUNE for 61 GHz on a settled run) is kept in benches/midband.table, written by `make midband` outside CI. The pushing, ripple, amfm and phasenoise benches read it, also in the mismatch samples, and stop when their settled run lies more than 0.2 GHz from 61 GHz at a corner (0.8 GHz in a sample), so the table is made again after any change to the core. Frequency, amplitude, start-up time and pushing are measured from zero crossings by measure/measure.tcl, whose tests (tests/measure.test) run on synthetic records written into tests/cases/. The self-test logic has a unit testbench (tests/selftest_tb.sv, run by `make test`) and the logic bench (benches/logic.tcl), which runs it in Icarus around the real-number model of the macro (rtl/drumlo_model.sv) with counts at 59, 61 and 63 GHz for every window, limit, dead-core, weak-core, late-edge, runt, enable and reference-stop cases.
+Every bench is a plain ngspice deck or a Tcl command bench (benches/), run by signoff at every corner. The command benches share benches/lib/spice.tcl, which writes each deck with the corner's models and the netlist that signoff supplies, and benches/lib/osc.tcl, which holds the oscillator deck and the trim search for a target frequency. The mid-band setting of each corner (trim code and VTUNE for 61 GHz on a settled run) is kept in benches/midband.table, written by `make midband` outside CI. The pushing, ripple, amfm and phasenoise benches read it, also in the mismatch samples, and stop when their settled run lies more than 0.2 GHz from 61 GHz at a corner (0.8 GHz in a sample), so the table is made again after any change to the core. `make split`, also outside CI, splits static pushing and the 1 GHz tone by supply path (the tail's VDD, the LO buffer's VDD, the TRIM lines, the bias block with IREF, and EN) at tt and slow_cold, holding or toning one path at a time in copies of the pushing and ripple decks, and its tables are recorded in doc/split.rst with the commit that made them. The buffer bench drives the LO buffer at 61 GHz and the tank's settled amplitude at VDD 20 mV either side, and prints its input capacitance slope a side and the pushing share that the slope implies. Frequency, amplitude, start-up time and pushing are measured from zero crossings by measure/measure.tcl, whose tests (tests/measure.test) run on synthetic records written into tests/cases/. The self-test logic has a unit testbench (tests/selftest_tb.sv, run by `make test`) and the logic bench (benches/logic.tcl), which runs it in Icarus around the real-number model of the macro (rtl/drumlo_model.sv) with counts at 59, 61 and 63 GHz for every window, limit, dead-core, weak-core, late-edge, runt, enable and reference-stop cases.
 
 The benches and their run times are listed in the following table. Times are the wall seconds of each run folder in the sign-off run named in section 3, with eight single-thread runs side by side on eight cores, summed over the runs of one corner.
 
