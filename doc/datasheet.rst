@@ -146,7 +146,7 @@ rtl/drumlo_model.sv is a real-number SystemVerilog model of the macro. Its frequ
 
 The model bench (benches/model.tcl) writes the parameters at each corner from block runs: an AC run of the inductor, driven 61 GHz transients of the pair at its tail current and four amplitudes, of the varactors over VTUNE at the same amplitudes, of the bank per code and of the LO buffer with its loads at three supplies, DC runs of the core and bias for the tail current and bias lines, an AC run of the extracted core against its schematic for the wiring, and runs 10 K warmer for the temperature slopes. The model is never fitted to the oscillator's frequency. The bench then runs the model in Icarus and the extracted core at the mid-band setting that the trim search finds, and prints their frequency error (row model_agreement), the model's supply coefficient and both amplitudes. The test path's figures in the model (AMPOK threshold 0.5 V, divider minimum input 0.4 V, free-running rate 61.5 GHz, start-up 4.6 ns) are typed in from the test-path benches, since no block run reaches them. ``make params`` keeps the typical corner's parameters in rtl/drumlo_model_tt.params for the logic bench.
 
-The model's agreement with the extracted core at mid-band is given in the following table (model bench, the clean-clone run of .ci/run at commit 18cb3ba). The model's supply coefficient carries the tail current, the bias lines and the LO buffer's input but not the centre tap's second-harmonic path, so it differs from the pushing row of the same run (735, 498, 250 and 443 MHz/V at tt, slow_cold, slow_hot and fast_cold).
+The model's agreement with the extracted core at mid-band is given in the following table (model bench, the clean-clone run of .ci/run at commit 92076e4). The model's supply coefficient carries the tail current, the bias lines and the LO buffer's input but not the centre tap's second-harmonic path, so it differs from the pushing row of the same run (716.6, 816.2, 322.8 and 331.6 MHz/V at tt, slow_cold, slow_hot and fast_cold, read at the settled mid-band point). The model is compared at the mid-band setting of the trim search, which reads short runs and lies about 0.1 to 0.2 GHz below the settled point.
 
 ==========  =========  ===========  =========  ===========  ============  ==========
 Corner      Model      Core         Error      Model tank   Core tank     Supply
@@ -191,19 +191,21 @@ fault_vfix_from_vdd is not planted, because the pushing row already fails withou
 9 Known limitations
 -------------------
 
-The rows below are not met in the clean-clone run of .ci/run at commit 18cb3ba. Each stands in signoff/pending with its best figure and its attempts.
+The rows below are not met in the clean-clone run of .ci/run at commit 92076e4. Each stands in signoff/pending with its best figure and its attempts.
 
 =======================  ====================================================  ===================================================
 Row                      Best figure in that run                               Attempts
 =======================  ====================================================  ===================================================
-pushing                  250 to 735 MHz/V over the corners (limit 400)         reference held at the filtered centre tap; pair A and inductor for the extracted core; band-trim tail current
-pushing_mismatch         513 to 1056 MHz/V over 8 samples (limit 400)          as for pushing
-supply_ripple            843 to 1782 MHz/V over the corners (limit 400)        first circuit; top-fed tail; settled tone run; band-trim tail (the figure carries the bench's own settling floor)
-supply_ripple_mismatch   790 to 1145 MHz/V over 8 samples (limit 400)          as for supply_ripple
-tail_slope               3.5 to 106 %/V over the corners (limit 5)             centre-tap replica; settled runs; replica sink size
-amplitude_to_fm          99 to 801 MHz/V over the corners (limit 62)           first circuit; top-fed tail; pair B bias sweep; band-trim tail
+pushing                  322.8 to 816.2 MHz/V over the corners (limit 400)     reference held at the filtered centre tap; pair A and inductor for the extracted core; band-trim tail current; the tail on its own rail with 1.2 pF on the centre tap (taken back out)
+pushing_mismatch         438.9 to 1077 MHz/V over 8 samples (limit 400)        as for pushing
+supply_ripple            315.8 to 1074.3 MHz/V over the corners (limit 400)    first circuit; top-fed tail; settled tone run; band-trim tail; the tail's rail (taken back out)
+supply_ripple_mismatch   269.8 to 449.8 MHz/V over 8 samples (limit 400)       as for supply_ripple
+tail_slope               1.61 to 103 %/V over the corners (limit 5)            centre-tap replica; settled runs; replica sink size; the tail's rail (taken back out)
+amplitude_to_fm          68.8 to 901.9 MHz/V over the corners (limit 62)       first circuit; top-fed tail; pair B bias sweep; band-trim tail
+lo_buffer_cin_slope      2.57 to 4.33 fF/V a side (limit 0.6)                  44 um sinks in a scratch copy
+lo_buffer_pushing        322.5 to 542.9 MHz/V (limit 80)                       as for lo_buffer_cin_slope
 stress_hbt               1.83 to 2.61 V over the corners (limit 1.5)           series rppd on the divider sinks; switched detector rail
-CI time                  68 min 50 s against the aim of 30 minutes             settled runs kept at 0.25 ps steps
+CI time                  58 min 44 s against the aim of 30 minutes             settled runs kept at 0.25 ps steps; mid-band table in place of the searches
 =======================  ====================================================  ===================================================
 
-Static pushing is the difference of two large paths of opposite sign at tt, the tail's VDD pin (-1387 MHz/V) and the LO buffer's VDD (+672 MHz/V), both capacitance that moves with VDD, so the corners and the mismatch samples swing it by hundreds of MHz/V. The planted fault on the varactor fixed point waits for the pushing row. The phase-noise estimate of -88.4 dBc/Hz at tt takes the pair at its small-signal operating point.
+Static pushing is the difference of two large paths of opposite sign at tt, the tail's VDD pin (-1387 MHz/V) and the LO buffer's VDD (+672 MHz/V), both capacitance that moves with VDD, so the corners and the mismatch samples swing it by hundreds of MHz/V (pushing split, doc/split.rst). At slow_cold the tail's share comes through its current as well, which falls about 105 %/V. The planted fault on the varactor fixed point waits for the pushing row. The phase-noise estimate of -88.4 dBc/Hz at tt takes the pair at its small-signal operating point.

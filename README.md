@@ -75,23 +75,23 @@ The pins of the analog macro and of the self-test logic are listed in the follow
 
 ## 3 Results
 
-The figures below come from the clean-clone run of .ci/run at commit 18cb3ba, with the core simulated from its extracted layout (parallel fingers merged) and every other block from its schematic. `signoff run signoff/drumlo.toml` ended SIGNOFF OPEN: every row that is not met stands in signoff/pending with its reason. `signoff run signoff/core.toml` on the drawn core ended SIGNOFF PASS, with zero DRC errors, an LVS match, tuning_high met on the extracted core and the open-finger fault caught. Both planted faults of drumlo.toml were caught (fault_enable_in_gate_line by startup, fault_pass_without_ampok by logic_bench). model_agreement compares the model with the extracted core, and the logic and flow rows come from Icarus and the OpenROAD flow. The datasheet (doc/datasheet.rst) gives the same run's figures with minimum, typical and maximum.
+The figures below come from the clean-clone run of .ci/run at commit 92076e4, with the core simulated from its extracted layout (parallel fingers merged) and every other block from its schematic. `signoff run signoff/drumlo.toml` ended SIGNOFF OPEN: every row that is not met stands in signoff/pending with its reason. `signoff run signoff/core.toml` on the drawn core ended SIGNOFF PASS, with zero DRC errors, an LVS match, tuning_high met on the extracted core and the open-finger fault caught. Both planted faults of drumlo.toml were caught (fault_enable_in_gate_line by startup, fault_pass_without_ampok by logic_bench). model_agreement compares the model with the extracted core, and the logic and flow rows come from Icarus and the OpenROAD flow. The datasheet (doc/datasheet.rst) gives the same run's figures with minimum, typical and maximum.
 
 | Row | Figures | State |
 |-----|---------|-------|
-| macro_typical | 62.19 (at least 59, at most 63) at tt | met |
+| macro_typical | 62.1914 (at least 59, at most 63) at tt | met |
 | macro_corners | 0.456 (at most 1) at slow_hot; 4 values from 0.067 to 0.456 | met |
-| tuning_low | 58.4 GHz (at most 59) at tt; 4 values from 57.78 to 58.4 | met |
-| tuning_high | 63.56 GHz (at least 63) at slow_hot; 4 values from 63.56 to 64.62 | met |
-| pushing | 735.2 MHz/V (at most 400) at tt; 4 values from 250 to 735.2, 3 outside | open |
-| pushing_mismatch | 1056 MHz/V (at most 400) at tt sample 1; 8 values from 512.6 to 1056, 8 outside | open |
+| tuning_low | 58.399 GHz (at most 59) at tt; 4 values from 57.781 to 58.399 | met |
+| tuning_high | 63.562 GHz (at least 63) at slow_hot; 4 values from 63.562 to 64.618 | met |
+| pushing | 816.2 MHz/V (at most 400) at slow_cold; 4 values from 322.8 to 816.2, 2 outside | open |
+| pushing_mismatch | 1077 MHz/V (at most 400) at tt sample 1; 8 values from 438.9 to 1077, 8 outside | open |
 | startup | 4.563 ns (at most 20) at slow_hot; 4 values from 1.847 to 4.563 | met |
 | model_agreement | 0.696 % (at most 1) at fast_cold; 4 values from 0.14 to 0.696 | met |
 | lo_swing | 431 mV (at least 400) at slow_hot fosc=59000000000.0; 12 values from 431 to 669.2 | met |
-| divider | 256 (at least 255.9, at most 256.1) at slow_cold fosc=59000000000.0; 12 values from 256 to 256 | met |
+| divider | 255.987 (at least 255.9, at most 256.1) at slow_cold fosc=59000000000.0; 12 values from 255.99 to 256.01 | met |
 | amplitude_drop | 56.06 mV (at least 50) at slow_hot; 4 values from 56.06 to 85.46 | met |
 | supply_current | 9.727 mA (at most 16) at tt | met |
-| phase_noise | -88.36 dBc/Hz (at most -85) at tt | stretch |
+| phase_noise | -88.38 dBc/Hz (at most -85) at tt | stretch |
 | loop_stability | 73.74 deg (at least 45) at fast_cold; 4 values from 73.74 to 75.67 | met |
 | bias_powerup | 0.001 % (at most 2) at slow_cold; 4 values from 0 to 0.001 | met |
 | logic_bench | 0 (at most 0) at tt | met |
@@ -103,24 +103,30 @@ The figures below come from the clean-clone run of .ci/run at commit 18cb3ba, wi
 | test_toggle_step | 0.034 % (at most 0.1) at fast_cold; 4 values from 0.0036 to 0.034 | met |
 | vddt_off_step | 0.0032 % (at most 0.1) at slow_cold; 4 values from 0.0016 to 0.0032 | met |
 | varactor_bias_slope | 0.8087 mV/V (at most 4.6) at slow_cold; 4 values from 0.3754 to 0.8087 | met |
-| tail_slope | 106 %/V (at most 5) at slow_cold; 4 values from 3.52 to 106, 2 outside | open |
-| tail_ripple | 159.9 %/V (at most 15) at slow_cold; 4 values from 103.8 to 159.9, 4 outside | stretch, missed |
-| centre_tap_ripple | 64.5 mV/V (at most 30) at slow_hot; 4 values from 37.1 to 64.5, 4 outside | stretch, missed |
-| supply_ripple | 1782 MHz/V (at most 400) at slow_cold; 4 values from 842.8 to 1782, 4 outside | open |
-| supply_ripple_mismatch | 1145 MHz/V (at most 400) at tt sample 1; 8 values from 790.1 to 1145, 8 outside | open |
-| amplitude_to_fm | 800.8 MHz/V (at most 62) at fast_cold; 4 values from 99.2 to 800.8, 4 outside | open |
+| tail_slope | 103 %/V (at most 5) at slow_cold; 4 values from 1.61 to 103, 2 outside | open |
+| pushing_settling | 4.1 MHz/V (at most 40) at slow_hot; 4 values from 0.2 to 4.1 | met |
+| tail_ripple | 97.8 %/V (at most 15) at slow_cold; 4 values from 37.3 to 97.8, 4 outside | stretch, missed |
+| tail_ripple_floor | 0.1 %/V (at most 1.5) at tt; 4 values from 0 to 0.1 | stretch |
+| centre_tap_ripple | 61.8 mV/V (at most 30) at slow_hot; 4 values from 32.1 to 61.8, 4 outside | stretch, missed |
+| centre_tap_ripple_floor | 0 mV/V (at most 3) at tt; 4 values from 0 to 0 | stretch |
+| supply_ripple | 1074.3 MHz/V (at most 400) at slow_cold; 4 values from 315.8 to 1074.3, 3 outside | open |
+| supply_ripple_floor | 1.3 MHz/V (at most 40) at fast_cold; 4 values from 0.2 to 1.3 | met |
+| supply_ripple_mismatch | 449.8 MHz/V (at most 400) at tt sample 7; 8 values from 269.8 to 449.8, 1 outside | open |
+| amplitude_to_fm | 901.9 MHz/V (at most 62) at fast_cold; 4 values from 68.8 to 901.9, 4 outside | open |
+| lo_buffer_cin_slope | 4.328 fF/V (at most 0.6) at slow_cold; 4 values from 2.571 to 4.328, 4 outside | open |
+| lo_buffer_pushing | 542.9 MHz/V (at most 80) at slow_cold; 4 values from 322.5 to 542.9, 4 outside | open |
 | off_current | 0.346 mA (at most 0.5) at fast_cold; 4 values from 0.339 to 0.346 | met |
 | test_rail_mission | 0.396 uA (at most 10) at slow_cold; 4 values from 0.224 to 0.396 | met |
 | test_rail_off | 0.335 uA (at most 10) at fast_cold; 4 values from 0.232 to 0.335 | met |
 | divider_free_run | 78.11 GHz (recorded) at fast_cold; 4 values from 48.76 to 78.11 | stretch |
-| ampok_threshold_low | 453.7 mV (at least 400) at slow_hot; 4 values from 453.7 to 481.5 | met |
-| ampok_threshold_high | 535 mV (at most 600) at fast_cold; 4 values from 503.9 to 535 | met |
+| ampok_threshold_low | 453.733 mV (at least 400) at slow_hot; 4 values from 453.73 to 481.46 | met |
+| ampok_threshold_high | 534.987 mV (at most 600) at fast_cold; 4 values from 503.88 to 534.99 | met |
 | weak_core_ampok | 0 (at most 0) at tt; 4 values from 0 to 0 | met |
-| stress_lv | 1.477 V (at most 1.5) at fast_cold; 4 values from 1.349 to 1.477 | met |
-| stress_hbt | 2.611 V (at most 1.5) at tt; 4 values from 1.827 to 2.611, 4 outside | open |
+| stress_lv | 1.4774 V (at most 1.5) at fast_cold; 4 values from 1.3485 to 1.4774 | met |
+| stress_hbt | 2.6112 V (at most 1.5) at tt; 4 values from 1.8269 to 2.6112, 4 outside | open |
 | stress_pair_vbc | 0.4471 V (at most 0.5) at fast_cold; 4 values from 0.3454 to 0.4471 | met |
 
-Rows from varactor_bias_slope on, and the tail, taps, stress and sink rows, are the project's own. Rows marked open stand in signoff/pending with their reasons.
+Rows from varactor_bias_slope on, and the tail, taps, stress, sink, settling, floor and buffer rows, are the project's own. The pushing, ripple and amfm rows are read at the settled mid-band point of benches/midband.table. Rows marked open stand in signoff/pending with their reasons.
 
 ## 4 Use
 
@@ -141,31 +147,32 @@ The benches and their run times are listed in the following table. Times are the
 
 | Bench     | Runs per corner | tt | slow_cold | slow_hot | fast_cold |
 |-----------|-----------------|----|-----------|----------|-----------|
-| top | one, 142 ns, with the logic by d_cosim | 1342 s | 1433 s | 1178 s | 1801 s |
-| tuning | 4 codes at both ends of VTUNE | 181 s | 166 s | 171 s | 182 s |
-| pushing | trim search, two settled runs at VDD plus and minus 20 mV | 423 s | 417 s | 448 s | 456 s |
-| pushing | 8 mismatch samples at tt | 3458 s |  |  |  |
-| ripple | trim search, settled run with 20 mV at 1 GHz on VDD | 316 s | 320 s | 342 s | 364 s |
-| ripple | 8 mismatch samples at tt | 2542 s |  |  |  |
-| amfm | two settled runs, tail current alone moved | 482 s | 522 s | 515 s | 538 s |
-| varactors | bias slopes, C-V table | 115 s | 125 s | 147 s | 166 s |
-| model | trim search, block runs, model in Icarus, settled core run | 321 s | 314 s | 346 s | 358 s |
-| startup | settled run and EN step (a 24 ns run where 12 ns holds no crossing) | 224 s | 205 s | 210 s | 215 s |
-| lo | trim search at 59, 61 and 63 GHz | 326 s | 334 s | 370 s | 355 s |
-| taps | trim search, TEST and VDDT steps | 151 s | 165 s | 173 s | 202 s |
-| divider | 59, 61 and 63 GHz | 520 s | 584 s | 543 s | 686 s |
-| divfree | no input | 17 s | 20 s | 20 s | 22 s |
-| ampdet | IREF 50 and 25 uA | 223 s | 253 s | 188 s | 260 s |
-| ampok | swing steps and weak core | 102 s | 118 s | 116 s | 118 s |
-| supply | mission and off | 58 s | 82 s | 78 s | 82 s |
+| top | one, 142 ns, with the logic by d_cosim | 997 s | 1072 s | 868 s | 1395 s |
+| tuning | 4 codes at both ends of VTUNE | 174 s | 159 s | 169 s | 171 s |
+| pushing | two settled runs at VDD plus and minus 20 mV at the table's mid-band setting | 285 s | 290 s | 311 s | 306 s |
+| pushing | 8 mismatch samples at tt | 2146 s |  |  |  |
+| ripple | settled runs with and without 20 mV at 1 GHz on VDD | 392 s | 353 s | 389 s | 405 s |
+| ripple | 8 mismatch samples at tt, tone run only | 1507 s |  |  |  |
+| amfm | two settled runs, tail current alone moved | 320 s | 316 s | 341 s | 350 s |
+| buffer | settled tank run, LO buffer driven at both supplies | 185 s | 203 s | 201 s | 208 s |
+| varactors | trim search, bias slopes, C-V table | 114 s | 121 s | 147 s | 166 s |
+| model | trim search, block runs, model in Icarus, settled core run | 279 s | 272 s | 278 s | 295 s |
+| startup | settled run and EN step (a 24 ns run where 12 ns holds no crossing) | 186 s | 175 s | 183 s | 191 s |
+| lo | trim search at 59, 61 and 63 GHz | 279 s | 271 s | 295 s | 290 s |
+| taps | trim search, TEST and VDDT steps | 159 s | 174 s | 188 s | 177 s |
+| divider | 59, 61 and 63 GHz | 512 s | 624 s | 628 s | 698 s |
+| divfree | no input | 15 s | 15 s | 15 s | 16 s |
+| ampdet | IREF 50 and 25 uA | 197 s | 225 s | 172 s | 238 s |
+| ampok | swing steps and weak core | 85 s | 106 s | 96 s | 106 s |
+| supply | mission and off | 56 s | 66 s | 73 s | 66 s |
 | loops | bias loops broken at their amplifiers | 1 s | 1 s | 1 s | 1 s |
-| powerup | 1 us VDD ramp | 10 s | 9 s | 10 s | 10 s |
-| stress | every mode and rail order | 132 s | 119 s | 128 s | 162 s |
-| phasenoise | trim search, settled run, .noise | 283 s |  |  |  |
-| logic | Icarus, logic around the model | 6 s |  |  |  |
-| flow | OpenROAD flow and OpenSTA at two corners | 121 s |  |  |  |
+| powerup | 1 us VDD ramp | 7 s | 8 s | 10 s | 7 s |
+| stress | every mode and rail order | 120 s | 101 s | 121 s | 135 s |
+| phasenoise | settled run at the table's setting, .noise | 161 s |  |  |  |
+| logic | Icarus, logic around the model | 5 s |  |  |  |
+| flow | OpenROAD flow and OpenSTA at two corners | 116 s |  |  |  |
 
-The whole of .ci/run on the clean clone took 68 minutes 50 seconds of wall time on eight cores, over the aim of 30 minutes. Its drumlo benches took about 457 CPU minutes, its spec check 57 minutes of wall time and the two planted faults another 8.5 minutes. The top run at fast_cold (30 minutes) starts first and sets the floor, and the 8-sample settled pushing and ripple runs take 100 CPU minutes. Every bench ran about a quarter slower than in the run at commit 9934543 with eight runs side by side, and the model, phasenoise and flow benches added about 29 CPU minutes.
+The whole of .ci/run on the clean clone took 58 minutes 44 seconds of wall time on eight cores, over the aim of 30 minutes. Its drumlo benches took about 376 CPU minutes, its spec check 48 minutes of wall time and the two planted faults another 7.4 minutes. The top run at fast_cold (23 minutes) starts first, and the 8-sample settled pushing and ripple runs take 61 CPU minutes. Against the run at commit 18cb3ba (68 minutes 50 seconds, 457 CPU minutes) the pushing, ripple, amfm and phasenoise benches, which now read the settled mid-band table in place of the trim search, took 59 CPU minutes less, and the buffer bench added 13. Part of the difference is load, since the unchanged top runs took a quarter less as well. The top run's time step is bound by ngspice's truncation-error control, not by its 1 ps ceiling: 12 ns of the top deck at tt took 88.0 s at 1 ps and 90.6 s at 2 ps.
 
 The model bench (benches/model.tcl) writes the model's parameters at each corner from block runs (the inductor, the pair, the varactors, the bank, the LO buffer with its loads, the operating point, the wiring of the extraction) and compares the model with the extracted core at mid-band. The phasenoise bench estimates the phase noise from `.noise` and Leeson's equation, since ngspice has no periodic noise analysis. The flow bench runs flow/run.sh, which takes the self-test logic through the kit's stock OpenROAD flow ($FLOW_HOME, platform ihp-sg13g2) to a routed block, and times the routed result with OpenSTA at the slow and fast corners with a 5 % derate at 300 MHz on both clocks. The datasheet is doc/datasheet.rst, and doc/plots.py makes its plots and its characteristics table from a sign-off run folder.
 
