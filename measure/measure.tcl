@@ -289,30 +289,21 @@ proc measure::tone_deviation {record fm {from ""} {to ""}} {
             tone periods, at least one is needed"
     }
 
-    # normal equations
+    # cubic in the crossing index plus the tone
     set omega  [expr {2.0 * acos(-1) * $fm}]
     set middle [expr {0.5 * ($count - 1)}]
-    set size   6
-    set matrix [lrepeat $size [lrepeat $size 0.0]]
-    set vector [lrepeat $size 0.0]
+    set rows   {}
+    set times  {}
     set k 0
     foreach time $edges {
         set u [expr {($k - $middle) / $middle}]
-        set row [list 1.0 $u [expr {$u * $u}] [expr {$u * $u * $u}] \
+        lappend rows [list 1.0 $u [expr {$u * $u}] [expr {$u * $u * $u}] \
             [expr {sin($omega * $time)}] [expr {cos($omega * $time)}]]
-        set y [expr {$time - $origin}]
-        for {set i 0} {$i < $size} {incr i} {
-            set ri [lindex $row $i]
-            lset vector $i [expr {[lindex $vector $i] + $ri * $y}]
-            for {set j 0} {$j < $size} {incr j} {
-                lset matrix $i $j \
-                    [expr {[lindex $matrix $i $j] + $ri * [lindex $row $j]}]
-            }
-        }
+        lappend times [expr {$time - $origin}]
         incr k
     }
 
-    lassign [Solve tone_deviation $matrix $vector] offset linear square cube a b
+    lassign [LeastSquares tone_deviation $rows $times] offset linear square cube a b
     set fc [expr {($count - 1) / $span}]
     return [expr {$omega * $fc * sqrt($a * $a + $b * $b)}]
 }
@@ -396,23 +387,40 @@ proc measure::drifting_fundamental {record f {from ""} {to ""}} {
             at least 12 are needed"
     }
 
-    # weighted normal equations
-    set omega  [expr {2.0 * acos(-1) * $f}]
-    set centre [expr {0.5 * ($from + $to)}]
-    set half   [expr {0.5 * ($to - $from)}]
-    set size   6
-    set matrix [lrepeat $size [lrepeat $size 0.0]]
-    set vector [lrepeat $size 0.0]
+    # cubic in Legendre terms plus the tone, each sample weighted
+    set omega   [expr {2.0 * acos(-1) * $f}]
+    set centre  [expr {0.5 * ($from + $to)}]
+    set half    [expr {0.5 * ($to - $from)}]
+    set rows    {}
+    set samples {}
+    set weights {}
     for {set k 0} {$k < $count} {incr k} {
         set time  [lindex $inside [expr {2 * $k}]]
-        set value [lindex $inside [expr {2 * $k + 1}]]
         set before [expr {$k > 0 ? [lindex $inside [expr {2 * $k - 2}]] : $time}]
         set after  [expr {$k < $count - 1 ? [lindex $inside [expr {2 * $k + 2}]] : $time}]
-        set weight [expr {0.5 * ($after - $before)}]
         set u [expr {($time - $centre) / $half}]
-        set row [list 1.0 $u [expr {1.5 * $u * $u - 0.5}] \
+        lappend rows [list 1.0 $u [expr {1.5 * $u * $u - 0.5}] \
             [expr {(2.5 * $u * $u - 1.5) * $u}] \
             [expr {sin($omega * $time)}] [expr {cos($omega * $time)}]]
+        lappend samples [lindex $inside [expr {2 * $k + 1}]]
+        lappend weights [expr {0.5 * ($after - $before)}]
+    }
+
+    lassign [LeastSquares drifting_fundamental $rows $samples $weights] \
+        level linear square cube s c
+    return [list $s $c $level]
+}
+
+# Least-squares coefficients of rows against values, each row weighted by
+# its weight (1 when none are given), from the normal equations
+proc measure::LeastSquares {caller rows values {weights {}}} {
+    set size   [llength [lindex $rows 0]]
+    set matrix [lrepeat $size [lrepeat $size 0.0]]
+    set vector [lrepeat $size 0.0]
+    if {[llength $weights] == 0} {
+        set weights [lrepeat [llength $rows] 1.0]
+    }
+    foreach row $rows value $values weight $weights {
         for {set i 0} {$i < $size} {incr i} {
             set ri [expr {$weight * [lindex $row $i]}]
             lset vector $i [expr {[lindex $vector $i] + $ri * $value}]
@@ -422,9 +430,7 @@ proc measure::drifting_fundamental {record f {from ""} {to ""}} {
             }
         }
     }
-
-    lassign [Solve drifting_fundamental $matrix $vector] level linear square cube s c
-    return [list $s $c $level]
+    return [Solve $caller $matrix $vector]
 }
 
 # Gaussian elimination with partial pivoting
