@@ -27,11 +27,8 @@ puts [format "search: code %d, VTUNE %.4f V, %.4f GHz" $code $vtune [expr {$f_se
 # as VTUNE rises.
 
 proc settled {name code vtune} {
-    set stop   $osc::settled_stop
-    set window $osc::settled_window
-    spice::run $name [osc::body $code $vtune [list follow 1 stop_time $stop]] {}
-    set tank [measure::read_record [file join [spice::env SIGNOFF_DIR] tank.txt]]
-    set f [measure::frequency $tank [expr {$stop - $window}] $stop]
+    spice::run $name [osc::body $code $vtune [list follow 1 stop_time $osc::settled_stop]] {}
+    set f [dict get [osc::read_settled] f]
     puts [format "settled: code %d, VTUNE %.4f V, %.4f GHz" $code $vtune [expr {$f / 1e9}]]
     return $f
 }

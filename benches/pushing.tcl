@@ -30,26 +30,20 @@ lassign [osc::midband] code vtune
 # first. What the two runs drift apart, per volt, is the part of the
 # pushing figure that is still settling.
 
-set vdd    [spice::env SIGNOFF_VDD]
-set from   [expr {$stop - $window}]
-set middle [expr {$stop - 0.5 * $window}]
-set control "meas tran tail avg i(vtail) from=$from to=$stop"
+set vdd     [spice::env SIGNOFF_VDD]
+set control "meas tran tail avg i(vtail) from=[expr {$stop - $window}] to=$stop"
 
 proc supply_run {name level} {
-    global code vtune stop from middle control
+    global code vtune stop control
     set found [spice::run $name [osc::body $code $vtune [list vdd $level follow 1 \
         stop_time $stop control $control]] {tail}]
-    set tank [measure::read_record [file join [spice::env SIGNOFF_DIR] tank.txt]]
-    set a0 [measure::amplitude $tank $from $middle]
-    set a1 [measure::amplitude $tank $middle $stop]
-    set f0 [measure::frequency $tank $from $middle]
-    set f1 [measure::frequency $tank $middle $stop]
-    set f  [measure::frequency $tank $from $stop]
+    set run  [osc::read_settled]
+    set f    [dict get $run f]
     set tail [dict get $found tail]
     puts [format "VDD %.3f V: %.4f GHz, drift %+.2f MHz; tank %.4f V p-p, drift %+.2f %%;\
-        tail %.4f mA" $level [expr {$f / 1e9}] [expr {($f1 - $f0) / 1e6}] \
-        [expr {0.5 * ($a0 + $a1)}] [expr {100.0 * ($a1 - $a0) / $a0}] [expr {$tail * 1e3}]]
-    return [list $f [expr {$f1 - $f0}] $tail]
+        tail %.4f mA" $level [expr {$f / 1e9}] [expr {[dict get $run drift] / 1e6}] \
+        [dict get $run tank] [expr {100.0 * [dict get $run tank_drift]}] [expr {$tail * 1e3}]]
+    return [list $f [dict get $run drift] $tail]
 }
 
 set low  [expr {$vdd - $step}]

@@ -8,8 +8,8 @@ source [file join [file dirname [info script]] lib osc.tcl]
 
 set target 61.0e9
 set step   0.02
-set stop   14e-9
-set window 3e-9
+set stop   $osc::settled_stop
+set window $osc::settled_window
 set tone   1.0e9
 set ripple 0.02
 set settle 12e-9
@@ -98,11 +98,10 @@ proc tank_record {} {
 # value, with the path's pins held at the nominal value. EN and the trim
 # lines follow VDD.
 
-set from   [expr {$stop - $window}]
-set middle [expr {$stop - 0.5 * $window}]
+set from [expr {$stop - $window}]
 
 proc static_run {name level lines} {
-    global code vtune stop from middle vdd
+    global code vtune stop from vdd
     set body [osc::body $code $vtune [list vdd $level follow 1 stop_time $stop \
         control "meas tran tail avg i(vtail) from=$from to=$stop"]]
     if {[llength $lines]} {
@@ -110,16 +109,7 @@ proc static_run {name level lines} {
 Vheld vdd_held 0 $vdd"
     }
     set found [spice::run $name $body {tail}]
-    set tank [tank_record]
-    set a0 [measure::amplitude $tank $from $middle]
-    set a1 [measure::amplitude $tank $middle $stop]
-    set f0 [measure::frequency $tank $from $middle]
-    set f1 [measure::frequency $tank $middle $stop]
-    return [dict create \
-        f     [measure::frequency $tank $from $stop] \
-        drift [expr {$f1 - $f0}] \
-        tank  [expr {0.5 * ($a0 + $a1)}] \
-        tail  [dict get $found tail]]
+    return [dict merge [osc::read_settled] [dict create tail [dict get $found tail]]]
 }
 
 set low  [expr {$vdd - $step}]

@@ -165,6 +165,31 @@ proc osc::search {target {options {}} {steps 8} {tolerance 10e6}} {
 }
 
 # ==========================================================================
+#  Settled runs
+# ==========================================================================
+
+# The tank record of the last run read over the settled window: frequency,
+# its drift (second half of the window against the first), the mean p-p
+# amplitude and its relative drift
+proc osc::read_settled {} {
+    variable settled_stop
+    variable settled_window
+    set stop   $settled_stop
+    set from   [expr {$stop - $settled_window}]
+    set middle [expr {$stop - 0.5 * $settled_window}]
+    set tank [measure::read_record [file join [spice::env SIGNOFF_DIR] tank.txt]]
+    set a0 [measure::amplitude $tank $from $middle]
+    set a1 [measure::amplitude $tank $middle $stop]
+    set f0 [measure::frequency $tank $from $middle]
+    set f1 [measure::frequency $tank $middle $stop]
+    return [dict create \
+        f          [measure::frequency $tank $from $stop] \
+        drift      [expr {$f1 - $f0}] \
+        tank       [expr {0.5 * ($a0 + $a1)}] \
+        tank_drift [expr {($a1 - $a0) / $a0}]]
+}
+
+# ==========================================================================
 #  Mid-band setting
 # ==========================================================================
 
