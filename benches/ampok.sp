@@ -25,23 +25,24 @@ Rent   ent_s ent 200
 
 * Each side is a 61 GHz sine behind the LO buffer's output impedance (60 ohm,
 * slow_hot). The open-circuit swing steps through the levels below, which
-* give about 0.25 V p-p at LOP - LON for the weak core and then 0.35 to
-* 0.8 V p-p. Each level is read at its end, from the swing that reaches
-* LOP - LON.
+* give about 0.25 V p-p at LOP - LON for the weak core and then 0.28 to
+* 0.6 V p-p, in 20 mV steps up to 0.4 V. Each level is read at its end,
+* from the swing that reaches LOP - LON.
 .param fosc    = 61e9
 .param rsource = 60
 .param vlo     = {vdd - 0.87}
 .param load    = 0.70
 Venv  envelope 0 PWL(0 {0.25 / load} 5n {0.25 / load}
-+ 5.05n {0.35 / load} 9n {0.35 / load}
-+ 9.05n {0.40 / load} 13n {0.40 / load}
-+ 13.05n {0.45 / load} 17n {0.45 / load}
-+ 17.05n {0.50 / load} 21n {0.50 / load}
-+ 21.05n {0.55 / load} 25n {0.55 / load}
-+ 25.05n {0.60 / load} 29n {0.60 / load}
-+ 29.05n {0.65 / load} 33n {0.65 / load}
-+ 33.05n {0.70 / load} 37n {0.70 / load}
-+ 37.05n {0.80 / load} 41n {0.80 / load})
++ 5.05n {0.28 / load} 9n {0.28 / load}
++ 9.05n {0.30 / load} 13n {0.30 / load}
++ 13.05n {0.32 / load} 17n {0.32 / load}
++ 17.05n {0.34 / load} 21n {0.34 / load}
++ 21.05n {0.36 / load} 25n {0.36 / load}
++ 25.05n {0.38 / load} 29n {0.38 / load}
++ 29.05n {0.40 / load} 33n {0.40 / load}
++ 33.05n {0.44 / load} 37n {0.44 / load}
++ 37.05n {0.50 / load} 41n {0.50 / load}
++ 41.05n {0.60 / load} 45n {0.60 / load})
 Blop  slop 0 V = vlo + v(envelope) / 4 * sin(2 * pi * fosc * time)
 Blon  slon 0 V = vlo - v(envelope) / 4 * sin(2 * pi * fosc * time)
 Rlop  slop lop {rsource}
@@ -71,7 +72,7 @@ Cok   ampok  0 20f
 * ==========================================================================
 
 .options reltol=1e-3 method=gear num_threads=1
-.tran 0.5p 41n 0 0.5p
+.tran 0.5p 45n 0 0.5p
 Blo   lo 0 V = v(lop) - v(lon)
 .save v(lo) v(ampok)
 
@@ -100,11 +101,13 @@ Blo   lo 0 V = v(lop) - v(lon)
 .meas tran ok8 FIND v(ampok) AT=37n
 .meas tran pp9 PP v(lo) FROM=40n TO=41n
 .meas tran ok9 FIND v(ampok) AT=41n
+.meas tran pp10 PP v(lo) FROM=44n TO=45n
+.meas tran ok10 FIND v(ampok) AT=45n
 
 * AMPOK must rise somewhere on the staircase, or the threshold is not found
 .meas tran first_high WHEN v(ampok)={vdd / 2} RISE=1 FROM=5n
-.meas tran low_v  PARAM='max(max(max(max(max(max(max(max((ok1 < vdd / 2 ? pp1 : 0), (ok2 < vdd / 2 ? pp2 : 0)), (ok3 < vdd / 2 ? pp3 : 0)), (ok4 < vdd / 2 ? pp4 : 0)), (ok5 < vdd / 2 ? pp5 : 0)), (ok6 < vdd / 2 ? pp6 : 0)), (ok7 < vdd / 2 ? pp7 : 0)), (ok8 < vdd / 2 ? pp8 : 0)), (ok9 < vdd / 2 ? pp9 : 0))'
-.meas tran high_v PARAM='min(min(min(min(min(min(min(min((ok1 > vdd / 2 ? pp1 : 9), (ok2 > vdd / 2 ? pp2 : 9)), (ok3 > vdd / 2 ? pp3 : 9)), (ok4 > vdd / 2 ? pp4 : 9)), (ok5 > vdd / 2 ? pp5 : 9)), (ok6 > vdd / 2 ? pp6 : 9)), (ok7 > vdd / 2 ? pp7 : 9)), (ok8 > vdd / 2 ? pp8 : 9)), (ok9 > vdd / 2 ? pp9 : 9))'
+.meas tran low_v  PARAM='max(max(max(max(max(max(max(max(max((ok1 < vdd / 2 ? pp1 : 0), (ok2 < vdd / 2 ? pp2 : 0)), (ok3 < vdd / 2 ? pp3 : 0)), (ok4 < vdd / 2 ? pp4 : 0)), (ok5 < vdd / 2 ? pp5 : 0)), (ok6 < vdd / 2 ? pp6 : 0)), (ok7 < vdd / 2 ? pp7 : 0)), (ok8 < vdd / 2 ? pp8 : 0)), (ok9 < vdd / 2 ? pp9 : 0)), (ok10 < vdd / 2 ? pp10 : 0))'
+.meas tran high_v PARAM='min(min(min(min(min(min(min(min(min((ok1 > vdd / 2 ? pp1 : 9), (ok2 > vdd / 2 ? pp2 : 9)), (ok3 > vdd / 2 ? pp3 : 9)), (ok4 > vdd / 2 ? pp4 : 9)), (ok5 > vdd / 2 ? pp5 : 9)), (ok6 > vdd / 2 ? pp6 : 9)), (ok7 > vdd / 2 ? pp7 : 9)), (ok8 > vdd / 2 ? pp8 : 9)), (ok9 > vdd / 2 ? pp9 : 9)), (ok10 > vdd / 2 ? pp10 : 9))'
 .meas tran threshold_low_mv  PARAM='low_v * 1000'
 .meas tran threshold_high_mv PARAM='high_v * 1000 + 0 * first_high'
 

@@ -1,12 +1,26 @@
 # ==========================================================================
 #  lo.tcl
-#  LO swing at the mixer port and the sink's trough
+#  LO swing, sink trough and test-mode AMPOK at the port
 # ==========================================================================
 
 package require Tcl 8.6
 source [file join [file dirname [info script]] lib osc.tcl]
 
 set target [spice::env SIGNOFF_FOSC]
+
+# The values of a record from a time on
+proc after_time {record from name} {
+    set values {}
+    foreach time [dict get $record time] value [dict get $record value] {
+        if {$time >= $from} {
+            lappend values $value
+        }
+    }
+    if {[llength $values] == 0} {
+        error "lo: the $name record ends before its reading window"
+    }
+    return $values
+}
 
 # --------------------------------------------------------------------------
 #  Search and swing
@@ -56,17 +70,39 @@ spice::figure swing_mvpp [expr {$swing * 1e3}] %.1f
 # Lowest LOP or LON voltage over the reading window, where each sink sits
 # deepest in triode.
 
-set lowest ""
-foreach time [dict get $trough time] value [dict get $trough value] {
-    if {$time >= $osc::settle && ($lowest eq "" || $value < $lowest)} {
-        set lowest $value
-    }
-}
-if {$lowest eq ""} {
-    error "lo: the trough record ends before the reading window"
-}
+set lowest [tcl::mathfunc::min {*}[after_time $trough $osc::settle trough]]
 puts [format "lowest port voltage %.1f mV" [expr {$lowest * 1e3}]]
 spice::figure sink_trough_mv [expr {abs($lowest) * 1e3}] %.1f
+
+# --------------------------------------------------------------------------
+#  AMPOK in test mode
+# --------------------------------------------------------------------------
+# The same setting with TEST high, so that the detector sees the core's own
+# LO. AMPOK must hold high over the last nanosecond. The comparator's input
+# difference (THR - REP) is its margin.
+
+set test_stop   6e-9
+set test_window 1e-9
+set options [dict create test {{vdd}} stop_time $test_stop \
+    extra "Bmargin margin 0 V=v(xpd.thr)-v(xpd.rep)" \
+    records {ampok.txt v(ampok) margin.txt v(margin)}]
+set test_frequency [osc::frequency lo_test $code $vtune $options]
+set from [expr {$test_stop - $test_window}]
+
+set test_lo [measure::read_record [file join $directory lo.txt]]
+set ampok   [measure::read_record [file join $directory ampok.txt]]
+set margin  [measure::read_record [file join $directory margin.txt]]
+set test_swing [measure::amplitude $test_lo $from]
+set ampok_low  [tcl::mathfunc::min {*}[after_time $ampok $from AMPOK]]
+set margins    [after_time $margin $from margin]
+set margin_mean [expr {[tcl::mathop::+ {*}$margins] / [llength $margins]}]
+
+puts [format "test mode: %.3f GHz, LO %.1f mV p-p, AMPOK at least %.3f V,\
+    comparator margin %.1f mV" [expr {$test_frequency / 1e9}] [expr {$test_swing * 1e3}] \
+    $ampok_low [expr {$margin_mean * 1e3}]]
+spice::figure test_swing_mvpp [expr {$test_swing * 1e3}] %.1f
+spice::figure ampok_margin_mv [expr {$margin_mean * 1e3}] %.1f
+spice::figure ampok [expr {$ampok_low > 0.5 * [spice::env SIGNOFF_VDD] ? 1 : 0}] %d
 
 # --------------------------------------------------------------------------
 #  Input capacitance

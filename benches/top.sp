@@ -97,20 +97,19 @@ Ikick 0 xdut.p PWL(0 0 1n 0 1.001n 100u 1.01n 0)
 *
 * Reference edges rise at 0.5, 20.5, 40.5 ns and so on. The first reported
 * window counts the divided edges from 40.5 to 80.5 ns, and VALID rises with
-* it on the seventh edge after ENABLE (140.5 ns), where the outputs are read
-* at 141.5 ns. PASS follows on the eighth edge, after the run's end, so the
-* run reads it but nothing judges it; the logic bench covers PASS.
-.tran 1p 142n 0 1p
+* it on the seventh edge after ENABLE (140.5 ns). PASS is registered on the
+* eighth edge (160.5 ns), so the outputs are read at 161.5 ns.
+.tran 1p 162n 0 1p
 .options reltol=2e-3 klu rshunt=1e10
 .control
 save v(lo) v(divout) v(ampok) v(count_a) v(valid_a) v(pass_a)
 run
 wrdata lo.txt v(lo)
 wrdata divout.txt v(divout)
-meas tran count FIND v(count_a) AT=141.5n
-meas tran valid FIND v(valid_a) AT=141.5n
-meas tran pass  FIND v(pass_a)  AT=141.5n
-meas tran ampok FIND v(ampok)   AT=141.5n
+meas tran count FIND v(count_a) AT=161.5n
+meas tran valid FIND v(valid_a) AT=161.5n
+meas tran pass  FIND v(pass_a)  AT=161.5n
+meas tran ampok FIND v(ampok)   AT=161.5n
 .endc
 
 .end

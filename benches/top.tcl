@@ -1,6 +1,6 @@
 # ==========================================================================
 #  top.tcl
-#  LO frequency and count error of the top run
+#  LO frequency, count error and verdict of the top run
 # ==========================================================================
 
 source [file join [file dirname [info script]] .. measure measure.tcl]
@@ -13,7 +13,7 @@ set ratio  256
 set channel [open [file join $dir run.log] r]
 set log [read $channel]
 close $channel
-foreach name {count valid pass} {
+foreach name {count valid pass ampok} {
     if {![regexp -line "^$name\\s+=\\s+(\\S+)" $log -> value] ||
             ![string is double -strict $value]} {
         puts stderr "top: run.log holds no value of $name"
@@ -34,3 +34,8 @@ if {$figure(valid) < 0.5} {
 set expected [expr {$f_lo * $window / $ratio}]
 puts [format "count_expected = %.3f" $expected]
 puts [format "count_error = %.3f" [expr {abs($figure(count) - $expected)}]]
+
+# verdict a tester reads
+set vddd $::env(SIGNOFF_VDD)
+puts [format "ampok_high = %d" [expr {$figure(ampok) > 0.5 * $vddd ? 1 : 0}]]
+puts [format "pass_high = %d" [expr {$figure(pass) > 0.5 ? 1 : 0}]]
