@@ -123,13 +123,14 @@ signoff: all
 # ----------------------------------------------------------------------------
 # One bench never runs at two corners at once, because signoff sim empties
 # the bench's run folder at each start. make -j2 runs two benches side by
-# side. The LO swing is read at 61 GHz, and the divider runs at 63 GHz only,
-# its hardest and shortest point.
+# side. The LO swing and the AMPOK threshold are read at 61 GHz, and the
+# divider runs at 63 GHz only, its hardest and shortest point.
 
 CROSSINGS           := fast_hot_low slow_fast_passives fast_slow_passives
 CROSSING_BENCH      := tuning startup supply ampok lo divider
 CROSSING_CONFIG     := signoff/crossings/crossings.toml
 CROSSING_AT_lo      := --at fosc=61e9
+CROSSING_AT_ampok   := --at fosc=61e9
 CROSSING_AT_divider := --at fosc=63e9
 
 crossings: $(CROSSING_BENCH:%=build/crossings/%.log)

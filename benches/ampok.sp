@@ -1,4 +1,4 @@
-AMPOK threshold against LO swing at 61 GHz
+AMPOK threshold against LO swing at fosc
 * ==========================================================================
 *  ampok.sp
 *  AMPOK threshold and weak-core case
@@ -23,12 +23,11 @@ Rent   ent_s ent 200
 *  LO port
 * ==========================================================================
 
-* Each side is a 61 GHz sine behind the LO buffer's output impedance (60 ohm,
-* slow_hot). The open-circuit swing steps through the levels below, which
-* give about 0.25 V p-p at LOP - LON for the weak core and then 0.28 to
-* 0.6 V p-p, in 20 mV steps up to 0.4 V. Each level is read at its end,
-* from the swing that reaches LOP - LON.
-.param fosc    = 61e9
+* Each side is a sine at fosc behind the LO buffer's output impedance (60 ohm
+* at 61 GHz, slow_hot). The open-circuit swing steps through the levels
+* below, which give about 0.25 V p-p at LOP - LON for the weak core and then
+* 0.28 to 0.6 V p-p, in 20 mV steps up to 0.4 V. Each level is read at its
+* end, from the swing that reaches LOP - LON.
 .param rsource = 60
 .param vlo     = {vdd - 0.87}
 .param load    = 0.70
@@ -43,8 +42,8 @@ Venv  envelope 0 PWL(0 {0.25 / load} 5n {0.25 / load}
 + 33.05n {0.44 / load} 37n {0.44 / load}
 + 37.05n {0.50 / load} 41n {0.50 / load}
 + 41.05n {0.60 / load} 45n {0.60 / load})
-Blop  slop 0 V = vlo + v(envelope) / 4 * sin(2 * pi * fosc * time)
-Blon  slon 0 V = vlo - v(envelope) / 4 * sin(2 * pi * fosc * time)
+Blop  slop 0 V = vlo + v(envelope) / 4 * sin(2 * pi * {fosc} * time)
+Blon  slon 0 V = vlo - v(envelope) / 4 * sin(2 * pi * {fosc} * time)
 Rlop  slop lop {rsource}
 Rlon  slon lon {rsource}
 

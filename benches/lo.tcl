@@ -109,7 +109,9 @@ spice::figure ampok [expr {$ampok_low > 0.5 * [spice::env SIGNOFF_VDD] ? 1 : 0}]
 # --------------------------------------------------------------------------
 # Small-signal admittance into the buffer's P input at the operating point,
 # with the tank driven differentially at the target frequency. Zero-volt
-# sources between the tank and the buffer carry the current.
+# sources between the tank and the buffer carry the current. The operating
+# point starts with gmin stepping, because Newton's first attempt meets a
+# singular matrix at the divider's reference node at slow_hot.
 
 set trim1 [expr {$code & 2 ? "{vdd}" : "0"}]
 set trim0 [expr {$code & 1 ? "{vdd}" : "0"}]
@@ -126,6 +128,7 @@ Riref iref 0 10meg
 Vsp   p pb 0
 Vsn   n nb 0
 Idrv  p n dc 0 ac 1
+.options noopiter
 .control
 op
 ac lin 1 $target $target

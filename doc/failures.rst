@@ -86,6 +86,9 @@ Each failure met in the VDDT domain is listed with its cause and fix.
 12. Divider turn-on and mission-mode stress.
     The divider's HBTs still read 1.95 to 2.61 V over the four corners (2.61 V at tt). Its reference needs more than 1.5 ns to come up after ENT rises (VBN at 0.48 V after 1.45 ns), and while VBN rises the sinks and tails carry 1 to 60 uA with their collectors still near VDDT, because the latches carry no current yet (CK nodes at 2.4 V, MT at 2.35 V). In mission mode the input follower sinks and the first stage's tails carry more than 1 uA of junction displacement current from the LO with 2.18 and 1.85 V across them. Series resistors cannot help here, since the current is small. The chain's nodes must follow its currents, for example through a switched VDDT rail for the CML stages driven from ENT through a level shifter, so that every node starts from 0 V with its current. Open (signoff/pending).
 
+13. AMPOK low on a good core at slow_hot.
+    The threshold had been placed between 0.4 and 0.6 V of LO p-p, and with 20 mV steps the ampok bench put it between 449 and 604 mV over the corners, while in test mode the core gave 433.7 to 471.5 mV p-p at slow_hot across the band. AMPOK therefore stayed low there (comparator input 7.9 and 6.1 mV below and 1.0 mV above its switching point at 59, 61 and 63 GHz, lo bench), and the whole macro read PASS low at slow_hot with COUNT right and VALID high (top bench), both on the benches of commit eaeaa79. No row compared the threshold with the core's own LO, and the top run ended one reference edge before PASS was registered. Split at the comparator's input in scratch copies of the ampok runs, the detector's level DET - REP, interpolated at 340 mV p-p, was 36.7 to 45.7 mV over the corners and the shift that the Vbe/RX current sets across RT was 63.8 to 73.6 mV, with the comparator switching about 3 mV above zero difference. The shift is 1.59 to 1.73 times the level at every corner, so the threshold moves alike at every corner when RT is scaled. RT is now 1.37 kohm (l = 2.45 um, 0.555 of before), which puts the threshold between 313 and 357 mV at every corner and at 59, 61 and 63 GHz (ampok bench). In test mode AMPOK holds high with 20.0 to 69.2 mV of comparator margin at every corner and band point (lo bench), the weak core's 0.25 V leaves it low, and the whole macro at slow_hot reads PASS high (top bench).
+
 3 Logic and benches
 -------------------
 
@@ -130,6 +133,9 @@ Each failure met in the self-test logic and the benches is listed with its cause
 
 10. Amplitude drift read as frequency drift.
     The pushing bench printed each run's tank amplitude drift in percent, so the slow_cold runs' -0.01 % and +0.06 % (43 MHz apart if read as frequency) were amplitude drifts. The bench now prints both and the settling error, the difference of the two runs' frequency drift (second half of the window against the first) per volt of the step. At commit 9e2023e both runs drifted by +23.4 MHz at tt and by +18.8 and +18.7 MHz at slow_cold, so the settling error was 0.2 and 3.2 MHz/V, and the 14 ns runs were kept. At slow_hot and fast_cold it was 4.1 and 3.3 MHz/V, with pushing at 322.8 and 331.6 MHz/V (the benches of commit 9e2023e).
+
+11. Singular matrix in the lo bench's input-capacitance run.
+    Once RT was cut (section 2, item 13), Newton's first attempt at the operating point of the input-capacitance run met a singular matrix at the divider's reference node at slow_hot and 59 GHz. Gmin stepping then solved it and gave the same 21.6 fF as before, but the bench stops on the warning. The run now starts with gmin stepping (noopiter), as the stress and model benches do.
 
 4 Rebuilt core
 --------------
@@ -275,7 +281,7 @@ Each failure met while the model, the self-test logic's benches and flow, and th
    The Gray decode, mapped as an XOR chain, and the 14-bit subtraction took 6.23 ns at the slow corner against 3.33 ns for 300 MHz (Yosys map and OpenSTA with ideal clocks). The decode is now registered, a third ENABLE synchroniser stage keeps the counted interval, and the window end is registered. The flow bench then reads 0.228 ns of setup slack and 0.107 ns of hold slack over both corners with the 5 % derate (flow bench on commit 18cb3ba, before the sign-off run).
 
 7. Count window of the top run.
-   The top bench read the LO over 80.5 to 120.5 ns, while the count it compares covers the divided edges from 40.5 to 80.5 ns. It now reads the LO over the counted window. The logic change above moved PASS to the eighth reference edge, after the top run's end, so the top run judges COUNT and VALID, and the logic bench judges PASS.
+   The top bench read the LO over 80.5 to 120.5 ns, while the count it compares covers the divided edges from 40.5 to 80.5 ns. It now reads the LO over the counted window. The logic change above moved PASS to the eighth reference edge (160.5 ns), and the top run now lasts past it (section 2, item 13).
 
 8. Noise of a one-point .noise run.
    A .noise run at a single frequency leaves its spectra as scalars, so indexing them stopped the phasenoise bench. The bench reads them without an index, and names the points per summary on the .noise line so that ngspice lists each device's noise.

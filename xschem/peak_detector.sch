@@ -218,9 +218,9 @@ T {wire loads,
 estimate} 2200 320 0 0 0.25 0.25 {}
 T {threshold current, Vbe over an rppd} 2300 -620 0 0 0.3 0.3 {}
 N 2300 200 2300 180 {lab=DET}
-C {sg13g2_pr/rppd.sym} 2300 150 2 0 {name=RT w=0.5u l=4.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {2.48 kohm
-threshold shift} 2320 110 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 2300 150 2 0 {name=RT w=0.5u l=2.45u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {1.37 kohm: AMPOK near
+0.34 V p-p of LO} 2320 110 0 0 0.25 0.25 {}
 N 2300 120 2300 0 {lab=THR}
 N 2300 0 2380 0 {lab=THR}
 N 2380 0 2700 0 {lab=THR}
