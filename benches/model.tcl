@@ -313,12 +313,13 @@ set dg_dtemp [expr {($g_pair_warm - $g_pair_mid) / $dtemp}]
 #  Parameter file
 # --------------------------------------------------------------------------
 # No block run here reaches the test path, so its figures are typed in:
-# the AMPOK threshold in the middle of its 0.4 to 0.6 V window, the
-# divider's minimum input of 0.4 V (below it the first stage is taken to
-# free-run at the 61.5 GHz that the divfree bench records at tt), the
+# the AMPOK threshold of 0.32 V, midway between the ampok bench's last low
+# and first high step at tt and 61 GHz (313 and 334 mV, commit 164be3e),
+# the divider's minimum input of 0.4 V (below it the first stage is taken
+# to free-run at the 61.5 GHz that the divfree bench records at tt), the
 # detector's 0.9 coupling, and the slowest start-up of the four corners
-# (4.6 ns). Both recorded figures come from the clean-clone run of commit
-# 18cb3ba.
+# (4.6 ns). The free-running rate and the start-up come from the
+# clean-clone run of commit 18cb3ba.
 
 set params [file join $dir drumlo_model.params]
 set channel [open $params w]
@@ -348,7 +349,7 @@ param buf_gain     $buf_gain
 param c_wire       $c_wire
 param dc_dtemp     $dc_dtemp
 param dg_dtemp     $dg_dtemp
-param ampok_threshold   0.5
+param ampok_threshold   0.32
 param divider_min       0.4
 param f_free            61.5e9
 param detector_coupling 0.9
