@@ -49,7 +49,7 @@ TRIM[1:0]         drumlo    CMOS in           band trim, code 0 highest band
 LOP, LON          drumlo    analog out        differential LO, 25 fF each side
 DIVOUT            drumlo    CMOS out          LO/256 in test mode, low otherwise
 AMP, AMPREF       drumlo    analog out        amplitude level V(AMP) - V(AMPREF), 10 pF and 1 Mohm each
-AMPOK             drumlo    CMOS out          LO swing above the divider's minimum input
+AMPOK             drumlo    CMOS out          LO swing above the detector's threshold (section 5)
 CLKDIV, AMPOK     selftest  CMOS in           from DIVOUT and AMPOK
 CLKREF            selftest  CMOS in           50 MHz reference
 ENABLE            selftest  CMOS in           EN and TEST, asynchronous
@@ -139,20 +139,22 @@ WIN    LIMLO  LIMHI
 
 For example, at WIN 3 a macro at 61 GHz counts 4880 in 20.48 us, inside 4719 to 5041, and with AMPOK high PASS rises. A dead core whose divider free-runs near 61.5 GHz counts about 4920, inside the limits, but AMPOK stays low and PASS stays low.
 
+AMPOK is high while the LO swing at the port lies above the detector's threshold. Over the four corners and at 59, 61 and 63 GHz the threshold lies between 313 and 357 mV p-p (rows ampok_threshold_low and ampok_threshold_high), so AMPOK is high for every swing that meets the 400 mV LO swing limit and low for a weak core at 0.25 V p-p. In test mode the core's own LO holds the comparator 20 to 69 mV past its switching point at every corner and band point (lo bench). Figures are from the clean-clone run of .ci/run at commit d747bb1.
+
 6 Model
 -------
 
 rtl/drumlo_model.sv is a real-number SystemVerilog model of the macro. Its frequency is the resonance of the inductor's series R and L against the sum of the blocks' differential capacitance: the varactor pairs through their couplers against VTUNE, the bank per code, the pair's large-signal capacitance, the LO buffer's input with its loads, and the wiring that extraction adds. Its amplitude is the describing-function balance of the pair's negative conductance against the tank's loss. The supply reaches frequency through the tail current (which moves the pair's capacitance and the amplitude), the varactor bias lines VCMA, VCMB and VFIX, and the LO buffer's input capacitance. The outputs are the LO frequency, the tank and port amplitudes, DIVOUT, the detector level and AMPOK.
 
-The model bench (benches/model.tcl) writes the parameters at each corner from block runs: an AC run of the inductor, driven 61 GHz transients of the pair at its tail current and four amplitudes, of the varactors over VTUNE at the same amplitudes, of the bank per code and of the LO buffer with its loads at three supplies, DC runs of the core and bias for the tail current and bias lines, an AC run of the extracted core against its schematic for the wiring, and runs 10 K warmer for the temperature slopes. The model is never fitted to the oscillator's frequency. The bench then runs the model in Icarus and the extracted core at the mid-band setting that the trim search finds, and prints their frequency error (row model_agreement), the model's supply coefficient and both amplitudes. The test path's figures in the model (AMPOK threshold 0.5 V, divider minimum input 0.4 V, free-running rate 61.5 GHz, start-up 4.6 ns) are typed in from the test-path benches, since no block run reaches them. ``make params`` keeps the typical corner's parameters in rtl/drumlo_model_tt.params for the logic bench.
+The model bench (benches/model.tcl) writes the parameters at each corner from block runs: an AC run of the inductor, driven 61 GHz transients of the pair at its tail current and four amplitudes, of the varactors over VTUNE at the same amplitudes, of the bank per code and of the LO buffer with its loads at three supplies, DC runs of the core and bias for the tail current and bias lines, an AC run of the extracted core against its schematic for the wiring, and runs 10 K warmer for the temperature slopes. The model is never fitted to the oscillator's frequency. The bench then runs the model in Icarus and the extracted core at the mid-band setting that the trim search finds, and prints their frequency error (row model_agreement), the model's supply coefficient and both amplitudes. The test path's figures in the model (AMPOK threshold 0.32 V, divider minimum input 0.4 V, free-running rate 61.5 GHz, start-up 4.6 ns) are typed in from the test-path benches, since no block run reaches them. ``make params`` keeps the typical corner's parameters in rtl/drumlo_model_tt.params for the logic bench.
 
-The model's agreement with the extracted core at mid-band is given in the following table (model bench, the clean-clone run of .ci/run at commit 92076e4). The model's supply coefficient carries the tail current, the bias lines and the LO buffer's input but not the centre tap's second-harmonic path, so it differs from the pushing row of the same run (716.6, 816.2, 322.8 and 331.6 MHz/V at tt, slow_cold, slow_hot and fast_cold, read at the settled mid-band point). The model is compared at the mid-band setting of the trim search, which reads short runs and lies about 0.1 to 0.2 GHz below the settled point.
+The model's agreement with the extracted core at mid-band is given in the following table (model bench, the clean-clone run of .ci/run at commit d747bb1). The model's supply coefficient carries the tail current, the bias lines and the LO buffer's input but not the centre tap's second-harmonic path, so it differs from the pushing row of the same run (716.5, 816.3, 322.8 and 332.2 MHz/V at tt, slow_cold, slow_hot and fast_cold, read at the settled mid-band point). The model is compared at the mid-band setting of the trim search, which reads short runs and lies about 0.1 to 0.2 GHz below the settled point.
 
 ==========  =========  ===========  =========  ===========  ============  ==========
 Corner      Model      Core         Error      Model tank   Core tank     Supply
 ==========  =========  ===========  =========  ===========  ============  ==========
 tt          61.295     61.157       0.226 %    0.958        0.854         320.5
-slow_cold   60.687     61.105       0.684 %    0.893        0.850         881.8
+slow_cold   60.687     61.105       0.684 %    0.893        0.850         882.0
 slow_hot    61.009     61.094       0.140 %    0.750        0.689         135.2
 fast_cold   61.635     61.209       0.696 %    1.119        0.995         390.0
 ==========  =========  ===========  =========  ===========  ============  ==========
@@ -171,7 +173,7 @@ The self-test logic goes through the kit's stock OpenROAD flow at 300 MHz (secti
 8 Verification and faults
 -------------------------
 
-Every bench is a plain ngspice deck or a Tcl command bench, run by signoff at the four corners, with eight fixed-seed mismatch samples at tt where a row asks for them. Every core bench loads LOP and LON with the mixer's 25 fF and the divider and detector taps, with TEST low. The measurement procedures (frequency, amplitude, start-up time, pushing, tone deviation and a record's fundamental) are tested on synthetic records by ``make test``, together with the device walk of the stress bench, the loop-stability reader and the self-test logic's unit testbench.
+Every bench is a plain ngspice deck or a Tcl command bench, run by signoff at the four corners, with eight fixed-seed mismatch samples at tt where a row asks for them. Every core bench loads LOP and LON with the mixer's 25 fF and the divider and detector taps, with TEST low. The lo bench then runs each of its settings again with TEST high, so that AMPOK is read on the core's own LO. The measurement procedures (frequency, amplitude, start-up time, pushing, tone deviation and a record's fundamental) are tested on synthetic records by ``make test``, together with the device walk of the stress bench, the loop-stability reader and the self-test logic's unit testbench.
 
 The self-test logic is checked by the logic bench in Icarus around the model: counts at 59, 61 and 63 GHz for every window against the count expected from the model's frequency, limits at and one past the count in both orders, LIMLO above LIMHI, a dead core whose divider free-runs in band with AMPOK low, a weak core at 0.25 V p-p, a late first divided edge and runt edges, ENABLE falling and rising inside a window, and CLKREF stopping. The same run counts the output bits that are unknown after ENABLE has been low for two reference cycles and after each window size. The flow bench takes the logic through the kit's stock OpenROAD flow (flow/run.sh) to a routed block of about 720 cells on a 182 um square die, with both clocks at 300 MHz, and times the routed block with OpenSTA at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners one at a time, with a 5 % early and late derate. Its violation count adds the router's DRC entries, the antenna violations and KLayout's layout rules other than the whole-die density rules, which only the chip's fill can meet.
 
@@ -191,21 +193,21 @@ fault_vfix_from_vdd is not planted, because the pushing row already fails withou
 9 Known limitations
 -------------------
 
-The rows below are not met in the clean-clone run of .ci/run at commit 92076e4. Each stands in signoff/pending with its best figure and its attempts.
+The rows below are not met in the clean-clone run of .ci/run at commit d747bb1. Each stands in signoff/pending with its best figure and its attempts.
 
 =======================  ====================================================  ===================================================
 Row                      Best figure in that run                               Attempts
 =======================  ====================================================  ===================================================
-pushing                  322.8 to 816.2 MHz/V over the corners (limit 400)     reference held at the filtered centre tap; pair A and inductor for the extracted core; band-trim tail current; the tail on its own rail with 1.2 pF on the centre tap (taken back out)
-pushing_mismatch         438.9 to 1077 MHz/V over 8 samples (limit 400)        as for pushing
-supply_ripple            315.8 to 1074.3 MHz/V over the corners (limit 400)    first circuit; top-fed tail; settled tone run; band-trim tail; the tail's rail (taken back out)
-supply_ripple_mismatch   269.8 to 449.8 MHz/V over 8 samples (limit 400)       as for supply_ripple
-tail_slope               1.61 to 103 %/V over the corners (limit 5)            centre-tap replica; settled runs; replica sink size; the tail's rail (taken back out)
+pushing                  322.8 to 816.3 MHz/V over the corners (limit 400)     reference held at the filtered centre tap; pair A and inductor for the extracted core; band-trim tail current; the tail on its own rail with 1.2 pF on the centre tap (taken back out)
+pushing_mismatch         438.8 to 1076.8 MHz/V over 8 samples (limit 400)      as for pushing
+supply_ripple            315.8 to 1073.9 MHz/V over the corners (limit 400)    first circuit; top-fed tail; settled tone run; band-trim tail; the tail's rail (taken back out)
+supply_ripple_mismatch   270.2 to 449.3 MHz/V over 8 samples (limit 400)       as for supply_ripple
+tail_slope               1.62 to 103 %/V over the corners (limit 5)            centre-tap replica; settled runs; replica sink size; the tail's rail (taken back out)
 amplitude_to_fm          68.8 to 901.9 MHz/V over the corners (limit 62)       first circuit; top-fed tail; pair B bias sweep; band-trim tail
 lo_buffer_cin_slope      2.57 to 4.33 fF/V a side (limit 0.6)                  44 um sinks in a scratch copy
 lo_buffer_pushing        322.5 to 542.9 MHz/V (limit 80)                       as for lo_buffer_cin_slope
 stress_hbt               1.83 to 2.61 V over the corners (limit 1.5)           series rppd on the divider sinks; switched detector rail
-CI time                  58 min 44 s against the aim of 30 minutes             settled runs kept at 0.25 ps steps; mid-band table in place of the searches
+CI time                  75 min 46 s against the aim of 30 minutes             settled runs kept at 0.25 ps steps; mid-band table in place of the searches
 =======================  ====================================================  ===================================================
 
 Static pushing is the difference of two large paths of opposite sign at tt, the tail's VDD pin (-1387 MHz/V) and the LO buffer's VDD (+672 MHz/V), both capacitance that moves with VDD, so the corners and the mismatch samples swing it by hundreds of MHz/V (pushing split, doc/split.rst). At slow_cold the tail's share comes through its current as well, which falls about 105 %/V. The planted fault on the varactor fixed point waits for the pushing row. The phase-noise estimate of -88.4 dBc/Hz at tt takes the pair at its small-signal operating point.

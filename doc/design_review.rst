@@ -125,7 +125,7 @@ A second reading of the plan found three more cases. They are listed in the foll
      - blocks the screen
      - AMPOK threshold between 0.4 V (the divider's minimum input) and 0.6 V (the minimum design swing) at every corner, and a weak-core case.
      - ampok bench, rows ampok_threshold_low, ampok_threshold_high and weak_core; selftest testbench weak-core case
-     - fixed: threshold 451 to 535 mV at every corner, weak-core AMPOK low, testbench weak-core case passes
+     - superseded by D14; weak-core AMPOK low, testbench weak-core case passes
 
 3 Review of the first circuit
 -----------------------------
@@ -342,6 +342,12 @@ The rebuilt core was read at review together with its clean-clone CI run and a s
      - Each pushing run prints its settling error.
      - pushing bench, row pushing_settling
      - fixed: 0.2 to 4.1 MHz/V at the four corners (commit 9e2023e); the quoted drifts were the amplitude's, and the frequency drift is common to both runs
+   * - D14
+     - Test mode at slow_hot gives 434 to 472 mV p-p, below AMPOK's 449 to 604 mV threshold, so good parts fail.
+     - blocks the screen
+     - Threshold below 400 mV at every corner.
+     - lo_ampok, macro_pass, ampok rows
+     - fixed (commit 164be3e)
    * - W1
      - 1 GHz tone at tt with the filtered gate on VDD. The output's drain injects about 150 %/V of the tail current into the centre tap.
      - blocks supply_ripple

@@ -64,7 +64,7 @@ The pins of the analog macro and of the self-test logic are listed in the follow
 | LOP, LON          | drumlo   | analog out       | differential LO, 25 fF each side |
 | DIVOUT            | drumlo   | CMOS out         | LO/256 in test mode |
 | AMP, AMPREF       | drumlo   | analog out       | amplitude level V(AMP) - V(AMPREF) |
-| AMPOK             | drumlo   | CMOS out         | amplitude above the divider's minimum input |
+| AMPOK             | drumlo   | CMOS out         | LO swing above the detector's threshold, which lies below the 400 mV LO swing limit |
 | CLKDIV, AMPOK     | selftest | CMOS in          | from DIVOUT and AMPOK |
 | CLKREF            | selftest | CMOS in          | 50 MHz reference |
 | ENABLE            | selftest | CMOS in          | EN and TEST |
@@ -75,7 +75,7 @@ The pins of the analog macro and of the self-test logic are listed in the follow
 
 ## 3 Results
 
-The figures below come from the clean-clone run of .ci/run at commit 92076e4, with the core simulated from its extracted layout (parallel fingers merged) and every other block from its schematic. `signoff run signoff/drumlo.toml` ended SIGNOFF OPEN: every row that is not met stands in signoff/pending with its reason. `signoff run signoff/core.toml` on the drawn core ended SIGNOFF PASS, with zero DRC errors, an LVS match, tuning_high met on the extracted core and the open-finger fault caught. Both planted faults of drumlo.toml were caught (fault_enable_in_gate_line by startup, fault_pass_without_ampok by logic_bench). model_agreement compares the model with the extracted core, and the logic and flow rows come from Icarus and the OpenROAD flow. The datasheet (doc/datasheet.rst) gives the same run's figures with minimum, typical and maximum.
+The figures below come from the clean-clone run of .ci/run at commit d747bb1, with the core simulated from its extracted layout (parallel fingers merged) and every other block from its schematic. `signoff run signoff/drumlo.toml` ended SIGNOFF OPEN: every row that is not met stands in signoff/pending with its reason. `signoff run signoff/core.toml` on the drawn core ended SIGNOFF PASS, with zero DRC errors, an LVS match, tuning_high met on the extracted core and the open-finger fault caught. Both planted faults of drumlo.toml were caught (fault_enable_in_gate_line by startup, fault_pass_without_ampok by logic_bench). model_agreement compares the model with the extracted core, and the logic and flow rows come from Icarus and the OpenROAD flow. The datasheet (doc/datasheet.rst) gives the same run's figures with minimum, typical and maximum.
 
 | Row | Figures | State |
 |-----|---------|-------|
@@ -83,13 +83,13 @@ The figures below come from the clean-clone run of .ci/run at commit 92076e4, wi
 | macro_corners | 0.456 (at most 1) at slow_hot; 4 values from 0.067 to 0.456 | met |
 | tuning_low | 58.399 GHz (at most 59) at tt; 4 values from 57.781 to 58.399 | met |
 | tuning_high | 63.562 GHz (at least 63) at slow_hot; 4 values from 63.562 to 64.618 | met |
-| pushing | 816.2 MHz/V (at most 400) at slow_cold; 4 values from 322.8 to 816.2, 2 outside | open |
-| pushing_mismatch | 1077 MHz/V (at most 400) at tt sample 1; 8 values from 438.9 to 1077, 8 outside | open |
+| pushing | 816.3 MHz/V (at most 400) at slow_cold; 4 values from 322.8 to 816.3, 2 outside | open |
+| pushing_mismatch | 1076.8 MHz/V (at most 400) at tt sample 1; 8 values from 438.8 to 1076.8, 8 outside | open |
 | startup | 4.563 ns (at most 20) at slow_hot; 4 values from 1.847 to 4.563 | met |
 | model_agreement | 0.696 % (at most 1) at fast_cold; 4 values from 0.14 to 0.696 | met |
 | lo_swing | 431 mV (at least 400) at slow_hot fosc=59000000000.0; 12 values from 431 to 669.2 | met |
 | divider | 255.987 (at least 255.9, at most 256.1) at slow_cold fosc=59000000000.0; 12 values from 255.99 to 256.01 | met |
-| amplitude_drop | 56.06 mV (at least 50) at slow_hot; 4 values from 56.06 to 85.46 | met |
+| amplitude_drop | 56.05 mV (at least 50) at slow_hot; 4 values from 56.05 to 85.47 | met |
 | supply_current | 9.727 mA (at most 16) at tt | met |
 | phase_noise | -88.38 dBc/Hz (at most -85) at tt | stretch |
 | loop_stability | 73.74 deg (at least 45) at fast_cold; 4 values from 73.74 to 75.67 | met |
@@ -99,34 +99,36 @@ The figures below come from the clean-clone run of .ci/run at commit 92076e4, wi
 | flow_setup | 0.228 ns (at least 0) at tt | met |
 | flow_hold | 0.1073 ns (at least 0) at tt | met |
 | flow_violations | 0 (at most 0) at tt | met |
-| sink_trough | 216.8 mV (recorded) at fast_cold fosc=63000000000.0; 12 values from 103.2 to 216.8 | stretch |
-| test_toggle_step | 0.034 % (at most 0.1) at fast_cold; 4 values from 0.0036 to 0.034 | met |
+| macro_pass | 1 (at least 1) at tt; 4 values from 1 to 1 | met |
+| sink_trough | 191.2 mV (no limit) at tt fosc=59000000000.0; 12 values from 103.2 to 216.8 | stretch |
+| lo_ampok | 1 (at least 1) at tt fosc=59000000000.0; 12 values from 1 to 1 | met |
+| test_toggle_step | 0.0341 % (at most 0.1) at fast_cold; 4 values from 0.0036 to 0.0341 | met |
 | vddt_off_step | 0.0032 % (at most 0.1) at slow_cold; 4 values from 0.0016 to 0.0032 | met |
 | varactor_bias_slope | 0.8087 mV/V (at most 4.6) at slow_cold; 4 values from 0.3754 to 0.8087 | met |
-| tail_slope | 103 %/V (at most 5) at slow_cold; 4 values from 1.61 to 103, 2 outside | open |
+| tail_slope | 103 %/V (at most 5) at slow_cold; 4 values from 1.62 to 103, 2 outside | open |
 | pushing_settling | 4.1 MHz/V (at most 40) at slow_hot; 4 values from 0.2 to 4.1 | met |
 | tail_ripple | 97.8 %/V (at most 15) at slow_cold; 4 values from 37.3 to 97.8, 4 outside | stretch, missed |
 | tail_ripple_floor | 0.1 %/V (at most 1.5) at tt; 4 values from 0 to 0.1 | stretch |
 | centre_tap_ripple | 61.8 mV/V (at most 30) at slow_hot; 4 values from 32.1 to 61.8, 4 outside | stretch, missed |
 | centre_tap_ripple_floor | 0 mV/V (at most 3) at tt; 4 values from 0 to 0 | stretch |
-| supply_ripple | 1074.3 MHz/V (at most 400) at slow_cold; 4 values from 315.8 to 1074.3, 3 outside | open |
-| supply_ripple_floor | 1.3 MHz/V (at most 40) at fast_cold; 4 values from 0.2 to 1.3 | met |
-| supply_ripple_mismatch | 449.8 MHz/V (at most 400) at tt sample 7; 8 values from 269.8 to 449.8, 1 outside | open |
+| supply_ripple | 1073.9 MHz/V (at most 400) at slow_cold; 4 values from 315.8 to 1073.9, 3 outside | open |
+| supply_ripple_floor | 0.5 MHz/V (at most 40) at tt; 4 values from 0.2 to 0.5 | met |
+| supply_ripple_mismatch | 449.3 MHz/V (at most 400) at tt sample 7; 8 values from 270.2 to 449.3, 1 outside | open |
 | amplitude_to_fm | 901.9 MHz/V (at most 62) at fast_cold; 4 values from 68.8 to 901.9, 4 outside | open |
 | lo_buffer_cin_slope | 4.328 fF/V (at most 0.6) at slow_cold; 4 values from 2.571 to 4.328, 4 outside | open |
 | lo_buffer_pushing | 542.9 MHz/V (at most 80) at slow_cold; 4 values from 322.5 to 542.9, 4 outside | open |
 | off_current | 0.346 mA (at most 0.5) at fast_cold; 4 values from 0.339 to 0.346 | met |
-| test_rail_mission | 0.396 uA (at most 10) at slow_cold; 4 values from 0.224 to 0.396 | met |
+| test_rail_mission | 0.394 uA (at most 10) at slow_cold; 4 values from 0.224 to 0.394 | met |
 | test_rail_off | 0.335 uA (at most 10) at fast_cold; 4 values from 0.232 to 0.335 | met |
-| divider_free_run | 78.11 GHz (recorded) at fast_cold; 4 values from 48.76 to 78.11 | stretch |
-| ampok_threshold_low | 453.733 mV (at least 400) at slow_hot; 4 values from 453.73 to 481.46 | met |
-| ampok_threshold_high | 534.987 mV (at most 600) at fast_cold; 4 values from 503.88 to 534.99 | met |
-| weak_core_ampok | 0 (at most 0) at tt; 4 values from 0 to 0 | met |
+| divider_free_run | 61.5049 GHz (no limit) at tt; 4 values from 48.759 to 78.113 | stretch |
+| ampok_threshold_low | 312.654 mV (at least 300) at slow_cold fosc=59000000000.0; 12 values from 312.65 to 336.85 | met |
+| ampok_threshold_high | 356.609 mV (at most 400) at slow_hot fosc=63000000000.0; 12 values from 333.39 to 356.61 | met |
+| weak_core_ampok | 0 (at most 0) at tt fosc=59000000000.0; 12 values from 0 to 0 | met |
 | stress_lv | 1.4774 V (at most 1.5) at fast_cold; 4 values from 1.3485 to 1.4774 | met |
 | stress_hbt | 2.6112 V (at most 1.5) at tt; 4 values from 1.8269 to 2.6112, 4 outside | open |
-| stress_pair_vbc | 0.4471 V (at most 0.5) at fast_cold; 4 values from 0.3454 to 0.4471 | met |
+| stress_pair_vbc | 0.4472 V (at most 0.5) at fast_cold; 4 values from 0.3454 to 0.4472 | met |
 
-Rows from varactor_bias_slope on, and the tail, taps, stress, sink, settling, floor and buffer rows, are the project's own. The pushing, ripple and amfm rows are read at the settled mid-band point of benches/midband.table. Rows marked open stand in signoff/pending with their reasons.
+Rows from macro_pass on are the project's own. The pushing, ripple and amfm rows are read at the settled mid-band point of benches/midband.table. Rows marked open stand in signoff/pending with their reasons.
 
 ## 4 Use
 
@@ -147,32 +149,32 @@ The benches and their run times are listed in the following table. Times are the
 
 | Bench     | Runs per corner | tt | slow_cold | slow_hot | fast_cold |
 |-----------|-----------------|----|-----------|----------|-----------|
-| top | one, 142 ns, with the logic by d_cosim | 997 s | 1072 s | 868 s | 1395 s |
-| tuning | 4 codes at both ends of VTUNE | 174 s | 159 s | 169 s | 171 s |
-| pushing | two settled runs at VDD plus and minus 20 mV at the table's mid-band setting | 285 s | 290 s | 311 s | 306 s |
-| pushing | 8 mismatch samples at tt | 2146 s |  |  |  |
-| ripple | settled runs with and without 20 mV at 1 GHz on VDD | 392 s | 353 s | 389 s | 405 s |
-| ripple | 8 mismatch samples at tt, tone run only | 1507 s |  |  |  |
-| amfm | two settled runs, tail current alone moved | 320 s | 316 s | 341 s | 350 s |
-| buffer | settled tank run, LO buffer driven at both supplies | 185 s | 203 s | 201 s | 208 s |
-| varactors | trim search, bias slopes, C-V table | 114 s | 121 s | 147 s | 166 s |
-| model | trim search, block runs, model in Icarus, settled core run | 279 s | 272 s | 278 s | 295 s |
-| startup | settled run and EN step (a 24 ns run where 12 ns holds no crossing) | 186 s | 175 s | 183 s | 191 s |
-| lo | trim search at 59, 61 and 63 GHz | 279 s | 271 s | 295 s | 290 s |
-| taps | trim search, TEST and VDDT steps | 159 s | 174 s | 188 s | 177 s |
-| divider | 59, 61 and 63 GHz | 512 s | 624 s | 628 s | 698 s |
-| divfree | no input | 15 s | 15 s | 15 s | 16 s |
-| ampdet | IREF 50 and 25 uA | 197 s | 225 s | 172 s | 238 s |
-| ampok | swing steps and weak core | 85 s | 106 s | 96 s | 106 s |
-| supply | mission and off | 56 s | 66 s | 73 s | 66 s |
+| top | one, 162 ns, with the logic by d_cosim | 1458 s | 1523 s | 1210 s | 1995 s |
+| tuning | 4 codes at both ends of VTUNE | 194 s | 204 s | 205 s | 202 s |
+| pushing | two settled runs at VDD plus and minus 20 mV at the table's mid-band setting | 317 s | 309 s | 318 s | 349 s |
+| pushing | 8 mismatch samples at tt | 2722 s |  |  |  |
+| ripple | settled runs with and without 20 mV at 1 GHz on VDD | 415 s | 379 s | 412 s | 438 s |
+| ripple | 8 mismatch samples at tt, tone run only | 1569 s |  |  |  |
+| amfm | two settled runs, tail current alone moved | 369 s | 398 s | 395 s | 413 s |
+| buffer | settled tank run, LO buffer driven at both supplies | 220 s | 246 s | 276 s | 267 s |
+| varactors | trim search, bias slopes, C-V table | 119 s | 135 s | 163 s | 157 s |
+| model | trim search, block runs, model in Icarus, settled core run | 349 s | 349 s | 350 s | 364 s |
+| startup | settled run and EN step (a 24 ns run where 12 ns holds no crossing) | 275 s | 244 s | 263 s | 276 s |
+| lo | trim search at 59, 61 and 63 GHz, then a test-mode run | 518 s | 615 s | 641 s | 652 s |
+| taps | trim search, TEST and VDDT steps | 172 s | 180 s | 191 s | 210 s |
+| divider | 59, 61 and 63 GHz | 592 s | 650 s | 616 s | 778 s |
+| divfree | no input | 19 s | 18 s | 17 s | 19 s |
+| ampdet | IREF 50 and 25 uA | 264 s | 297 s | 221 s | 302 s |
+| ampok | swing steps and weak core at 59, 61 and 63 GHz | 347 s | 393 s | 389 s | 384 s |
+| supply | mission and off | 83 s | 80 s | 78 s | 83 s |
 | loops | bias loops broken at their amplifiers | 1 s | 1 s | 1 s | 1 s |
-| powerup | 1 us VDD ramp | 7 s | 8 s | 10 s | 7 s |
-| stress | every mode and rail order | 120 s | 101 s | 121 s | 135 s |
-| phasenoise | settled run at the table's setting, .noise | 161 s |  |  |  |
-| logic | Icarus, logic around the model | 5 s |  |  |  |
-| flow | OpenROAD flow and OpenSTA at two corners | 116 s |  |  |  |
+| powerup | 1 us VDD ramp | 11 s | 13 s | 13 s | 11 s |
+| stress | every mode and rail order | 132 s | 129 s | 128 s | 194 s |
+| phasenoise | settled run at the table's setting, .noise | 178 s |  |  |  |
+| logic | Icarus, logic around the model | 6 s |  |  |  |
+| flow | OpenROAD flow and OpenSTA at two corners | 134 s |  |  |  |
 
-The whole of .ci/run on the clean clone took 58 minutes 44 seconds of wall time on eight cores, over the aim of 30 minutes. Its drumlo benches took about 376 CPU minutes, its spec check 48 minutes of wall time and the two planted faults another 7.4 minutes. The top run at fast_cold (23 minutes) starts first, and the 8-sample settled pushing and ripple runs take 61 CPU minutes. Against the run at commit 18cb3ba (68 minutes 50 seconds, 457 CPU minutes) the pushing, ripple, amfm and phasenoise benches, which now read the settled mid-band table in place of the trim search, took 59 CPU minutes less, and the buffer bench added 13. Part of the difference is load, since the unchanged top runs took a quarter less as well. The top run's time step is bound by ngspice's truncation-error control, not by its 1 ps ceiling: 12 ns of the top deck at tt took 88.0 s at 1 ps and 90.6 s at 2 ps.
+The whole of .ci/run on the clean clone took 75 minutes 46 seconds of wall time on eight cores, over the aim of 30 minutes. Its drumlo benches took about 494 CPU minutes, its spec check 64 minutes of wall time and the two planted faults another 8.2 minutes. The top run at fast_cold (33 minutes) starts first, and the 8-sample settled pushing and ripple runs take 72 CPU minutes. Against the run at commit 92076e4 (58 minutes 44 seconds, 376 CPU minutes) the top run lasts 162 ns in place of 142 ns, the lo bench adds a test-mode run at each of its points and the ampok bench runs at three frequencies, which together took about 71 CPU minutes more. The benches that did not change took 17 % longer in all, so part of the difference is load. The top run's time step is bound by ngspice's truncation-error control, not by its 1 ps ceiling: 12 ns of the top deck at tt took 88.0 s at 1 ps and 90.6 s at 2 ps.
 
 The model bench (benches/model.tcl) writes the model's parameters at each corner from block runs (the inductor, the pair, the varactors, the bank, the LO buffer with its loads, the operating point, the wiring of the extraction) and compares the model with the extracted core at mid-band. The phasenoise bench estimates the phase noise from `.noise` and Leeson's equation, since ngspice has no periodic noise analysis. The flow bench runs flow/run.sh, which takes the self-test logic through the kit's stock OpenROAD flow ($FLOW_HOME, platform ihp-sg13g2) to a routed block, and times the routed result with OpenSTA at the slow and fast corners with a 5 % derate at 300 MHz on both clocks. The datasheet is doc/datasheet.rst, and doc/plots.py makes its plots and its characteristics table from a sign-off run folder.
 
