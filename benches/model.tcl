@@ -242,47 +242,59 @@ set buf_gain [expr {[measure::amplitude $port [expr {$buf_stop - $buf_read}] $bu
 # --------------------------------------------------------------------------
 #  Wiring
 # --------------------------------------------------------------------------
-# The extracted core against its schematic, both with EN low and the pair
-# below conduction, at the mid-band setting: the difference of their
-# differential capacitance is the drawn wiring and what extraction adds to
-# the devices.
+# The extracted core against its schematic, each driven as the pair is:
+# EN high, so that the pair conducts on the core's own tail, the drive
+# following CT, 10 pF holding CT at 2f0, the bias lines at the operating
+# point and the mid-band setting. The difference of their differential
+# capacitance at each amplitude is the drawn wiring and what extraction
+# adds to the devices, as the tank sees them while the pair swings.
+
+set wire_stop 1.2e-9
+set wire_read 0.5e-9
 
 proc wiring_deck {} {
-    global code vtune vcma vcmb vfix vdd target
+    global code vtune vcma vcmb vfix vdd
     set trim1 [expr {$code & 2 ? $vdd : 0}]
     set trim0 [expr {$code & 1 ? $vdd : 0}]
     return "
-Vdd   vdd   0 {vdd}
+Vdd   vdd   0 $vdd
 Vtune vtune 0 $vtune
 Vcma  vcma  0 $vcma
 Vcmb  vcmb  0 $vcmb
 Vfix  vfix  0 $vfix
 Vtr1  trim1 0 $trim1
 Vtr0  trim0 0 $trim0
-Ven   en    0 0
+Ven   en    0 $vdd
 Iref  vdd   iref 50u
 Riref iref  0 10meg
-Vct   ct    0 0.5
-Vp    p     0 DC 0.5 AC 0.5
-Vn    n     0 DC 0.5 AC 0.5 180
+Cct   ct    0 10p
 Xcore p n ct vtune vcma vcmb vfix trim1 trim0 iref en nbias nx vdd 0 core
-.control
-set noaskquit
-ac lin 1 $target $target
-let c_diff = imag(-i(vp))/(2*pi*$target)
-print c_diff
-.endc"
+.options noopiter
+[drive::sources ct]"
 }
 
-set extracted [dict get [spice::run model_wire_extracted [wiring_deck] {c_diff}] c_diff]
+set cases_extracted {}
+set cases_schematic {}
+foreach a $amps {
+    set key [string map {. p} $a]
+    lappend cases_extracted [list wire_ext_$key [list amp $a]]
+    lappend cases_schematic [list wire_sch_$key [list amp $a]]
+}
+drive::run model_wire_extracted [wiring_deck] $cases_extracted $wire_stop
 
 # The schematic core's deck leaves out the extracted netlist, since both
 # define the core.
-set schematic [dict get [spice::run model_wire_schematic \
+drive::run model_wire_schematic \
     "[spice::includes {pair varactors band_bank tail} {core}]\n[wiring_deck]" \
-    {c_diff} 0] c_diff]
+    $cases_schematic $wire_stop {} 0
 
-set c_wire [expr {$extracted - $schematic}]
+set c_wire {}
+foreach a $amps {
+    set key [string map {. p} $a]
+    set extracted [lindex [drive::admittance wire_ext_$key $wire_stop $wire_read] 1]
+    set schematic [lindex [drive::admittance wire_sch_$key $wire_stop $wire_read] 1]
+    lappend c_wire [expr {$extracted - $schematic}]
+}
 
 # --------------------------------------------------------------------------
 #  Temperature
@@ -346,7 +358,6 @@ param dvfix_dvdd   $slope(vfix)
 param di_tail_dvdd $slope(tail)
 param dc_buf_dvdd  $dc_buf_dvdd
 param buf_gain     $buf_gain
-param c_wire       $c_wire
 param dc_dtemp     $dc_dtemp
 param dg_dtemp     $dg_dtemp
 param ampok_threshold   0.32
@@ -375,7 +386,7 @@ foreach point $bank current $tails i {0 1 2 3} {
     param i_tail $current $i
 }
 set i -1
-foreach a $amps p $pair b $buf {
+foreach a $amps p $pair b $buf w $c_wire {
     incr i
     lassign $p g c dg dc
     param amp_grid   $a  $i
@@ -385,13 +396,14 @@ foreach a $amps p $pair b $buf {
     param dc_pair_di $dc $i
     param c_buf      [lindex $b 1] $i
     param g_buf      [lindex $b 0] $i
+    param c_wire     $w $i
 }
 close $channel
 
 puts [format "blocks at mid-band, A %.2f V p-p: varactors %.2f fF, bank %.2f fF,\
     pair %.2f fF, buffer %.2f fF, wiring %.2f fF (differential)" $middle \
     [expr {$c_var_mid * 1e15}] [expr {$c_bank_mid * 1e15}] [expr {$c_pair_mid * 1e15}] \
-    [expr {[lindex $buf 2 1] * 1e15}] [expr {$c_wire * 1e15}]]
+    [expr {[lindex $buf 2 1] * 1e15}] [expr {[lindex $c_wire 2] * 1e15}]]
 puts [format "inductor %.2f pH, %.3f ohm in series" [expr {$l_ind * 1e12}] $r_ind]
 
 # --------------------------------------------------------------------------
@@ -431,23 +443,32 @@ lassign [model_run [expr {$vdd + $dvdd}]] f_model_high
 # --------------------------------------------------------------------------
 #  Extracted core at the same setting
 # --------------------------------------------------------------------------
-# A settled run, read over its last 2 ns, as the model gives the settled
-# frequency.
+# The model gives the settled frequency. After start-up the core's bias
+# lines recover over tens of nanoseconds (VCMA by about 12 mV at
+# slow_cold), and its frequency with them, so the core runs for 60 ns and
+# is read over the last 10 ns. The drift, the second half of that window
+# against the first, is printed against the agreement limit.
 
-set stop 6e-9
-set read 2e-9
-spice::run model_core [osc::body $code $vtune [list stop_time $stop]] {}
-set record [measure::read_record [file join $dir tank.txt]]
-set f_core [measure::frequency $record [expr {$stop - $read}] $stop]
-set a_core [measure::amplitude $record [expr {$stop - $read}] $stop]
+set core_stop   60e-9
+set core_window 10e-9
+spice::run model_core [osc::body $code $vtune [list stop_time $core_stop]] {}
+set settled [osc::read_settled $core_stop $core_window]
+set f_core [dict get $settled f]
+set a_core [dict get $settled tank]
+set drift_core [dict get $settled drift]
+puts [format "extracted core, %.0f to %.0f ns: %.4f GHz, drift %+.2f MHz between the halves" \
+    [expr {($core_stop - $core_window) * 1e9}] [expr {$core_stop * 1e9}] \
+    [expr {$f_core / 1e9}] [expr {$drift_core / 1e6}]]
 
 puts [format "model: %.4f GHz, tank %.3f V p-p; extracted core: %.4f GHz, tank %.3f V p-p" \
     [expr {$f_model / 1e9}] $a_model [expr {$f_core / 1e9}] $a_core]
 puts "figures: f_error_pct from the model against the extracted core,\
-    the others from the model alone"
+    core_amplitude_vpp and core_drift_pct from the extracted core, the\
+    others from the model alone"
 
 spice::figure f_error_pct [expr {100.0 * abs($f_model - $f_core) / $f_core}] %.3f
 spice::figure supply_coefficient_mhz_per_v \
     [expr {abs($f_model_high - $f_model_low) / (2.0 * $dvdd) / 1e6}] %.1f
 spice::figure amplitude_vpp $a_model %.3f
 spice::figure core_amplitude_vpp $a_core %.3f
+spice::figure core_drift_pct [expr {100.0 * abs($drift_core) / $f_core}] %.4f

@@ -348,6 +348,12 @@ The rebuilt core was read at review together with its clean-clone CI run and a s
      - Threshold below 400 mV at every corner.
      - lo_ampok, macro_pass, ampok rows
      - fixed (commit 164be3e)
+   * - D15
+     - The model bench read the core before its bias lines settled; the model was 1.16 % below the settled core at slow_cold.
+     - blocks model_agreement
+     - Core read at 50 to 60 ns; wiring driven, pair conducting.
+     - model_core_drift
+     - fixed (STATE)
    * - W1
      - 1 GHz tone at tt with the filtered gate on VDD. The output's drain injects about 150 %/V of the tail current into the centre tap.
      - blocks supply_ripple

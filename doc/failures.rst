@@ -297,3 +297,14 @@ Each failure met while the model, the self-test logic's benches and flow, and th
 
 12. Setup at 300 MHz before the decode was registered.
     With the one-cycle Gray decode the flow missed setup by 9 to 30 ps at 35 % utilisation, and reached +22 ps only with synthesis mapped against the slow library at 50 % utilisation (-17 ps with wire RC raised by 11 %). Mapping against the typical library missed by 88 ps, 60 % utilisation by 58 ps, and hierarchical synthesis by 0.27 ns. With the decode registered (item 6) the slack is 0.228 ns, and 0.198 ns with wire RC raised by 11 %.
+
+13. Model compared with an unsettled core.
+    The model bench read the extracted core over 4 to 6 ns of a 6 ns run. After start-up VCMA recovers by 8 to 18 mV over about 50 ns, and the core's frequency rises with it. At the trim search's setting, from 0 to 5 ns to 75 to 80 ns, it rose from 61.09 to 61.51 GHz at tt, 61.05 to 61.40 at slow_cold, 61.05 to 61.31 at slow_hot and 61.11 to 61.65 at fast_cold (scratch runs of 80 ns on commit 9173484). Against the settled core the model read 0.34, 1.16, 0.50 and 0.02 % low, so slow_cold missed the 1 % limit. The bench now runs the core for 60 ns, reads it over the last 10 ns, and prints the drift between the halves (row model_core_drift).
+
+    The split was run at the four corners in scratch copies. The schematic core, with ammeters on each block and the model's wiring as a capacitor, ran for 60 ns, and each block's capacitance over the last 3 ns was compared with the block runs at the same amplitude.
+
+    - Block path: the pair read 1.3 to 1.8 fF below its driven runs, the varactors 0.8 to 1.4 fF above them and the LO buffer 0.1 to 0.2 fF below, for 0.2 to 0.8 fF net.
+    - Wiring path: the settled extracted core read 0.5 to 2.1 fF less than the schematic core plus the model's wiring, and slow_cold had the largest share. That wiring came from an AC run with EN low and the pair below conduction.
+    - Ruled out: moving that AC run's DC level from 0.5 to 0.9 V changed the wiring by less than 0.04 fF, and block runs of up to 12 ns moved the pair and the varactors by at most 0.12 and 0.25 fF.
+
+    The fix takes the wiring from driven runs instead. The extracted core and its schematic are each driven as the pair is, with EN high so that the pair conducts on the core's own tail. At 1.0 V p-p the difference of the two is 23.65, 25.28, 26.95 and 20.79 fF at tt, slow_cold, slow_hot and fast_cold, against 24.26, 27.03, 27.89 and 21.22 fF from the AC run. The model now interpolates the wiring on amplitude, as it does the other blocks. At slow_cold the model reads 61.099 GHz against 61.389 GHz for the settled core, 0.471 % (model bench at slow_cold on the change). The block path's share stays in the model.

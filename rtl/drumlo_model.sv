@@ -12,7 +12,9 @@
 // Amplitude is the describing-function balance of the pair against the
 // tank's loss, G_pair(A, I_tail) + G_L + G_var + G_bank + G_buf = 0, with
 // the pair's conductance and capacitance taken from driven runs of the pair
-// at its tail current and four amplitudes. The supply reaches frequency
+// at its tail current and four amplitudes. C_wire, what the extraction adds,
+// comes from driven runs of the extracted core and its schematic with the
+// pair conducting, at the same amplitudes. The supply reaches frequency
 // through the tail current, the varactor bias lines and the LO buffer's
 // input, as in the circuit. Every parameter is read from a file written by
 // the model bench (+drumlo_params=FILE), one "name i j value" a line
@@ -80,8 +82,8 @@ module drumlo_model (
     real dc_buf_dvdd;
     real buf_gain;
 
-    // wiring from the extraction
-    real c_wire;
+    // wiring from the extraction at the drive amplitudes
+    real c_wire [NAMP];
 
     // temperature slopes of the whole capacitance and of the pair's loss
     real dc_dtemp;
@@ -119,7 +121,6 @@ module drumlo_model (
         else if (name == "di_tail_dvdd")                   di_tail_dvdd = value;
         else if (name == "dc_buf_dvdd")                    dc_buf_dvdd = value;
         else if (name == "buf_gain")                       buf_gain = value;
-        else if (name == "c_wire")                         c_wire = value;
         else if (name == "dc_dtemp")                       dc_dtemp = value;
         else if (name == "dg_dtemp")                       dg_dtemp = value;
         else if (name == "ampok_threshold")                ampok_threshold = value;
@@ -140,11 +141,12 @@ module drumlo_model (
         else if (name == "dg_pair_di" && i < NAMP)         dg_pair_di[i] = value;
         else if (name == "c_buf" && i < NAMP)              c_buf[i] = value;
         else if (name == "g_buf" && i < NAMP)              g_buf[i] = value;
+        else if (name == "c_wire" && i < NAMP)             c_wire[i] = value;
         else $fatal(1, "drumlo_model: unknown parameter %s in %s", name, params_file);
     endfunction
 
     // Every scalar above, every table entry and nothing else
-    localparam int PARAMS_EXPECTED = 22 + NTUNE + 2 * NAMP * NTUNE + 4 * 3 + NAMP * 7;
+    localparam int PARAMS_EXPECTED = 21 + NTUNE + 2 * NAMP * NTUNE + 4 * 3 + NAMP * 8;
 
     initial begin
         int    fd, status, i, j;
@@ -208,7 +210,8 @@ module drumlo_model (
     endfunction
 
     // A table over amplitude, named by its index
-    localparam int C_PAIR = 0, G_PAIR = 1, DC_PAIR = 2, DG_PAIR = 3, C_BUF = 4, G_BUF = 5;
+    localparam int C_PAIR = 0, G_PAIR = 1, DC_PAIR = 2, DG_PAIR = 3, C_BUF = 4, G_BUF = 5,
+                   C_WIRE = 6;
 
     function automatic real entry(input int which, input int i);
         case (which)
@@ -217,6 +220,7 @@ module drumlo_model (
             DC_PAIR: return dc_pair_di[i];
             DG_PAIR: return dg_pair_di[i];
             C_BUF:   return c_buf[i];
+            C_WIRE:  return c_wire[i];
             default: return g_buf[i];
         endcase
     endfunction
@@ -266,7 +270,8 @@ module drumlo_model (
 
     function automatic real capacitance(input real a);
         return var_c(a) + c_bank[trim] + pair_c(a, i_now)
-             + on_amplitude(a, C_BUF) + dc_buf_dvdd * (vdd - vdd0) + c_wire
+             + on_amplitude(a, C_BUF) + dc_buf_dvdd * (vdd - vdd0)
+             + on_amplitude(a, C_WIRE)
              + dc_dtemp * (temp - temp0);
     endfunction
 

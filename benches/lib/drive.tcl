@@ -32,8 +32,9 @@ Bip   ip 0 V=-i(vdp)"
 
 # Cases are {name params}. Every case runs the same transient, and its
 # records go to NAME_v.txt and NAME_i.txt, and to NAME_SUFFIX.txt for each
-# further pair of suffix and vector.
-proc drive::run {deck_name body cases stop {records {}}} {
+# further pair of suffix and vector. With netlist 0 the deck leaves out
+# signoff's netlist, for a body that brings its own copy of a cell.
+proc drive::run {deck_name body cases stop {records {}} {netlist 1}} {
     set control ""
     foreach item $cases {
         lassign $item name params
@@ -53,7 +54,7 @@ wrdata ${name}_i.txt v(ip)"
 .control
 set noaskquit
 $control
-.endc" {}
+.endc" {} $netlist
 }
 
 # Admittance {g c} between P and N over the last read time of a case

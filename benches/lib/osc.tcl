@@ -168,15 +168,17 @@ proc osc::search {target {options {}} {steps 8} {tolerance 10e6}} {
 #  Settled runs
 # ==========================================================================
 
-# The tank record of the last run read over the settled window: frequency,
-# its drift (second half of the window against the first), the mean p-p
-# amplitude and its relative drift
-proc osc::read_settled {} {
+# The tank record of the last run read over the settled window that ends
+# at its stop time: frequency, its drift (second half of the window against
+# the first), the mean p-p amplitude and its relative drift. Stop and
+# window default to the pushing bench's.
+proc osc::read_settled {{stop ""} {window ""}} {
     variable settled_stop
     variable settled_window
-    set stop   $settled_stop
-    set from   [expr {$stop - $settled_window}]
-    set middle [expr {$stop - 0.5 * $settled_window}]
+    if {$stop eq ""}   { set stop   $settled_stop }
+    if {$window eq ""} { set window $settled_window }
+    set from   [expr {$stop - $window}]
+    set middle [expr {$stop - 0.5 * $window}]
     set tank [measure::read_record [file join [spice::env SIGNOFF_DIR] tank.txt]]
     set a0 [measure::amplitude $tank $from $middle]
     set a1 [measure::amplitude $tank $middle $stop]
