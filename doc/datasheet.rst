@@ -146,20 +146,20 @@ AMPOK is high while the LO swing at the port lies above the detector's threshold
 
 rtl/drumlo_model.sv is a real-number SystemVerilog model of the macro. Its frequency is the resonance of the inductor's series R and L against the sum of the blocks' differential capacitance: the varactor pairs through their couplers against VTUNE, the bank per code, the pair's large-signal capacitance, the LO buffer's input with its loads, and the wiring that extraction adds. Its amplitude is the describing-function balance of the pair's negative conductance against the tank's loss. The supply reaches frequency through the tail current (which moves the pair's capacitance and the amplitude), the varactor bias lines VCMA, VCMB and VFIX, and the LO buffer's input capacitance. The outputs are the LO frequency, the tank and port amplitudes, DIVOUT, the detector level and AMPOK.
 
-The model bench (benches/model.tcl) writes the parameters at each corner from block runs: an AC run of the inductor, driven 61 GHz transients of the pair at its tail current and four amplitudes, of the varactors over VTUNE at the same amplitudes, of the bank per code and of the LO buffer with its loads at three supplies, DC runs of the core and bias for the tail current and bias lines, an AC run of the extracted core against its schematic for the wiring, and runs 10 K warmer for the temperature slopes. The model is never fitted to the oscillator's frequency. The bench then runs the model in Icarus and the extracted core at the mid-band setting that the trim search finds, and prints their frequency error (row model_agreement), the model's supply coefficient and both amplitudes. The test path's figures in the model (AMPOK threshold 0.32 V, divider minimum input 0.4 V, free-running rate 61.5 GHz, start-up 4.6 ns) are typed in from the test-path benches, since no block run reaches them. ``make params`` keeps the typical corner's parameters in rtl/drumlo_model_tt.params for the logic bench.
+The model bench (benches/model.tcl) writes the parameters at each corner from block runs: an AC run of the inductor, driven 61 GHz transients of the pair at its tail current and four amplitudes, of the varactors over VTUNE at the same amplitudes, of the bank per code and of the LO buffer with its loads at three supplies, DC runs of the core and bias for the tail current and bias lines, driven 61 GHz transients of the extracted core and of its schematic at the four amplitudes for the wiring (EN high, so that the pair conducts on the core's own tail, as in the tank), and runs 10 K warmer for the temperature slopes. The model is never fitted to the oscillator's frequency. The bench then runs the model in Icarus and the extracted core at the mid-band setting that the trim search finds. The core runs for 60 ns, since its bias lines recover over tens of nanoseconds after start-up, and is read over the last 10 ns. The bench prints the frequency error (row model_agreement), the core's drift between the two halves of that window (row model_core_drift), the model's supply coefficient and both amplitudes. The test path's figures in the model (AMPOK threshold 0.32 V, divider minimum input 0.4 V, free-running rate 61.5 GHz, start-up 4.6 ns) are typed in from the test-path benches, since no block run reaches them. ``make params`` keeps the typical corner's parameters in rtl/drumlo_model_tt.params for the logic bench.
 
-The model's agreement with the extracted core at mid-band is given in the following table (model bench, the clean-clone run of .ci/run at commit d747bb1). The model's supply coefficient carries the tail current, the bias lines and the LO buffer's input but not the centre tap's second-harmonic path, so it differs from the pushing row of the same run (716.5, 816.3, 322.8 and 332.2 MHz/V at tt, slow_cold, slow_hot and fast_cold, read at the settled mid-band point). The model is compared at the mid-band setting of the trim search, which reads short runs and lies about 0.1 to 0.2 GHz below the settled point.
+The model's agreement with the extracted core at mid-band is given in the following table (model bench, the clean-clone run of .ci/run at commit ed467b6). The model's supply coefficient carries the tail current, the bias lines and the LO buffer's input but not the centre tap's second-harmonic path, so it differs from the pushing row of the same run (716.5, 816.3, 322.8 and 332.2 MHz/V at tt, slow_cold, slow_hot and fast_cold, read at the settled mid-band point). The model is compared at the mid-band setting of the trim search, which reads short runs; read over 50 to 60 ns, the core lies 0.31 to 0.65 GHz above 61 GHz there, with 0.65 to 3.56 MHz of drift between the two halves of the window.
 
 ==========  =========  ===========  =========  ===========  ============  ==========
 Corner      Model      Core         Error      Model tank   Core tank     Supply
 ==========  =========  ===========  =========  ===========  ============  ==========
-tt          61.295     61.157       0.226 %    0.958        0.854         320.5
-slow_cold   60.687     61.105       0.684 %    0.893        0.850         882.0
-slow_hot    61.009     61.094       0.140 %    0.750        0.689         135.2
-fast_cold   61.635     61.209       0.696 %    1.119        0.995         390.0
+tt          61.453     61.504       0.083 %    0.961        0.856         324.2
+slow_cold   61.099     61.389       0.471 %    0.902        0.846         781.8
+slow_hot    61.207     61.309       0.166 %    0.756        0.693         137.8
+fast_cold   61.761     61.646       0.187 %    1.122        0.990         395.2
 ==========  =========  ===========  =========  ===========  ============  ==========
 
-Frequencies are in GHz, tank amplitudes in V p-p differential and the supply coefficient in MHz/V. The model's amplitude reads 6 to 12 % above the core's. Away from mid-band the model is not compared with the core. At slow_hot it finds no amplitude balance inside its driven range (0.5 to 1.25 V p-p) for codes 2 and 3 above 0.5 and 0.7 V of VTUNE, where the extracted core still oscillates, so those tuning curves end there.
+Frequencies are in GHz, tank amplitudes in V p-p differential and the supply coefficient in MHz/V. The model's amplitude reads 7 to 13 % above the core's. Away from mid-band the model is not compared with the core. At slow_hot it finds no amplitude balance inside its driven range (0.5 to 1.25 V p-p) for code 1 above 0.7 V and code 2 above 0.5 V of VTUNE, nor for code 3 at any VTUNE, where the extracted core still oscillates, so those tuning curves end there and code 3 has none.
 
 7 Layout
 --------

@@ -67,7 +67,7 @@ The plan was reviewed before design work began, by reviewers who had only the sp
      - risks model_agreement
      - The pair's parameter comes from a driven 61 GHz transient at the operating amplitude.
      - model bench, pair from driven 61 GHz transients at four amplitudes and two tail currents; model_agreement row
-     - met: 0.14 to 0.70 % at the four corners (clean-clone run at commit 18cb3ba)
+     - met: 0.083 to 0.471 % against the settled core at the four corners (clean-clone run at commit ed467b6)
    * - R9
      - Top run with WIN 2. The first window holds start-up and runts, and a 100 ns run can end before VALID.
      - risks macro_corners
@@ -353,7 +353,7 @@ The rebuilt core was read at review together with its clean-clone CI run and a s
      - blocks model_agreement
      - Core read at 50 to 60 ns; wiring driven, pair conducting.
      - model_core_drift
-     - fixed (STATE)
+     - fixed (commit ed467b6)
    * - W1
      - 1 GHz tone at tt with the filtered gate on VDD. The output's drain injects about 150 %/V of the tail current into the centre tap.
      - blocks supply_ripple

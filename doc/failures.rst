@@ -307,4 +307,4 @@ Each failure met while the model, the self-test logic's benches and flow, and th
     - Wiring path: the settled extracted core read 0.5 to 2.1 fF less than the schematic core plus the model's wiring, and slow_cold had the largest share. That wiring came from an AC run with EN low and the pair below conduction.
     - Ruled out: moving that AC run's DC level from 0.5 to 0.9 V changed the wiring by less than 0.04 fF, and block runs of up to 12 ns moved the pair and the varactors by at most 0.12 and 0.25 fF.
 
-    The fix takes the wiring from driven runs instead. The extracted core and its schematic are each driven as the pair is, with EN high so that the pair conducts on the core's own tail. At 1.0 V p-p the difference of the two is 23.65, 25.28, 26.95 and 20.79 fF at tt, slow_cold, slow_hot and fast_cold, against 24.26, 27.03, 27.89 and 21.22 fF from the AC run. The model now interpolates the wiring on amplitude, as it does the other blocks. At slow_cold the model reads 61.099 GHz against 61.389 GHz for the settled core, 0.471 % (model bench at slow_cold on the change). The block path's share stays in the model.
+    The fix takes the wiring from driven runs instead. The extracted core and its schematic are each driven as the pair is, with EN high so that the pair conducts on the core's own tail. At 1.0 V p-p the difference of the two is 23.65, 25.28, 26.95 and 20.79 fF at tt, slow_cold, slow_hot and fast_cold, against 24.26, 27.03, 27.89 and 21.22 fF from the AC run. The model now interpolates the wiring on amplitude, as it does the other blocks. At slow_cold the model reads 61.099 GHz against 61.389 GHz for the settled core, 0.471 %. The errors at tt, slow_hot and fast_cold are 0.083, 0.166 and 0.187 %, with drifts of 0.0010 to 0.0058 % (clean-clone run of .ci/run at commit ed467b6). The block path's share stays in the model.

@@ -309,6 +309,8 @@ def core_benches():
 
 def source(spec, on_core):
     bench = spec["figure"].split(".")[0]
+    if spec["figure"].startswith("model.core_"):
+        return "extracted core"
     if bench == "model":
         return "model against extracted core"
     if bench in ("logic", "flow"):

@@ -75,7 +75,7 @@ The pins of the analog macro and of the self-test logic are listed in the follow
 
 ## 3 Results
 
-The figures below come from the clean-clone run of .ci/run at commit d747bb1, with the core simulated from its extracted layout (parallel fingers merged) and every other block from its schematic. `signoff run signoff/drumlo.toml` ended SIGNOFF OPEN: every row that is not met stands in signoff/pending with its reason. `signoff run signoff/core.toml` on the drawn core ended SIGNOFF PASS, with zero DRC errors, an LVS match, tuning_high met on the extracted core and the open-finger fault caught. Both planted faults of drumlo.toml were caught (fault_enable_in_gate_line by startup, fault_pass_without_ampok by logic_bench). model_agreement compares the model with the extracted core, and the logic and flow rows come from Icarus and the OpenROAD flow. The datasheet (doc/datasheet.rst) gives the same run's figures with minimum, typical and maximum.
+The figures below come from the clean-clone run of .ci/run at commit ed467b6, with the core simulated from its extracted layout (parallel fingers merged) and every other block from its schematic. `signoff run signoff/drumlo.toml` ended SIGNOFF OPEN: every row that is not met stands in signoff/pending with its reason. `signoff run signoff/core.toml` on the drawn core ended SIGNOFF PASS, with zero DRC errors, an LVS match, tuning_high met on the extracted core and the open-finger fault caught. Both planted faults of drumlo.toml were caught (fault_enable_in_gate_line by startup, fault_pass_without_ampok by logic_bench). model_agreement compares the model with the extracted core read after it has settled, and the logic and flow rows come from Icarus and the OpenROAD flow. The datasheet (doc/datasheet.rst) gives the same run's figures with minimum, typical and maximum.
 
 | Row | Figures | State |
 |-----|---------|-------|
@@ -86,7 +86,7 @@ The figures below come from the clean-clone run of .ci/run at commit d747bb1, wi
 | pushing | 816.3 MHz/V (at most 400) at slow_cold; 4 values from 322.8 to 816.3, 2 outside | open |
 | pushing_mismatch | 1076.8 MHz/V (at most 400) at tt sample 1; 8 values from 438.8 to 1076.8, 8 outside | open |
 | startup | 4.563 ns (at most 20) at slow_hot; 4 values from 1.847 to 4.563 | met |
-| model_agreement | 0.696 % (at most 1) at fast_cold; 4 values from 0.14 to 0.696 | met |
+| model_agreement | 0.471 % (at most 1) at slow_cold; 4 values from 0.083 to 0.471 | met |
 | lo_swing | 431 mV (at least 400) at slow_hot fosc=59000000000.0; 12 values from 431 to 669.2 | met |
 | divider | 255.987 (at least 255.9, at most 256.1) at slow_cold fosc=59000000000.0; 12 values from 255.99 to 256.01 | met |
 | amplitude_drop | 56.05 mV (at least 50) at slow_hot; 4 values from 56.05 to 85.47 | met |
@@ -127,6 +127,7 @@ The figures below come from the clean-clone run of .ci/run at commit d747bb1, wi
 | stress_lv | 1.4774 V (at most 1.5) at fast_cold; 4 values from 1.3485 to 1.4774 | met |
 | stress_hbt | 2.6112 V (at most 1.5) at tt; 4 values from 1.8269 to 2.6112, 4 outside | open |
 | stress_pair_vbc | 0.4472 V (at most 0.5) at fast_cold; 4 values from 0.3454 to 0.4472 | met |
+| model_core_drift | 0.0058 % (at most 0.02) at slow_cold; 4 values from 0.001 to 0.0058 | met |
 
 Rows from macro_pass on are the project's own. The pushing, ripple and amfm rows are read at the settled mid-band point of benches/midband.table. Rows marked open stand in signoff/pending with their reasons.
 
@@ -149,34 +150,34 @@ The benches and their run times are listed in the following table. Times are the
 
 | Bench     | Runs per corner | tt | slow_cold | slow_hot | fast_cold |
 |-----------|-----------------|----|-----------|----------|-----------|
-| top | one, 162 ns, with the logic by d_cosim | 1458 s | 1523 s | 1210 s | 1995 s |
-| tuning | 4 codes at both ends of VTUNE | 194 s | 204 s | 205 s | 202 s |
-| pushing | two settled runs at VDD plus and minus 20 mV at the table's mid-band setting | 317 s | 309 s | 318 s | 349 s |
-| pushing | 8 mismatch samples at tt | 2722 s |  |  |  |
-| ripple | settled runs with and without 20 mV at 1 GHz on VDD | 415 s | 379 s | 412 s | 438 s |
-| ripple | 8 mismatch samples at tt, tone run only | 1569 s |  |  |  |
-| amfm | two settled runs, tail current alone moved | 369 s | 398 s | 395 s | 413 s |
-| buffer | settled tank run, LO buffer driven at both supplies | 220 s | 246 s | 276 s | 267 s |
-| varactors | trim search, bias slopes, C-V table | 119 s | 135 s | 163 s | 157 s |
-| model | trim search, block runs, model in Icarus, settled core run | 349 s | 349 s | 350 s | 364 s |
-| startup | settled run and EN step (a 24 ns run where 12 ns holds no crossing) | 275 s | 244 s | 263 s | 276 s |
-| lo | trim search at 59, 61 and 63 GHz, then a test-mode run | 518 s | 615 s | 641 s | 652 s |
-| taps | trim search, TEST and VDDT steps | 172 s | 180 s | 191 s | 210 s |
-| divider | 59, 61 and 63 GHz | 592 s | 650 s | 616 s | 778 s |
-| divfree | no input | 19 s | 18 s | 17 s | 19 s |
-| ampdet | IREF 50 and 25 uA | 264 s | 297 s | 221 s | 302 s |
-| ampok | swing steps and weak core at 59, 61 and 63 GHz | 347 s | 393 s | 389 s | 384 s |
-| supply | mission and off | 83 s | 80 s | 78 s | 83 s |
+| top | one, 162 ns, with the logic by d_cosim | 1601 s | 1721 s | 1418 s | 2075 s |
+| tuning | 4 codes at both ends of VTUNE | 195 s | 190 s | 194 s | 212 s |
+| pushing | two settled runs at VDD plus and minus 20 mV at the table's mid-band setting | 343 s | 337 s | 361 s | 363 s |
+| pushing | 8 mismatch samples at tt | 2658 s |  |  |  |
+| ripple | settled runs with and without 20 mV at 1 GHz on VDD | 423 s | 429 s | 434 s | 429 s |
+| ripple | 8 mismatch samples at tt, tone run only | 1561 s |  |  |  |
+| amfm | two settled runs, tail current alone moved | 337 s | 354 s | 356 s | 361 s |
+| buffer | settled tank run, LO buffer driven at both supplies | 214 s | 229 s | 238 s | 230 s |
+| varactors | trim search, bias slopes, C-V table | 117 s | 156 s | 165 s | 172 s |
+| model | trim search, block runs, driven wiring runs, model in Icarus, 60 ns core run | 943 s | 952 s | 994 s | 1022 s |
+| startup | settled run and EN step (a 24 ns run where 12 ns holds no crossing) | 206 s | 201 s | 224 s | 233 s |
+| lo | trim search at 59, 61 and 63 GHz, then a test-mode run | 542 s | 557 s | 548 s | 554 s |
+| taps | trim search, TEST and VDDT steps | 164 s | 172 s | 196 s | 199 s |
+| divider | 59, 61 and 63 GHz | 518 s | 601 s | 568 s | 723 s |
+| divfree | no input | 19 s | 16 s | 18 s | 19 s |
+| ampdet | IREF 50 and 25 uA | 233 s | 264 s | 194 s | 267 s |
+| ampok | swing steps and weak core at 59, 61 and 63 GHz | 303 s | 323 s | 331 s | 343 s |
+| supply | mission and off | 75 s | 65 s | 70 s | 72 s |
 | loops | bias loops broken at their amplifiers | 1 s | 1 s | 1 s | 1 s |
-| powerup | 1 us VDD ramp | 11 s | 13 s | 13 s | 11 s |
-| stress | every mode and rail order | 132 s | 129 s | 128 s | 194 s |
-| phasenoise | settled run at the table's setting, .noise | 178 s |  |  |  |
+| powerup | 1 us VDD ramp | 8 s | 8 s | 12 s | 10 s |
+| stress | every mode and rail order | 117 s | 105 s | 116 s | 139 s |
+| phasenoise | settled run at the table's setting, .noise | 157 s |  |  |  |
 | logic | Icarus, logic around the model | 6 s |  |  |  |
-| flow | OpenROAD flow and OpenSTA at two corners | 134 s |  |  |  |
+| flow | OpenROAD flow and OpenSTA at two corners | 114 s |  |  |  |
 
-The whole of .ci/run on the clean clone took 75 minutes 46 seconds of wall time on eight cores, over the aim of 30 minutes. Its drumlo benches took about 494 CPU minutes, its spec check 64 minutes of wall time and the two planted faults another 8.2 minutes. The top run at fast_cold (33 minutes) starts first, and the 8-sample settled pushing and ripple runs take 72 CPU minutes. Against the run at commit 92076e4 (58 minutes 44 seconds, 376 CPU minutes) the top run lasts 162 ns in place of 142 ns, the lo bench adds a test-mode run at each of its points and the ampok bench runs at three frequencies, which together took about 71 CPU minutes more. The benches that did not change took 17 % longer in all, so part of the difference is load. The top run's time step is bound by ngspice's truncation-error control, not by its 1 ps ceiling: 12 ns of the top deck at tt took 88.0 s at 1 ps and 90.6 s at 2 ps.
+The whole of .ci/run on the clean clone took 76 minutes 38 seconds of wall time on eight cores, over the aim of 30 minutes. Its drumlo benches took about 523 CPU minutes, its spec check 64 minutes of wall time and the two planted faults another 8.4 minutes. The top run at fast_cold (35 minutes) starts first, and the 8-sample settled pushing and ripple runs take 70 CPU minutes. Against the run at commit d747bb1 (75 minutes 46 seconds, 494 CPU minutes) the model bench reads the extracted core over a 60 ns run in place of 6 ns and drives the wiring runs, about 42 CPU minutes more over the four corners. The top run's time step is bound by ngspice's truncation-error control, not by its 1 ps ceiling: 12 ns of the top deck at tt took 88.0 s at 1 ps and 90.6 s at 2 ps.
 
-The model bench (benches/model.tcl) writes the model's parameters at each corner from block runs (the inductor, the pair, the varactors, the bank, the LO buffer with its loads, the operating point, the wiring of the extraction) and compares the model with the extracted core at mid-band. The phasenoise bench estimates the phase noise from `.noise` and Leeson's equation, since ngspice has no periodic noise analysis. The flow bench runs flow/run.sh, which takes the self-test logic through the kit's stock OpenROAD flow ($FLOW_HOME, platform ihp-sg13g2) to a routed block, and times the routed result with OpenSTA at the slow and fast corners with a 5 % derate at 300 MHz on both clocks. The datasheet is doc/datasheet.rst, and doc/plots.py makes its plots and its characteristics table from a sign-off run folder.
+The model bench (benches/model.tcl) writes the model's parameters at each corner from block runs (the inductor, the pair, the varactors, the bank, the LO buffer with its loads, the operating point, the wiring of the extraction driven with the pair conducting) and compares the model with the extracted core at mid-band, read over 50 to 60 ns of a 60 ns run, after its bias lines have settled. The phasenoise bench estimates the phase noise from `.noise` and Leeson's equation, since ngspice has no periodic noise analysis. The flow bench runs flow/run.sh, which takes the self-test logic through the kit's stock OpenROAD flow ($FLOW_HOME, platform ihp-sg13g2) to a routed block, and times the routed result with OpenSTA at the slow and fast corners with a 5 % derate at 300 MHz on both clocks. The datasheet is doc/datasheet.rst, and doc/plots.py makes its plots and its characteristics table from a sign-off run folder.
 
 ## 6 Tools
 
