@@ -82,7 +82,9 @@ The three modes are set by EN and TEST. With EN low the LO is static, DIVOUT and
 4 Electrical characteristics
 ----------------------------
 
-Every row of the specification and the project's own rows are judged by ``signoff run signoff/drumlo.toml``. Rows on the oscillator core simulate the core from its extracted layout, with parallel fingers merged, and every other block from its transistor schematic. The source column says which, and the model agreement row compares the real-number model with the extracted core. Rows marked stretch are printed and gate nothing. Rows that are not met are listed in section 9.
+Every row of the specification and the project's own rows are judged by ``signoff run signoff/drumlo.toml``. Rows on the oscillator core simulate the core from its extracted layout, and every other block from its transistor schematic. The source column says which, and the model agreement row compares the real-number model with the extracted core. Rows marked stretch are printed and gate nothing. Rows that are not met are listed in section 9.
+
+The core's netlist is the merged one that ``make extracted`` writes (build/extracted/core_merged.spice): Magic's extraction with its parallel fingers merged, each merged device taking the mean of its fingers' junction areas and perimeters, so Magic's areas are kept. Magic's raw extraction must not be simulated directly. On a diffusion shared by several fingers it gives the whole area to one finger and zero source area to the rest, and the kit's MOS models read a zero source area as a request to compute default areas and perimeters from the width. That adds junction capacitance on the varactor nodes and reads the band lower: at slow_hot the tuning bench read 56.968 to 62.357 GHz on the raw netlist, missing tuning_high, against 57.781 to 63.562 GHz on the merged one (a scratch run on a copy of commit ac0d74d with the raw netlist in the merged one's place, and the run named at the head of the table below). Pair B's two varactors, whose drain and source are both VFIX, and four end dummies of the tail on its ENB node have zero source area on every finger, so default areas apply to them in the merged netlist too, on those bias nodes and not on the tank.
 
 .. include:: characteristics.rst
 
@@ -96,7 +98,7 @@ Static pushing and the 1 GHz supply ripple at mid-band are shown per corner and 
 
 .. image:: pushing.png
 
-The LO swing at the mixer port across the band is shown for every corner.
+The LO swing at the mixer port across the band is shown for every corner. Each point is read at the trim code that the trim search picks, the code whose frequency at VTUNE 0.6 V is nearest the target, so no code is held over the band. At slow_hot the search picks code 1 at 59 GHz (431.0 mV p-p, the row's lowest figure) and code 0 at 61 and 63 GHz, while code 0 alone covers 59 to 63 GHz there (lo and tuning benches, clean-clone run of .ci/run at commit ac0d74d). No row reads code 0 at 59 GHz and slow_hot: a scratch run of the lo bench on a copy of commit ac0d74d, its trim search cut to code 0, read 405.6 mV p-p at VTUNE 0.718 V, 5.6 mV above the 400 mV limit.
 
 .. image:: lo_swing.png
 

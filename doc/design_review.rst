@@ -354,6 +354,12 @@ The rebuilt core was read at review together with its clean-clone CI run and a s
      - Core read at 50 to 60 ns; wiring driven, pair conducting.
      - model_core_drift
      - fixed (commit ed467b6)
+   * - D16
+     - Documents named neither the core's netlist nor lo_swing's trim code.
+     - risks tuning_high, lo_swing
+     - Both documents name the merged netlist and the search's code.
+     - no check
+     - documented; raw netlist 56.97 to 62.36 GHz, held code 0 405.6 mV (slow_hot, scratch)
    * - W1
      - 1 GHz tone at tt with the filtered gate on VDD. The output's drain injects about 150 %/V of the tail current into the centre tap.
      - blocks supply_ripple

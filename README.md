@@ -45,7 +45,9 @@ The blocks are listed in the following table. Leaf cells are xschem schematics, 
 | selftest      | rtl/selftest.sv, flow/    | Gray-coded count, synchronisers, window and limit check; closed at 300 MHz through the kit's stock OpenROAD flow |
 | drumlo_model  | rtl/drumlo_model.sv       | real-number model: tank resonance over the blocks' capacitance, amplitude from the pair's describing function, DIVOUT, AMP and AMPOK |
 
-Every leaf sheet is drawn as a wired circuit and is its own source, with the reason for each size beside its device. The core is drawn by layout/core.tcl (`make layout`); `make extracted` extracts it through signoff and merges its parallel fingers (layout/merge.tcl) into the netlist that every core bench simulates, and layout/plot.py draws doc/core_layout.png.
+Every leaf sheet is drawn as a wired circuit and is its own source, with the reason for each size beside its device. The core is drawn by layout/core.tcl (`make layout`); `make extracted` extracts it through signoff into build/extracted/core.spice and merges its parallel fingers (layout/merge.tcl) into build/extracted/core_merged.spice, and layout/plot.py draws doc/core_layout.png.
+
+Every core bench and both sign-off runs simulate the merged netlist, which keeps Magic's junction areas: each merged device takes the mean of its fingers' areas and perimeters. Magic's raw extraction must not be simulated directly. On a diffusion shared by several fingers it gives the whole area to one finger and zero source area to the rest, and the kit's MOS models read a zero source area as a request to compute default areas and perimeters from the width. That adds junction capacitance on the varactor nodes, so the raw netlist reads the band lower: at slow_hot the tuning bench read 56.968 to 62.357 GHz on it, missing tuning_high (at least 63 GHz), against 57.781 to 63.562 GHz on the merged netlist (scratch run on a copy of commit ac0d74d with the raw netlist in the merged one's place, and the clean-clone run of .ci/run at commit ed467b6). Three merged devices have zero source area on every finger, pair B's two varactors, whose drain and source are both VFIX, and four end dummies of the tail on its ENB node, so default areas apply there too, on those bias nodes and not on the tank.
 
 ## 2 Pins
 
@@ -129,7 +131,7 @@ The figures below come from the clean-clone run of .ci/run at commit ed467b6, wi
 | stress_pair_vbc | 0.4472 V (at most 0.5) at fast_cold; 4 values from 0.3454 to 0.4472 | met |
 | model_core_drift | 0.0058 % (at most 0.02) at slow_cold; 4 values from 0.001 to 0.0058 | met |
 
-Rows from macro_pass on are the project's own. The pushing, ripple and amfm rows are read at the settled mid-band point of benches/midband.table. Rows marked open stand in signoff/pending with their reasons.
+Rows from macro_pass on are the project's own. The pushing, ripple and amfm rows are read at the settled mid-band point of benches/midband.table. lo_swing is read at the trim code that the trim search picks for each frequency, the code whose frequency at VTUNE 0.6 V is nearest the target, so it does not hold a code over the band. At slow_hot the search picks code 1 at 59 GHz, where the lowest figure (431 mV) lies, and code 0 at 61 and 63 GHz (lo bench, clean-clone run of .ci/run at commit ac0d74d), while code 0 alone covers 59 to 63 GHz there (tuning bench, same run). With code 0 held, the swing at 59 GHz and slow_hot is read by no row: a scratch run of the lo bench on a copy of commit ac0d74d, its trim search cut to code 0, read 405.6 mV at VTUNE 0.718 V, 5.6 mV above the limit. Rows marked open stand in signoff/pending with their reasons.
 
 ## 4 Use
 
